@@ -1,0 +1,61 @@
+ldo loop and DC operating point
+* measures the LDO loop gain, broken at the error amplifier's fb input (1 GH in series, 1 F from the AC source)
+* VPUMP from a Thevenin source {voc} behind {rout} into a 30 pF plain capacitor; divider cell; load {iload} (noload=1 leaves the divider only)
+* prints pm_deg (deg), ugf_khz (kHz), vout_v (V, DC), iq_ua (uA, the amplifier's own VPUMP current)
+
+.param vdd=0.575 vref=0.5 ibias=100e-9 iload=2e-6
+.param voc=1.6 rout=50k noload=0
+
+* pump Thevenin source and reservoir
+Vvoc voc 0 {voc}
+Rout voc VPUMP {rout}
+Cres VPUMP 0 30p
+
+* host inputs
+Vvref vref_host 0 {vref}
+Rvref vref_host VREF 10k
+Vhost host 0 1.0
+Ibias host ibd {ibias}
+
+* bias block's LVT sink for ib_ldo
+XMbd ibd ibd 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMbm ib_ldo ibd 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* enables: running
+Vrdy rdy 0 {voc}
+Vrdyb rdyb 0 0
+Venb enb 0 0
+
+* cells; Vpass senses the pass device's current
+Xldo VPUMP 0 VREF fbg rdy rdyb enb ib_ldo vout_ldo ldo
+Vpass vout_ldo VOUT 0
+Xdiv VOUT 0 fb pg pgl divider
+
+* loop break at the amplifier input
+Lbreak fb fbg 1e9
+Cbreak fbg ac_in 1
+Vac ac_in 0 dc 0 ac 1
+
+* load: 1 MOhm, a sink of iload - 1 uA that falls to zero at 0 V, 50 pF
+Rload VOUT 0 {noload > 0.5 ? 1e15 : 1e6}
+Bload VOUT 0 I = {noload > 0.5 ? 0 : iload - 1u} * tanh(max(V(VOUT), 0) / 0.05)
+Cload VOUT 0 50p
+
+.control
+op
+let vout_v = v(VOUT)
+let iq_ua = (-i(Vvoc) - i(Vpass)) * 1e6
+echo "vout_v = $&vout_v"
+echo "iq_ua = $&iq_ua"
+
+* v(fbg) is 1, so the loop gain is -v(fb) and the margin is the phase of v(fb) at unity
+ac dec 40 1 100meg
+meas ac ugf_hz when vdb(fb)=0 fall=1
+meas ac phase_rad find vp(fb) when vdb(fb)=0 fall=1
+let ugf_khz = ugf_hz * 1e-3
+let pm_deg = phase_rad * 180 / pi
+echo "ugf_khz = $&ugf_khz"
+echo "pm_deg = $&pm_deg"
+.endc
+
+.end

@@ -1,0 +1,48 @@
+* sieboost no-load supply current, whole circuit
+* EN high from 5 us, VOUT carries only its 50 pF; VIN fed from the rectifier model; window 60 to 95 us
+* prints ivin_ua (uA, mean VIN pin current), vout_v (V, min and max over the window)
+
+.param vdd=0.575 vref=0.5 ibias=100n iload=2u
+.param t_en=5u t_stop=95u
+
+* rectifier model
+vrect rect 0 {vdd}
+rrect rect vin 1k
+cvin vin 0 200p
+vpin vin vin_pin 0
+
+* host: EN from the harvester rail, VREF and IBIAS from a host rail
+ben_host en_host 0 v = v(vin) * v(en_wave)
+ven_wave en_wave 0 pwl(0 0 {t_en} 0 {t_en+20n} 1)
+ren en_host en 10k
+vref_host vref_host 0 {vref}
+rref vref_host vref 10k
+vhost host_rail 0 1.2
+ibias host_rail ibias {ibias}
+
+.include ../spice/sieboost.spice
+xdut vin_pin 0 vout en vref ibias pgood sieboost
+
+* load removed: the 50 pF stays
+cload vout 0 50p
+cpgood pgood 0 0.5p
+
+.tran 5n {t_stop}
+.save v(vin_pin) i(vpin) v(vout) v(pgood) v(xdut.vpump)
+
+.control
+set num_threads=1
+run
+
+* settled window, 60 to 95 us: VIN current, and VOUT held steady without a load
+meas tran ivin avg i(vpin) from=60u to=95u
+let ivin_ua = ivin / 1u
+echo "ivin_ua = $&ivin_ua"
+meas tran vout_lo min v(vout) from=60u to=95u
+meas tran vout_hi max v(vout) from=60u to=95u
+echo "vout_v = $&vout_lo"
+echo "vout_v = $&vout_hi"
+meas tran vpump_mean avg v(xdut.vpump) from=60u to=95u
+echo "vpump_mean_v = $&vpump_mean"
+.endc
+.end

@@ -1,0 +1,72 @@
+* sieboost wake-up, whole circuit
+* EN rises at 5 us with VIN fed from the rectifier model; 35 us settled window from 60 us; EN falls at 100 us
+* prints t_pgood_us (us), vout_v (V, min and max over the window), eff_pct (%), pgood_glitches (edges), vin_min_v (V)
+
+.param vdd=0.575 vref=0.5 ibias=100n iload=2u
+.param t_en=5u t_off=100u t_stop=120u
+
+* rectifier model
+vrect rect 0 {vdd}
+rrect rect vin 1k
+cvin vin 0 200p
+vpin vin vin_pin 0
+
+* host: EN from the harvester rail, VREF and IBIAS from a host rail
+ben_host en_host 0 v = v(vin) * v(en_wave)
+ven_wave en_wave 0 pwl(0 0 {t_en} 0 {t_en+20n} 1 {t_off} 1 {t_off+20n} 0)
+ren en_host en 10k
+vref_host vref_host 0 {vref}
+rref vref_host vref 10k
+vhost host_rail 0 1.2
+ibias host_rail ibias {ibias}
+
+.include ../spice/sieboost.spice
+xdut vin_pin 0 vout en vref ibias pgood sieboost
+
+* load: 50 pF, 1 MOhm and a sink that falls to zero at 0 V
+cload vout 0 50p
+vload vout vout_l 0
+rload vout_l 0 1meg
+bsink vout_l 0 i = {iload - 1u} * (1 - exp(-max(v(vout_l), 0) / 0.05))
+cpgood pgood 0 0.5p
+
+.tran 5n {t_stop}
+.save v(vin) v(vin_pin) i(vpin) v(vout) i(vload) v(pgood) v(en) v(xdut.vpump)
+
+.control
+set num_threads=1
+run
+
+* EN to PGOOD; no PGOOD edge fails the run
+meas tran t_pgood when v(pgood)=0.5 rise=1
+let t_pgood_us = (t_pgood - 5u) / 1u
+echo "t_pgood_us = $&t_pgood_us"
+
+* settled window, 60 to 95 us
+meas tran vout_lo min v(vout) from=60u to=95u
+meas tran vout_hi max v(vout) from=60u to=95u
+echo "vout_v = $&vout_lo"
+echo "vout_v = $&vout_hi"
+let pin_w = v(vin_pin) * i(vpin)
+let pout_w = v(vout) * i(vload)
+meas tran pin avg pin_w from=60u to=95u
+meas tran pout avg pout_w from=60u to=95u
+let eff_pct = 100 * pout / pin
+echo "eff_pct = $&eff_pct"
+meas tran ivin avg i(vpin) from=60u to=95u
+let ivin_ua = ivin / 1u
+echo "ivin_ua = $&ivin_ua"
+
+* settling shown by the VPUMP drift across the window
+meas tran vpump_early avg v(xdut.vpump) from=60u to=77.5u
+meas tran vpump_late avg v(xdut.vpump) from=77.5u to=95u
+let vpump_drift_mv = 1000 * (vpump_late - vpump_early)
+echo "vpump_drift_mv = $&vpump_drift_mv"
+
+* VIN pin sag during the start-up inrush
+meas tran vin_lo min v(vin_pin) from=5u to=100u
+echo "vin_min_v = $&vin_lo"
+
+wrdata wake_wave.txt v(en) v(pgood) v(vout) v(vin_pin) v(xdut.vpump)
+.endc
+.end

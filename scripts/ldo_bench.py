@@ -1,0 +1,128 @@
+"""LDO benches through the pump's fitted Thevenin source"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from thevenin import fit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!?\s*$", re.M)
+
+# pump loads of the fit: 2 uA and 7 uA at VOUT plus 1.3 uA quiescent
+FIT_LOADS = (3.3e-6, 8.3e-6)
+SETTLE = 30e-6
+WINDOW = 20e-6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this through signoff's command bench")
+    return value
+
+
+def figures(text):
+    """name = value lines of an ngspice log, the last of each name."""
+    return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
+
+
+def simulate(deck_text, folder, stem):
+    deck = folder / f"{stem}.sp"
+    log = folder / f"{stem}.log"
+    deck.write_text(deck_text)
+    print(f"running {stem}", flush=True)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines() if FATAL.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {stem}: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
+    return done.stdout
+
+
+def pump_points(header, netlist, folder, vdd):
+    """Mean VPUMP over a window at each fit load, from the transistor clock chain, booster and pump."""
+    start = 3 * vdd * 0.9
+    loads = " ".join(f"{load:g}" for load in FIT_LOADS)
+    deck = f"""* pump load points
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/spice/front.spice"
+.param ifit={FIT_LOADS[0]}
+vrect rect 0 {{vdd}}
+rrect rect vin 1k
+cvin vin 0 200p
+ven host_en 0 {{vdd}}
+ren host_en en 10k
+vhost host_rail 0 1.2
+ibias host_rail ibias {{ibias}}
+xfront vin 0 en ibias vpump en_i enb vpump vpump vpump front
+ifit vpump 0 {{ifit}}
+.ic v(vpump)={start:.3f}
+.control
+set num_threads=1
+foreach load {loads}
+  alterparam ifit=$load
+  reset
+  tran 5n {SETTLE + WINDOW:g} uic
+  meas tran vmean avg v(vpump) from={SETTLE:g} to={SETTLE + WINDOW:g}
+  echo "point = $load $&vmean"
+end
+.endc
+.end
+"""
+    text = simulate(deck, folder, "pump_fit")
+    points = [(float(load), float(volts)) for load, volts in re.findall(r"^point = (\S+) (\S+)\s*$", text, re.M)]
+    if len(points) != len(FIT_LOADS):
+        raise BenchError(f"the pump fit printed {len(points)} of {len(FIT_LOADS)} load points")
+    return points
+
+
+def ldo_deck(header, netlist, core, voc, rout):
+    body = []
+    for line in core.read_text().splitlines()[1:]:
+        if re.match(r"\s*\.(lib|end)\b", line, re.I) and not re.match(r"\s*\.ends\b", line, re.I):
+            continue
+        body.append(line)
+    return "\n".join([f"* {core.stem} through the fitted pump", f'.include "{header}"', f'.include "{netlist}"',
+                      f".param voc={voc:.6g} rout={rout:.6g}", *body, ".end", ""])
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("dc", "ac"):
+        raise BenchError("usage: ldo_bench.py dc|ac")
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+
+    points = pump_points(header, netlist, folder, vdd)
+    voc, rout = fit(points)
+    print(f"pump_voc_fit_v = {voc:.5g}")
+    print(f"pump_rout_fit_kohm = {rout / 1e3:.5g}")
+
+    core = ROOT / "benches" / ("ldo_core.sp" if argv[1] == "ac" else "ldo_dc_core.sp")
+    text = simulate(ldo_deck(header, netlist, core, voc, rout), folder, core.stem)
+    found = figures(text)
+    wanted = ("pm_deg", "ugf_khz", "vout_v") if argv[1] == "ac" else ("vout_v",)
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise BenchError(f"{core.name} printed no {', '.join(missing)}")
+    for name in wanted:
+        print(f"{name} = {found[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (BenchError, ValueError) as error:
+        print(f"ldo_bench: {error}", file=sys.stderr)
+        sys.exit(1)

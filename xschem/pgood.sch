@@ -1,0 +1,246 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pgood: VOUT comparator with a switched tap} -400 -700 0 0 0.5 0.5 {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=VPUMP}
+C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -540 0 0 {name=p3 lab=VREF}
+C {ipin.sym} -400 -510 0 0 {name=p4 lab=pg}
+C {ipin.sym} -400 -480 0 0 {name=p5 lab=rdy}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=ib_pg}
+C {opin.sym} -400 -420 0 0 {name=p7 lab=cmp}
+C {ipin.sym} -400 -390 0 0 {name=p8 lab=pgl}
+T {bias} 0 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MB L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=ib_pg}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=ib_pg}
+C {lab_pin.sym} 20 -630 0 1 {name=l3 lab=VPUMP}
+C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=VPUMP}
+T {50 nA reference} 60 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -600 0 0 {name=MBN L=2 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 -570 0 1 {name=l5 lab=nb}
+C {lab_pin.sym} 400 -600 0 0 {name=l6 lab=ib_pg}
+C {lab_pin.sym} 440 -630 0 1 {name=l7 lab=VPUMP}
+C {lab_pin.sym} 440 -600 0 1 {name=l8 lab=VPUMP}
+T {half the reference: 25 nA} 480 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -600 0 0 {name=MNB L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 -630 0 1 {name=l9 lab=nb}
+C {lab_pin.sym} 820 -600 0 0 {name=l10 lab=nb}
+C {lab_pin.sym} 860 -570 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 860 -600 0 1 {name=l12 lab=VSS}
+T {25 nA unit} 900 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -600 0 0 {name=MT L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 -630 0 1 {name=l13 lab=tail}
+C {lab_pin.sym} 1240 -600 0 0 {name=l14 lab=nb}
+C {lab_pin.sym} 1280 -570 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 1280 -600 0 1 {name=l16 lab=VSS}
+T {one unit: 25 nA tail} 1320 -620 0 0 0.2 0.2 {}
+T {first stage} 0 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=4 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l17 lab=d}
+C {lab_pin.sym} -20 -400 0 0 {name=l18 lab=VREF}
+C {lab_pin.sym} 20 -370 0 1 {name=l19 lab=tail}
+C {lab_pin.sym} 20 -400 0 1 {name=l20 lab=VSS}
+T {10/4: weak inversion for tail headroom at ss, 0 C; 40 um2 for 1.8 mV offset sigma with the mirror} 60 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -400 0 0 {name=M2 L=4 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 -430 0 1 {name=l21 lab=o1}
+C {lab_pin.sym} 400 -400 0 0 {name=l22 lab=sel}
+C {lab_pin.sym} 440 -370 0 1 {name=l23 lab=tail}
+C {lab_pin.sym} 440 -400 0 1 {name=l24 lab=VSS}
+T {matches M1} 480 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -400 0 0 {name=M3 L=8 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 -370 0 1 {name=l25 lab=d}
+C {lab_pin.sym} 820 -400 0 0 {name=l26 lab=d}
+C {lab_pin.sym} 860 -430 0 1 {name=l27 lab=VPUMP}
+C {lab_pin.sym} 860 -400 0 1 {name=l28 lab=VPUMP}
+T {12.5 nA mirror; 4/8, 32 um2, as its offset counts like the pair's} 900 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -400 0 0 {name=M4 L=8 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 -370 0 1 {name=l29 lab=o1}
+C {lab_pin.sym} 1240 -400 0 0 {name=l30 lab=d}
+C {lab_pin.sym} 1280 -430 0 1 {name=l31 lab=VPUMP}
+C {lab_pin.sym} 1280 -400 0 1 {name=l32 lab=VPUMP}
+T {matches M3} 1320 -420 0 0 0.2 0.2 {}
+T {second stage and output} 0 -280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M5 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -170 0 1 {name=l33 lab=o2}
+C {lab_pin.sym} -20 -200 0 0 {name=l34 lab=o1}
+C {lab_pin.sym} 20 -230 0 1 {name=l35 lab=VPUMP}
+C {lab_pin.sym} 20 -200 0 1 {name=l36 lab=VPUMP}
+T {same W/L as M4 at twice the width: 25 nA at the trip point; small, so o1 stays fast} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -200 0 0 {name=M6 L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 -230 0 1 {name=l37 lab=o2}
+C {lab_pin.sym} 400 -200 0 0 {name=l38 lab=nb}
+C {lab_pin.sym} 440 -170 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 440 -200 0 1 {name=l40 lab=VSS}
+T {one unit: 25 nA} 480 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -200 0 0 {name=MNA L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 -170 0 1 {name=l41 lab=cmpb}
+C {lab_pin.sym} 820 -200 0 0 {name=l42 lab=o2}
+C {lab_pin.sym} 860 -230 0 1 {name=l43 lab=VPUMP}
+C {lab_pin.sym} 860 -200 0 1 {name=l44 lab=VPUMP}
+T {minimum: the gate sees only the inverter} 900 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -200 0 0 {name=MNB2 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 -170 0 1 {name=l45 lab=cmpb}
+C {lab_pin.sym} 1240 -200 0 0 {name=l46 lab=rdy}
+C {lab_pin.sym} 1280 -230 0 1 {name=l47 lab=VPUMP}
+C {lab_pin.sym} 1280 -200 0 1 {name=l48 lab=VPUMP}
+T {rdy low forces cmp low} 1320 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNC L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l49 lab=cmpb}
+C {lab_pin.sym} -20 0 0 0 {name=l50 lab=o2}
+C {lab_pin.sym} 20 30 0 1 {name=l51 lab=x}
+C {lab_pin.sym} 20 0 0 1 {name=l52 lab=VSS}
+T {L 1 limits crowbar current} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MND L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 -30 0 1 {name=l53 lab=x}
+C {lab_pin.sym} 400 0 0 0 {name=l54 lab=rdy}
+C {lab_pin.sym} 440 30 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 440 0 0 1 {name=l56 lab=VSS}
+T {matches MNC} 480 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MOP L=1 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 30 0 1 {name=l57 lab=cmp}
+C {lab_pin.sym} 820 0 0 0 {name=l58 lab=cmpb}
+C {lab_pin.sym} 860 -30 0 1 {name=l59 lab=VPUMP}
+C {lab_pin.sym} 860 0 0 1 {name=l60 lab=VPUMP}
+T {drives the next NAND3 input and its wire; L 1 limits crowbar current} 900 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MON L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 -30 0 1 {name=l61 lab=cmp}
+C {lab_pin.sym} 1240 0 0 0 {name=l62 lab=cmpb}
+C {lab_pin.sym} 1280 30 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1280 0 0 1 {name=l64 lab=VSS}
+T {L 1 limits crowbar current} 1320 -20 0 0 0.2 0.2 {}
+T {tap switch and enable} 0 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MS1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l65 lab=pg}
+C {lab_pin.sym} -20 200 0 0 {name=l66 lab=cmpb}
+C {lab_pin.sym} 20 230 0 1 {name=l67 lab=sel}
+C {lab_pin.sym} 20 200 0 1 {name=l68 lab=VSS}
+T {rising tap while cmp is low; drives only a gate} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 200 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 170 0 1 {name=l69 lab=pgl}
+C {lab_pin.sym} 400 200 0 0 {name=l70 lab=cmp}
+C {lab_pin.sym} 440 230 0 1 {name=l71 lab=sel}
+C {lab_pin.sym} 440 200 0 1 {name=l72 lab=VSS}
+T {falling tap while cmp is high} 480 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 200 0 0 {name=MEN L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 230 0 1 {name=l73 lab=ib_pg}
+C {lab_pin.sym} 820 200 0 0 {name=l74 lab=rdy}
+C {lab_pin.sym} 860 170 0 1 {name=l75 lab=VPUMP}
+C {lab_pin.sym} 860 200 0 1 {name=l76 lab=VPUMP}
+T {bias off while rdy is low; L 1 for leakage} 900 180 0 0 0.2 0.2 {}
+C {capa.sym} 1260 200 0 0 {name=Cw1 m=1 value=2f}
+C {lab_pin.sym} 1260 170 0 1 {name=l77 lab=o1}
+C {lab_pin.sym} 1260 230 0 1 {name=l78 lab=VSS}
+T {wire load estimate} 1300 180 0 0 0.2 0.2 {}
+C {capa.sym} 0 400 0 0 {name=Cw2 m=1 value=2f}
+C {lab_pin.sym} 0 370 0 1 {name=l79 lab=o2}
+C {lab_pin.sym} 0 430 0 1 {name=l80 lab=VSS}
+T {wire load estimate} 40 380 0 0 0.2 0.2 {}
+C {capa.sym} 420 400 0 0 {name=Cw3 m=1 value=3f}
+C {lab_pin.sym} 420 370 0 1 {name=l81 lab=sel}
+C {lab_pin.sym} 420 430 0 1 {name=l82 lab=VSS}
+T {wire load estimate} 460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 400 0 0 {name=CS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 370 0 1 {name=l83 lab=sel}
+C {lab_pin.sym} 840 430 0 1 {name=l84 lab=VSS}
+T {0.2 pF: the switches inject about 1 fC, under 10 mV here} 880 380 0 0 0.2 0.2 {}
+T {output snap} 0 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MHP L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l85 lab=h}
+C {lab_pin.sym} -20 600 0 0 {name=l86 lab=ib_pg}
+C {lab_pin.sym} 20 570 0 1 {name=l87 lab=VPUMP}
+C {lab_pin.sym} 20 600 0 1 {name=l88 lab=VPUMP}
+T {about 10 nA from the 50 nA reference} 60 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 600 0 0 {name=MHS L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 630 0 1 {name=l89 lab=o2}
+C {lab_pin.sym} 400 600 0 0 {name=l90 lab=cmpb}
+C {lab_pin.sym} 440 570 0 1 {name=l91 lab=h}
+C {lab_pin.sym} 440 600 0 1 {name=l92 lab=VPUMP}
+T {adds it to o2 while cmp is high: o2 snaps through the NAND threshold both ways, so the crowbar lasts well under 1 us} 480 580 0 0 0.2 0.2 {}

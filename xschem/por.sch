@@ -1,0 +1,142 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {por: VPUMP power-on detector, released only with en_h} -400 -400 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=VPUMP}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=en_h}
+C {iopin.sym} -400 -210 0 0 {name=p4 lab=ib_por}
+C {opin.sym} -400 -180 0 0 {name=p5 lab=rdy}
+C {opin.sym} -400 -150 0 0 {name=p6 lab=rdyb}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VPUMP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_por}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ib_por}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VPUMP}
+T {diode against the 25 nA sink: ib_por follows VPUMP less 0.8 V, release near 1.2 V (1.03 to 1.34 V over corners)} 60 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPH L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l5 lab=VPUMP}
+C {lab_pin.sym} 680 0 0 0 {name=l6 lab=rdyb}
+C {lab_pin.sym} 720 30 0 1 {name=l7 lab=h}
+C {lab_pin.sym} 720 0 0 1 {name=l8 lab=VPUMP}
+T {hysteresis: on only while rdy, so a re-enable starts from the high threshold} 760 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MNH L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l9 lab=h}
+C {lab_pin.sym} 1380 0 0 0 {name=l10 lab=h}
+C {lab_pin.sym} 1420 30 0 1 {name=l11 lab=ib_por}
+C {lab_pin.sym} 1420 0 0 1 {name=l12 lab=VSS}
+T {0.33 to 0.44 V at 25 nA: falls near 0.75 V} 1460 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP1 L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l13 lab=VPUMP}
+C {lab_pin.sym} -20 160 0 0 {name=l14 lab=ib_por}
+C {lab_pin.sym} 20 190 0 1 {name=l15 lab=detb}
+C {lab_pin.sym} 20 160 0 1 {name=l16 lab=VPUMP}
+T {weak standard pull-up: 0.8 V of Vsg above the release, few nA} 60 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 160 0 0 {name=MN1 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 130 0 1 {name=l17 lab=detb}
+C {lab_pin.sym} 680 160 0 0 {name=l18 lab=ib_por}
+C {lab_pin.sym} 720 190 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 720 160 0 1 {name=l20 lab=VSS}
+T {LVT trip near 0.35 V sets the release} 760 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 160 0 0 {name=MP2 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 130 0 1 {name=l21 lab=VPUMP}
+C {lab_pin.sym} 1380 160 0 0 {name=l22 lab=detb}
+C {lab_pin.sym} 1420 190 0 1 {name=l23 lab=det}
+C {lab_pin.sym} 1420 160 0 1 {name=l24 lab=VPUMP}
+T {L 1 um: 2 nA off at ff, 70 C} 1460 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l25 lab=det}
+C {lab_pin.sym} -20 320 0 0 {name=l26 lab=detb}
+C {lab_pin.sym} 20 350 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 20 320 0 1 {name=l28 lab=VSS}
+T {minimum} 60 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 320 0 0 {name=MP3 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 290 0 1 {name=l29 lab=VPUMP}
+C {lab_pin.sym} 680 320 0 0 {name=l30 lab=det}
+C {lab_pin.sym} 720 350 0 1 {name=l31 lab=rdyb}
+C {lab_pin.sym} 720 320 0 1 {name=l32 lab=VPUMP}
+T {NAND of det and en_h} 760 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 320 0 0 {name=MP4 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 290 0 1 {name=l33 lab=VPUMP}
+C {lab_pin.sym} 1380 320 0 0 {name=l34 lab=en_h}
+C {lab_pin.sym} 1420 350 0 1 {name=l35 lab=rdyb}
+C {lab_pin.sym} 1420 320 0 1 {name=l36 lab=VPUMP}
+T {NAND} 1460 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MN3 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l37 lab=rdyb}
+C {lab_pin.sym} -20 480 0 0 {name=l38 lab=det}
+C {lab_pin.sym} 20 510 0 1 {name=l39 lab=m}
+C {lab_pin.sym} 20 480 0 1 {name=l40 lab=VSS}
+T {NAND} 60 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 480 0 0 {name=MN4 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 450 0 1 {name=l41 lab=m}
+C {lab_pin.sym} 680 480 0 0 {name=l42 lab=en_h}
+C {lab_pin.sym} 720 510 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 720 480 0 1 {name=l44 lab=VSS}
+T {NAND} 760 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 480 0 0 {name=MP5 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 450 0 1 {name=l45 lab=VPUMP}
+C {lab_pin.sym} 1380 480 0 0 {name=l46 lab=rdyb}
+C {lab_pin.sym} 1420 510 0 1 {name=l47 lab=rdy}
+C {lab_pin.sym} 1420 480 0 1 {name=l48 lab=VPUMP}
+T {drives the ldo, pgood and outbuf enables} 1460 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MN5 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 610 0 1 {name=l49 lab=rdy}
+C {lab_pin.sym} -20 640 0 0 {name=l50 lab=rdyb}
+C {lab_pin.sym} 20 670 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 20 640 0 1 {name=l52 lab=VSS}
+T {minimum} 60 630 0 0 0.15 0.15 {}
+C {capa.sym} 0 800 0 0 {name=Cw1 value=2f}
+C {lab_pin.sym} 0 770 0 1 {name=l53 lab=ib_por}
+C {lab_pin.sym} 0 830 0 1 {name=l54 lab=VSS}
+T {wire load estimate} 20 800 0 0 0.15 0.15 {}
+C {capa.sym} 700 800 0 0 {name=Cw2 value=10f}
+C {lab_pin.sym} 700 770 0 1 {name=l55 lab=rdy}
+C {lab_pin.sym} 700 830 0 1 {name=l56 lab=VSS}
+T {wire load estimate, to ldo, pgood, outbuf} 720 800 0 0 0.15 0.15 {}
+C {capa.sym} 1400 800 0 0 {name=Cw3 value=5f}
+C {lab_pin.sym} 1400 770 0 1 {name=l57 lab=rdyb}
+C {lab_pin.sym} 1400 830 0 1 {name=l58 lab=VSS}
+T {wire load estimate, to ldo} 1420 800 0 0 0.15 0.15 {}
