@@ -26,7 +26,7 @@ xdut vin_pin 0 vout en vref ibias pgood sieboost
 cload vout 0 50p
 vload vout vout_l 0
 rload vout_l 0 1meg
-bsink vout_l 0 i = {iload - 1u} * (1 - exp(-max(v(vout_l), 0) / 0.05))
+bsink vout_l 0 i = ({iload - 1u}) * (1 - exp(-max(v(vout_l), 0) / 0.05))
 cpgood pgood 0 0.5p
 
 .tran 20n {t_stop}

@@ -1,5 +1,5 @@
 * sieboost wake-up, whole circuit
-* EN rises at 5 us with VIN fed from the rectifier model; 35 us settled window from 60 us; EN falls at 100 us
+* EN rises at 5 us with VIN fed from the rectifier model; settled window 60 to 95 us; EN falls at 100 us, run ends at 120 us
 * prints t_pgood_us (us), vout_v (V, min and max over the window), eff_pct (%), pgood_glitches (edges), vin_min_v (V)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
@@ -27,7 +27,7 @@ xdut vin_pin 0 vout en vref ibias pgood sieboost
 cload vout 0 50p
 vload vout vout_l 0
 rload vout_l 0 1meg
-bsink vout_l 0 i = {iload - 1u} * (1 - exp(-max(v(vout_l), 0) / 0.05))
+bsink vout_l 0 i = ({iload - 1u}) * (1 - exp(-max(v(vout_l), 0) / 0.05))
 cpgood pgood 0 0.5p
 
 .tran 5n {t_stop}
@@ -42,15 +42,15 @@ meas tran t_pgood when v(pgood)=0.5 rise=1
 let t_pgood_us = (t_pgood - 5u) / 1u
 echo "t_pgood_us = $&t_pgood_us"
 
-* settled window, 60 to 95 us
+* settled window, 60 to 95 us; efficiency over its first 20 us, 20 cycles at 1 MHz
 meas tran vout_lo min v(vout) from=60u to=95u
 meas tran vout_hi max v(vout) from=60u to=95u
 echo "vout_v = $&vout_lo"
 echo "vout_v = $&vout_hi"
 let pin_w = v(vin_pin) * i(vpin)
 let pout_w = v(vout) * i(vload)
-meas tran pin avg pin_w from=60u to=95u
-meas tran pout avg pout_w from=60u to=95u
+meas tran pin avg pin_w from=60u to=80u
+meas tran pout avg pout_w from=60u to=80u
 let eff_pct = 100 * pout / pin
 echo "eff_pct = $&eff_pct"
 meas tran ivin avg i(vpin) from=60u to=95u

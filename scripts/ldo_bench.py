@@ -15,8 +15,8 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 
 # pump loads of the fit: 2 uA and 7 uA at VOUT plus 1.3 uA quiescent
 FIT_LOADS = (3.3e-6, 8.3e-6)
-SETTLE = 30e-6
-WINDOW = 20e-6
+SETTLE = 8e-6
+WINDOW = 12e-6
 
 
 class BenchError(RuntimeError):
@@ -66,7 +66,7 @@ vhost host_rail 0 1.2
 ibias host_rail ibias {{ibias}}
 xfront vin 0 en ibias vpump en_i enb vpump vpump vpump front
 ifit vpump 0 {{ifit}}
-.ic v(vpump)={start:.3f}
+.ic v(vpump)={start:.3f} v(xfront.xboost.r2)={1.9 * vdd:.3f}
 .control
 set num_threads=1
 foreach load {loads}
@@ -92,8 +92,9 @@ def ldo_deck(header, netlist, core, voc, rout):
         if re.match(r"\s*\.(lib|end)\b", line, re.I) and not re.match(r"\s*\.ends\b", line, re.I):
             continue
         body.append(line)
-    return "\n".join([f"* {core.stem} through the fitted pump", f'.include "{header}"', f'.include "{netlist}"',
-                      f".param voc={voc:.6g} rout={rout:.6g}", *body, ".end", ""])
+    # the header comes after the core's own .param defaults, so the corner's values win
+    return "\n".join([f"* {core.stem} through the fitted pump", f'.include "{netlist}"', *body,
+                       f'.include "{header}"', f".param voc={voc:.6g} rout={rout:.6g}", ".end", ""])
 
 
 def main(argv):
@@ -108,7 +109,7 @@ def main(argv):
     print(f"pump_voc_fit_v = {voc:.5g}")
     print(f"pump_rout_fit_kohm = {rout / 1e3:.5g}")
 
-    core = ROOT / "benches" / ("ldo_core.sp" if argv[1] == "ac" else "ldo_dc_core.sp")
+    core = ROOT / "benches" / "ldo_core.sp"
     text = simulate(ldo_deck(header, netlist, core, voc, rout), folder, core.stem)
     found = figures(text)
     wanted = ("pm_deg", "ugf_khz", "vout_v") if argv[1] == "ac" else ("vout_v",)

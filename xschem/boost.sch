@@ -79,7 +79,7 @@ C {lab_pin.sym} 320 90 0 1 {name=l25 lab=q1}
 C {lab_pin.sym} 280 120 0 0 {name=l26 lab=na}
 C {lab_pin.sym} 320 150 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 320 120 0 1 {name=l28 lab=VSS}
-T {pull-down at VIN drive beats the cut MPS about 7 to 1 at ss, 0 C} 360 60 0 0 0.2 0.2 {}
+T {20 um: at VIN drive beats the cut MPS about 3 to 1 at ss, 0 C} 360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 120 0 0 {name=MPS1 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1440 90 0 1 {name=l33 lab=r2}
 C {lab_pin.sym} 1400 120 0 0 {name=l34 lab=q2}
 C {lab_pin.sym} 1440 150 0 1 {name=l35 lab=x1}
 C {lab_pin.sym} 1440 120 0 1 {name=l36 lab=r2}
-T {latch pull-up, holds q1 between pulses} 1480 60 0 0 0.2 0.2 {}
+T {latch pull-up, holds q1 between pulses; 1 and 2 um so q1 rises as q2 falls and c1, c2 cross at mid-swing} 1480 60 0 0 0.2 0.2 {}
 C {capa.sym} 1980 120 0 0 {name=Cw5 value=5f}
 C {lab_pin.sym} 1980 90 0 1 {name=l37 lab=q1}
 C {lab_pin.sym} 1980 150 0 1 {name=l38 lab=VSS}

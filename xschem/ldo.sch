@@ -35,7 +35,7 @@ C {lab_pin.sym} 400 -600 0 0 {name=l6 lab=ib_ldo}
 C {lab_pin.sym} 440 -630 0 1 {name=l7 lab=VPUMP}
 C {lab_pin.sym} 440 -600 0 1 {name=l8 lab=VPUMP}
 T {half the reference: 50 nA} 480 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -600 0 0 {name=MNB L=2 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -600 0 0 {name=MNB L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -44,8 +44,8 @@ C {lab_pin.sym} 860 -630 0 1 {name=l9 lab=nb}
 C {lab_pin.sym} 820 -600 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} 860 -570 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 860 -600 0 1 {name=l12 lab=VSS}
-T {50 nA unit of every NMOS sink} 900 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -600 0 0 {name=MT L=2 W=1 nf=1 mult=1
+T {50 nA unit of every NMOS sink; 0.42/16 keeps the sinks out of weak inversion, so their mismatch moves little current} 900 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -600 0 0 {name=MT L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1280 -570 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280 -600 0 1 {name=l16 lab=VSS}
 T {one unit: 50 nA tail} 1320 -620 0 0 0.2 0.2 {}
 T {first stage} 0 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=1 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=4 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -65,8 +65,8 @@ C {lab_pin.sym} 20 -430 0 1 {name=l17 lab=d}
 C {lab_pin.sym} -20 -400 0 0 {name=l18 lab=VREF}
 C {lab_pin.sym} 20 -370 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 20 -400 0 1 {name=l20 lab=VSS}
-T {10/1: weak inversion, tail Vds 0.1 V at ss, 0 C; 10 um2 for offset} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -400 0 0 {name=M2 L=1 W=10 nf=1 mult=1
+T {20/4: weak inversion, tail Vds 0.14 V at ss, 0 C; 80 um2 for offset} 60 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -400 0 0 {name=M2 L=4 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -76,7 +76,7 @@ C {lab_pin.sym} 400 -400 0 0 {name=l22 lab=fb}
 C {lab_pin.sym} 440 -370 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 440 -400 0 1 {name=l24 lab=VSS}
 T {matches M1} 480 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -400 0 0 {name=M3 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -400 0 0 {name=M3 L=16 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -85,8 +85,8 @@ C {lab_pin.sym} 860 -370 0 1 {name=l25 lab=d}
 C {lab_pin.sym} 820 -400 0 0 {name=l26 lab=d}
 C {lab_pin.sym} 860 -430 0 1 {name=l27 lab=VPUMP}
 C {lab_pin.sym} 860 -400 0 1 {name=l28 lab=VPUMP}
-T {75 nA mirror, long for matching} 900 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -400 0 0 {name=M4 L=2 W=2 nf=1 mult=1
+T {75 nA mirror; 2/16 in strong inversion, as it carries three times the pair current} 900 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -400 0 0 {name=M4 L=16 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -117,7 +117,7 @@ C {lab_pin.sym} 400 -200 0 0 {name=l38 lab=VREF}
 C {lab_pin.sym} 440 -170 0 1 {name=l39 lab=s7b}
 C {lab_pin.sym} 440 -200 0 1 {name=l40 lab=VSS}
 T {matches M7, so M8 and M8B see equal Vds} 480 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -200 0 0 {name=M8 L=2 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -200 0 0 {name=M8 L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -126,8 +126,8 @@ C {lab_pin.sym} 860 -230 0 1 {name=l41 lab=s7}
 C {lab_pin.sym} 820 -200 0 0 {name=l42 lab=nb}
 C {lab_pin.sym} 860 -170 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 860 -200 0 1 {name=l44 lab=VSS}
-T {one unit: 50 nA buffer bias} 900 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -200 0 0 {name=M8B L=2 W=1 nf=1 mult=1
+T {one unit: 50 nA buffer bias, twice the pair current so the buffer pole stays above the UGF} 900 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -200 0 0 {name=M8B L=16 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1280 -170 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1280 -200 0 1 {name=l48 lab=VSS}
 T {balances M8 on the mirror output} 1320 -220 0 0 0.2 0.2 {}
 T {second stage, clamp and pass device} 0 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M5 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M5 L=16 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -147,8 +147,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l49 lab=g}
 C {lab_pin.sym} -20 0 0 0 {name=l50 lab=a}
 C {lab_pin.sym} 20 -30 0 1 {name=l51 lab=VPUMP}
 C {lab_pin.sym} 20 0 0 1 {name=l52 lab=VPUMP}
-T {up to 100 nA, ratioed to M4} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=M6 L=2 W=2 nf=1 mult=1
+T {up to 110 nA, ratioed to M4} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=M6 L=16 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -234,15 +234,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 400 0 0 {name=C1 model=cap_mim_m3_1 W=38 L
 C {lab_pin.sym} 420 370 0 1 {name=l85 lab=s7}
 C {lab_pin.sym} 420 430 0 1 {name=l86 lab=VOUT}
 T {3 pF outer Miller: UGF = gm1 / (2 C1) near 20 kHz; bottom plate on VOUT} 460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 400 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 400 0 0 {name=C2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 370 0 1 {name=l87 lab=g}
 C {lab_pin.sym} 840 430 0 1 {name=l88 lab=a}
-T {0.5 pF second-stage Miller; bottom plate on a} 880 380 0 0 0.2 0.2 {}
+T {1.2 pF second-stage Miller; 0.5 pF left the inner loop ringing near 0.1 to 0.2 MHz (gain margin below 0 dB); bottom plate on a} 880 380 0 0 0.2 0.2 {}
 C {capa.sym} 1260 400 0 0 {name=Cw1 m=1 value=60f}
 C {lab_pin.sym} 1260 370 0 1 {name=l89 lab=VOUT}
 C {lab_pin.sym} 1260 430 0 1 {name=l90 lab=VSS}
 T {wire load estimate (C1 bottom plate)} 1300 380 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=Cw2 m=1 value=10f}
+C {capa.sym} 0 600 0 0 {name=Cw2 m=1 value=25f}
 C {lab_pin.sym} 0 570 0 1 {name=l91 lab=a}
 C {lab_pin.sym} 0 630 0 1 {name=l92 lab=VSS}
 T {wire load estimate (C2 bottom plate)} 40 580 0 0 0.2 0.2 {}
