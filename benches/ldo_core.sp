@@ -21,13 +21,13 @@ Ibias host ibd {ibias}
 XMbd ibd ibd 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 XMbm ib_ldo ibd 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
-* enables: running
+* enables: running, comparator high (start-up boost and clamp off)
 Vrdy rdy 0 {voc}
 Vrdyb rdyb 0 0
 Venb enb 0 0
 
 * cells; Vpass senses the pass device's current
-Xldo VPUMP 0 VREF fbg rdy rdyb enb ib_ldo vout_ldo ldo
+Xldo VPUMP 0 VREF fbg rdy rdyb enb ib_ldo rdy vout_ldo ldo
 Vpass vout_ldo VOUT 0
 Xdiv VOUT 0 fb pg pgl divider
 
@@ -38,7 +38,7 @@ Vac ac_in 0 dc 0 ac 1
 
 * load: 1 MOhm, a sink of iload - 1 uA that falls to zero at 0 V, 50 pF
 Rload VOUT 0 {noload > 0.5 ? 1e15 : 1e6}
-Bload VOUT 0 I = {noload > 0.5 ? 0 : iload - 1u} * tanh(max(V(VOUT), 0) / 0.05)
+Bload VOUT 0 I = ({noload > 0.5 ? 0 : iload - 1u}) * tanh(max(V(VOUT), 0) / 0.05)
 Cload VOUT 0 50p
 
 .control
@@ -48,14 +48,26 @@ let iq_ua = (-i(Vvoc) - i(Vpass)) * 1e6
 echo "vout_v = $&vout_v"
 echo "iq_ua = $&iq_ua"
 
-* v(fbg) is 1, so the loop gain is -v(fb) and the margin is the phase of v(fb) at unity
-ac dec 40 1 100meg
-meas ac ugf_hz when vdb(fb)=0 fall=1
-meas ac phase_rad find vp(fb) when vdb(fb)=0 fall=1
-let ugf_khz = ugf_hz * 1e-3
-let pm_deg = phase_rad * 180 / pi
-echo "ugf_khz = $&ugf_khz"
-echo "pm_deg = $&pm_deg"
+* v(fbg) is 1, so the loop gain is -v(fb): the margin is the phase of v(fb) at each unity crossing
+* (a resonance can cross 0 dB again above the first crossing); every crossing's margin is printed
+ac dec 50 1 100meg
+let gain_db = vdb(fb)
+let phase_deg = vp(fb) * 180 / pi
+let points = length(gain_db)
+let crossings = 0
+let k = 1
+while k < points
+  if (gain_db[k-1] >= 0 & gain_db[k] < 0) | (gain_db[k-1] < 0 & gain_db[k] >= 0)
+    let share = gain_db[k-1] / (gain_db[k-1] - gain_db[k])
+    let pm_deg = phase_deg[k-1] + share * (phase_deg[k] - phase_deg[k-1])
+    let ugf_khz = (frequency[k-1] + share * (frequency[k] - frequency[k-1])) / 1k
+    echo "pm_deg = $&pm_deg"
+    echo "ugf_khz = $&ugf_khz"
+    let crossings = crossings + 1
+  end
+  let k = k + 1
+end
+echo "unity_crossings = $&crossings"
 .endc
 
 .end

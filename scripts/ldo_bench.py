@@ -31,8 +31,11 @@ def environment(name):
 
 
 def figures(text):
-    """name = value lines of an ngspice log, the last of each name."""
-    return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
+    """name = value lines of an ngspice log, every value of each name in order."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found.setdefault(name.lower(), []).append(float(value))
+    return found
 
 
 def simulate(deck_text, folder, stem):
@@ -65,7 +68,7 @@ ren host_en en 10k
 vhost host_rail 0 1.2
 ibias host_rail ibias {{ibias}}
 xfront vin 0 en ibias vpump en_i enb vpump vpump vpump front
-ifit vpump 0 {{ifit}}
+bfit vpump 0 i = {{ifit}} * tanh(max(v(vpump), 0) / 0.05)
 .ic v(vpump)={start:.3f} v(xfront.xboost.r2)={1.9 * vdd:.3f}
 .control
 set num_threads=1
@@ -117,7 +120,8 @@ def main(argv):
     if missing:
         raise BenchError(f"{core.name} printed no {', '.join(missing)}")
     for name in wanted:
-        print(f"{name} = {found[name]:.6g}")
+        for value in found[name]:
+            print(f"{name} = {value:.6g}")
     return 0
 
 
