@@ -132,7 +132,7 @@ C {lab_pin.sym} -20 640 0 0 {name=l50 lab=cmpb}
 C {lab_pin.sym} 20 670 0 1 {name=l51 lab=sb}
 C {lab_pin.sym} 20 640 0 1 {name=l52 lab=VSS}
 T {slew boost on while VOUT is under the PGOOD threshold} 60 630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 640 0 0 {name=MBK L=8 W=6.72 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 640 0 0 {name=MBK L=8 W=3.36 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 720 610 0 1 {name=l53 lab=sb}
 C {lab_pin.sym} 680 640 0 0 {name=l54 lab=nb}
 C {lab_pin.sym} 720 670 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 720 640 0 1 {name=l56 lab=VSS}
-T {boost, eight tail units: 0.8 uA, VOUT ramps at 0.08 V/us instead of 0.016} 760 630 0 0 0.15 0.15 {}
+T {boost, four tail units: 0.4 uA, VOUT ramps near 0.05 V/us instead of 0.016; more overshoots at no load} 760 630 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 640 0 0 {name=MCS L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1380 640 0 0 {name=l58 lab=cmp}
 C {lab_pin.sym} 1420 670 0 1 {name=l59 lab=cl}
 C {lab_pin.sym} 1420 640 0 1 {name=l60 lab=VPUMP}
 T {clamp switch, on until cmp rises} 1460 630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCL L=1 W=0.9 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCL L=1 W=0.45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l61 lab=cl}
 C {lab_pin.sym} -20 800 0 0 {name=l62 lab=g}
 C {lab_pin.sym} 20 830 0 1 {name=l63 lab=g}
 C {lab_pin.sym} 20 800 0 1 {name=l64 lab=VPUMP}
-T {clamp: g held a diode drop under VPUMP, pass limited near 8 uA while starting, g rides VPUMP} 60 790 0 0 0.15 0.15 {}
+T {clamp: g rides a diode drop under VPUMP while starting, so the pump recovering after the first load does not overdrive the pass device} 60 790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=MEN L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
