@@ -25,7 +25,7 @@ vsense vpump vload 0
 iload vload 0 pwl(0 0 {t_load} 0 {t_load+1u} 3.3u)
 
 .tran 5n {t_stop}
-.save v(vpump) v(vin) v(c1) v(c2) v(xfront.xboost.r2) i(vsense)
+.save v(vpump) v(vin) v(xfront.xpump.f1) v(xfront.xpump.f2) v(xfront.c1) v(xfront.c2) v(xfront.xboost.r2) i(vsense)
 .save @m.xfront.xpump.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xfront.xpump.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xfront.xpump.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -47,40 +47,40 @@ let q_rev_n1 = -1e9
 let q_rev_n2 = -1e9
 
 * settled window, 30 to 40 us, about ten clock cycles
-meas tran c1_pp pp v(c1) from=30u to=40u
-meas tran c2_pp pp v(c2) from=30u to=40u
+meas tran c1_pp pp v(xfront.c1) from=30u to=40u
+meas tran c2_pp pp v(xfront.c2) from=30u to=40u
 meas tran r2_v avg v(xfront.xboost.r2) from=30u to=40u
 meas tran vpump_v avg v(vpump) from=30u to=40u
 meas tran q_load integ i(vsense) from=30u to=40u
 
-* reverse charge: id is positive into the drain (f1, f2); the PMOS pass it backward when negative, the NMOS when positive
-let ip1 = @m.xfront.xpump.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let ip2 = @m.xfront.xpump.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
-let in1 = @m.xfront.xpump.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
-let in2 = @m.xfront.xpump.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
-let rp1 = (abs(ip1) - ip1) / 2
-let rp2 = (abs(ip2) - ip2) / 2
-let rn1 = (abs(in1) + in1) / 2
-let rn2 = (abs(in2) + in2) / 2
+* reverse charge: [id] is a magnitude, so the direction comes from the flying node against VPUMP and VIN
+let ip1 = abs(@m.xfront.xpump.xmp1.msky130_fd_pr__pfet_01v8_lvt[id])
+let ip2 = abs(@m.xfront.xpump.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
+let in1 = abs(@m.xfront.xpump.xmn1.msky130_fd_pr__nfet_01v8_lvt[id])
+let in2 = abs(@m.xfront.xpump.xmn2.msky130_fd_pr__nfet_01v8_lvt[id])
+let rp1 = ip1 * (v(xfront.xpump.f1) lt v(vpump))
+let rp2 = ip2 * (v(xfront.xpump.f2) lt v(vpump))
+let rn1 = in1 * (v(xfront.xpump.f1) gt v(vin))
+let rn2 = in2 * (v(xfront.xpump.f2) gt v(vin))
 meas tran q_rev_p1 integ rp1 from=30u to=40u
 meas tran q_rev_p2 integ rp2 from=30u to=40u
 meas tran q_rev_n1 integ rn1 from=30u to=40u
 meas tran q_rev_n2 integ rn2 from=30u to=40u
 
 * stop with an error when any figure kept its marker
-let marks = (c1_pp < -1e8) + (c2_pp < -1e8) + (r2_v < -1e8) + (vpump_v < -1e8) + (q_load < -1e8)
-let marks = marks + (q_rev_p1 < -1e8) + (q_rev_p2 < -1e8) + (q_rev_n1 < -1e8) + (q_rev_n2 < -1e8)
-if marks > 0
+let marks = (c1_pp lt -1e8) + (c2_pp lt -1e8) + (r2_v lt -1e8) + (vpump_v lt -1e8) + (q_load lt -1e8)
+let marks = marks + (q_rev_p1 lt -1e8) + (q_rev_p2 lt -1e8) + (q_rev_n1 lt -1e8) + (q_rev_n2 lt -1e8)
+if marks gt 0
   echo "boost: a measurement failed"
   quit 1
 end
-if q_load <= 0
+if q_load le 0
   echo "boost: no load charge in the window"
   quit 1
 end
 
 let c_swing_v = c1_pp
-if c2_pp < c1_pp
+if c2_pp lt c1_pp
   let c_swing_v = c2_pp
 end
 let reverse_pct = 100 * (q_rev_p1 + q_rev_p2 + q_rev_n1 + q_rev_n2) / q_load

@@ -1,7 +1,7 @@
 ldo loop and DC operating point
 * measures the LDO loop gain, broken at the error amplifier's fb input (1 GH in series, 1 F from the AC source)
 * VPUMP from a Thevenin source {voc} behind {rout} into a 30 pF plain capacitor; divider cell; load {iload} (noload=1 leaves the divider only)
-* prints pm_deg (deg), ugf_khz (kHz), vout_v (V, DC), iq_ua (uA, the amplifier's own VPUMP current)
+* prints pm_deg and ugf_khz at every unity crossing (deg, kHz), vout_v (V, DC), iq_ua (uA, the amplifier's own VPUMP current), tail_vds_v (V)
 
 .param vdd=0.575 vref=0.5 ibias=100e-9 iload=2e-6
 .param voc=1.6 rout=50k noload=0
@@ -47,6 +47,8 @@ let vout_v = v(VOUT)
 let iq_ua = (-i(Vvoc) - i(Vpass)) * 1e6
 echo "vout_v = $&vout_v"
 echo "iq_ua = $&iq_ua"
+let tail_vds_v = v(Xldo.tail)
+echo "tail_vds_v = $&tail_vds_v"
 
 * v(fbg) is 1, so the loop gain is -v(fb): the margin is the phase of v(fb) at each unity crossing
 * (a resonance can cross 0 dB again above the first crossing); every crossing's margin is printed

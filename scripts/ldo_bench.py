@@ -77,16 +77,19 @@ foreach load {loads}
   reset
   tran 5n {SETTLE + WINDOW:g} uic
   meas tran vmean avg v(vpump) from={SETTLE:g} to={SETTLE + WINDOW:g}
-  echo "point = $load $&vmean"
+  meas tran vlow min v(vpump) from={SETTLE:g} to={SETTLE + WINDOW:g}
+  echo "point = $load $&vmean $&vlow"
 end
 .endc
 .end
 """
     text = simulate(deck, folder, "pump_fit")
-    points = [(float(load), float(volts)) for load, volts in re.findall(r"^point = (\S+) (\S+)\s*$", text, re.M)]
-    if len(points) != len(FIT_LOADS):
-        raise BenchError(f"the pump fit printed {len(points)} of {len(FIT_LOADS)} load points")
-    return points
+    rows = re.findall(r"^point = (\S+) (\S+) (\S+)\s*$", text, re.M)
+    if len(rows) != len(FIT_LOADS):
+        raise BenchError(f"the pump fit printed {len(rows)} of {len(FIT_LOADS)} load points")
+    points = [(float(load), float(mean)) for load, mean, _ in rows]
+    lowest = float(rows[-1][2])
+    return points, lowest
 
 
 def ldo_deck(header, netlist, core, voc, rout):
@@ -107,15 +110,16 @@ def main(argv):
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
 
-    points = pump_points(header, netlist, folder, vdd)
+    points, lowest = pump_points(header, netlist, folder, vdd)
     voc, rout = fit(points)
+    print(f"vpump_min_8u3_v = {lowest:.5g}")
     print(f"pump_voc_fit_v = {voc:.5g}")
     print(f"pump_rout_fit_kohm = {rout / 1e3:.5g}")
 
     core = ROOT / "benches" / "ldo_core.sp"
     text = simulate(ldo_deck(header, netlist, core, voc, rout), folder, core.stem)
     found = figures(text)
-    wanted = ("pm_deg", "ugf_khz", "vout_v") if argv[1] == "ac" else ("vout_v",)
+    wanted = ("pm_deg", "ugf_khz", "vout_v") if argv[1] == "ac" else ("vout_v", "tail_vds_v", "iq_ua")
     missing = [name for name in wanted if name not in found]
     if missing:
         raise BenchError(f"{core.name} printed no {', '.join(missing)}")

@@ -14,11 +14,12 @@ C {ipin.sym} -600 -330 0 0 {name=p6 lab=nb}
 C {opin.sym} -600 -300 0 0 {name=p7 lab=c1}
 C {opin.sym} -600 -270 0 0 {name=p8 lab=c2}
 T {The doubler flying nodes d1, d2 swing VIN to 2 VIN and refill the rail r2 through MPD1, MPD2.} -600 -200 0 0 0.25 0.25 {}
-T {A level shifter on r2 turns the VIN-level pulses na, nb into q1, q2 (0 to r2); it latches while both are low.} -600 -160 0 0 0.25 0.25 {}
-T {MPS1, MPS2 are cut by their own pulse, so the pull-downs see little contention at ss and 0 C.} -600 -120 0 0 0.25 0.25 {}
-T {Each driver is a plain inverter on r2 driven by q: at mid-swing both devices have only VIN of drive,} -600 -80 0 0 0.25 0.25 {}
-T {so shoot-through stays small and c1 falls as c2 rises. No 0-to-VIN signal drives a PMOS that must stay off.} -600 -40 0 0 0.25 0.25 {}
-T {Parked (na, nb, b1, b2 at VIN): r2 near VIN, MPS off, q1 = q2 = 0, c1 = c2 = r2; only NMOS stand off VIN.} -600 0 0 0 0.25 0.25 {}
+T {Refill: PMOS from VIN, gate g1 low only while nb and q1 are both high, inside the b1-low window.} -600 -160 0 0 0.25 0.25 {}
+T {g1 is pulled up from d1 itself, so it tracks d1 above VIN and MPR1 never conducts backward.} -600 -120 0 0 0.25 0.25 {}
+T {A cross-coupled NMOS refill would see only VIN less the droop of d2, and stalls under load at ss, 0 C.} -600 -80 0 0 0.25 0.25 {}
+T {A level shifter on r2 turns the VIN-level pulses na, nb into q1, q2 (0 to r2); it latches while both are low.} -600 -40 0 0 0.25 0.25 {}
+T {Each driver is a plain inverter on r2 driven by q, so c1 falls as c2 rises.} -600 0 0 0 0.25 0.25 {}
+T {Parked (na, nb, b1, b2 at VIN): q1 = q2 = 0 opens the g stacks; r2, d1, d2 settle near VIN; only NMOS stand off VIN.} -600 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=CB1 model=cap_mim_m3_1 W=162.6 L=162.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -430 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} 300 -370 0 1 {name=l2 lab=b1}
@@ -35,25 +36,25 @@ C {capa.sym} 1980 -400 0 0 {name=Cw2 value=1.06p}
 C {lab_pin.sym} 1980 -430 0 1 {name=l7 lab=b2}
 C {lab_pin.sym} 1980 -370 0 1 {name=l8 lab=VSS}
 T {wire load estimate, bottom plate 2 %} 2040 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -140 0 0 {name=MND1 L=0.35 W=160 nf=16 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -140 0 0 {name=MPR1 L=0.35 W=120 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -170 0 1 {name=l9 lab=d1}
-C {lab_pin.sym} 280 -140 0 0 {name=l10 lab=d2}
-C {lab_pin.sym} 320 -110 0 1 {name=l11 lab=VIN}
-C {lab_pin.sym} 320 -140 0 1 {name=l12 lab=VIN}
-T {refill switch, Vgs = VIN: wide for the ss, 0 C refill; body on VIN in its own p-well} 360 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 -140 0 0 {name=MND2 L=0.35 W=160 nf=16 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -170 0 1 {name=l9 lab=VIN}
+C {lab_pin.sym} 280 -140 0 0 {name=l10 lab=g1}
+C {lab_pin.sym} 320 -110 0 1 {name=l11 lab=d1}
+C {lab_pin.sym} 320 -140 0 1 {name=l12 lab=d1}
+T {120 um: refill at Vsg = VIN, 24 uA within the window at ss, 0 C; n-well on d1, the higher terminal} 360 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -140 0 0 {name=MPR2 L=0.35 W=120 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 880 -170 0 1 {name=l13 lab=d2}
-C {lab_pin.sym} 840 -140 0 0 {name=l14 lab=d1}
-C {lab_pin.sym} 880 -110 0 1 {name=l15 lab=VIN}
-C {lab_pin.sym} 880 -140 0 1 {name=l16 lab=VIN}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 -170 0 1 {name=l13 lab=VIN}
+C {lab_pin.sym} 840 -140 0 0 {name=l14 lab=g2}
+C {lab_pin.sym} 880 -110 0 1 {name=l15 lab=d2}
+C {lab_pin.sym} 880 -140 0 1 {name=l16 lab=d2}
 T {} 920 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -140 0 0 {name=MPD1 L=0.35 W=60 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -140 0 0 {name=MPD1 L=0.35 W=180 nf=18 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -61,8 +62,8 @@ C {lab_pin.sym} 1440 -170 0 1 {name=l17 lab=r2}
 C {lab_pin.sym} 1400 -140 0 0 {name=l18 lab=d2}
 C {lab_pin.sym} 1440 -110 0 1 {name=l19 lab=d1}
 C {lab_pin.sym} 1440 -140 0 1 {name=l20 lab=r2}
-T {rail switch, Vsg = VIN} 1480 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -140 0 0 {name=MPD2 L=0.35 W=60 nf=6 mult=1
+T {180 um: rail switch, Vsg = VIN less the droop of d2, 11 uA at ss, 0 C} 1480 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -140 0 0 {name=MPD2 L=0.35 W=180 nf=18 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -71,117 +72,179 @@ C {lab_pin.sym} 1960 -140 0 0 {name=l22 lab=d1}
 C {lab_pin.sym} 2000 -110 0 1 {name=l23 lab=d2}
 C {lab_pin.sym} 2000 -140 0 1 {name=l24 lab=r2}
 T {} 2040 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 120 0 0 {name=MNG1 L=0.35 W=20 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 120 0 0 {name=MPU1 L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 90 0 1 {name=l25 lab=d1}
+C {lab_pin.sym} 280 120 0 0 {name=l26 lab=nb}
+C {lab_pin.sym} 320 150 0 1 {name=l27 lab=g1}
+C {lab_pin.sym} 320 120 0 1 {name=l28 lab=d1}
+T {g1 pull-up from d1: off while nb is high and d1 is at VIN} 360 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 120 0 0 {name=MNU1 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 90 0 1 {name=l25 lab=q1}
-C {lab_pin.sym} 280 120 0 0 {name=l26 lab=na}
-C {lab_pin.sym} 320 150 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 320 120 0 1 {name=l28 lab=VSS}
-T {20 um: at VIN drive beats the cut MPS about 3 to 1 at ss, 0 C} 360 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 120 0 0 {name=MPS1 L=0.35 W=1 nf=1 mult=1
+C {lab_pin.sym} 880 90 0 1 {name=l29 lab=g1}
+C {lab_pin.sym} 840 120 0 0 {name=l30 lab=nb}
+C {lab_pin.sym} 880 150 0 1 {name=l31 lab=h1}
+C {lab_pin.sym} 880 120 0 1 {name=l32 lab=VSS}
+T {g1 pull-down, stacked with q1 so that it is open when parked} 920 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 120 0 0 {name=MNV1 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 880 90 0 1 {name=l29 lab=x1}
-C {lab_pin.sym} 840 120 0 0 {name=l30 lab=na}
-C {lab_pin.sym} 880 150 0 1 {name=l31 lab=q1}
-C {lab_pin.sym} 880 120 0 1 {name=l32 lab=r2}
-T {cut while na is high; off when parked (gate VIN, source r2 near VIN)} 920 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 120 0 0 {name=MPL1 L=0.35 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1440 90 0 1 {name=l33 lab=r2}
-C {lab_pin.sym} 1400 120 0 0 {name=l34 lab=q2}
-C {lab_pin.sym} 1440 150 0 1 {name=l35 lab=x1}
-C {lab_pin.sym} 1440 120 0 1 {name=l36 lab=r2}
-T {latch pull-up, holds q1 between pulses; 1 and 2 um so q1 rises as q2 falls and c1, c2 cross at mid-swing} 1480 60 0 0 0.2 0.2 {}
-C {capa.sym} 1980 120 0 0 {name=Cw5 value=5f}
-C {lab_pin.sym} 1980 90 0 1 {name=l37 lab=q1}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 90 0 1 {name=l33 lab=h1}
+C {lab_pin.sym} 1400 120 0 0 {name=l34 lab=q1}
+C {lab_pin.sym} 1440 150 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1440 120 0 1 {name=l36 lab=VSS}
+T {} 1480 60 0 0 0.2 0.2 {}
+C {capa.sym} 1980 120 0 0 {name=Cw8 value=5f}
+C {lab_pin.sym} 1980 90 0 1 {name=l37 lab=g1}
 C {lab_pin.sym} 1980 150 0 1 {name=l38 lab=VSS}
 T {wire load estimate} 2040 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 380 0 0 {name=MNG2 L=0.35 W=20 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 380 0 0 {name=MPU2 L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 350 0 1 {name=l39 lab=d2}
+C {lab_pin.sym} 280 380 0 0 {name=l40 lab=na}
+C {lab_pin.sym} 320 410 0 1 {name=l41 lab=g2}
+C {lab_pin.sym} 320 380 0 1 {name=l42 lab=d2}
+T {} 360 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 380 0 0 {name=MNU2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 350 0 1 {name=l39 lab=q2}
-C {lab_pin.sym} 280 380 0 0 {name=l40 lab=nb}
-C {lab_pin.sym} 320 410 0 1 {name=l41 lab=VSS}
-C {lab_pin.sym} 320 380 0 1 {name=l42 lab=VSS}
-T {} 360 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 380 0 0 {name=MPS2 L=0.35 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 880 350 0 1 {name=l43 lab=x2}
-C {lab_pin.sym} 840 380 0 0 {name=l44 lab=nb}
-C {lab_pin.sym} 880 410 0 1 {name=l45 lab=q2}
-C {lab_pin.sym} 880 380 0 1 {name=l46 lab=r2}
+C {lab_pin.sym} 880 350 0 1 {name=l43 lab=g2}
+C {lab_pin.sym} 840 380 0 0 {name=l44 lab=na}
+C {lab_pin.sym} 880 410 0 1 {name=l45 lab=h2}
+C {lab_pin.sym} 880 380 0 1 {name=l46 lab=VSS}
 T {} 920 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 380 0 0 {name=MPL2 L=0.35 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 380 0 0 {name=MNV2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1440 350 0 1 {name=l47 lab=r2}
-C {lab_pin.sym} 1400 380 0 0 {name=l48 lab=q1}
-C {lab_pin.sym} 1440 410 0 1 {name=l49 lab=x2}
-C {lab_pin.sym} 1440 380 0 1 {name=l50 lab=r2}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 350 0 1 {name=l47 lab=h2}
+C {lab_pin.sym} 1400 380 0 0 {name=l48 lab=q2}
+C {lab_pin.sym} 1440 410 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} 1440 380 0 1 {name=l50 lab=VSS}
 T {} 1480 320 0 0 0.2 0.2 {}
-C {capa.sym} 1980 380 0 0 {name=Cw6 value=5f}
-C {lab_pin.sym} 1980 350 0 1 {name=l51 lab=q2}
+C {capa.sym} 1980 380 0 0 {name=Cw9 value=5f}
+C {lab_pin.sym} 1980 350 0 1 {name=l51 lab=g2}
 C {lab_pin.sym} 1980 410 0 1 {name=l52 lab=VSS}
 T {wire load estimate} 2040 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 640 0 0 {name=MPC1 L=0.35 W=20 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 610 0 1 {name=l53 lab=r2}
-C {lab_pin.sym} 280 640 0 0 {name=l54 lab=q1}
-C {lab_pin.sym} 320 670 0 1 {name=l55 lab=c1}
-C {lab_pin.sym} 320 640 0 1 {name=l56 lab=r2}
-T {driver pull-up, Vsg = 2 VIN} 360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 640 0 0 {name=MNC1 L=0.35 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 640 0 0 {name=MNG1 L=0.35 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 880 610 0 1 {name=l57 lab=c1}
-C {lab_pin.sym} 840 640 0 0 {name=l58 lab=q1}
-C {lab_pin.sym} 880 670 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 880 640 0 1 {name=l60 lab=VSS}
-T {driver pull-down, Vgs = 2 VIN} 920 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 640 0 0 {name=MPC2 L=0.35 W=20 nf=2 mult=1
+C {lab_pin.sym} 320 610 0 1 {name=l53 lab=q1}
+C {lab_pin.sym} 280 640 0 0 {name=l54 lab=na}
+C {lab_pin.sym} 320 670 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 320 640 0 1 {name=l56 lab=VSS}
+T {20 um: at VIN drive beats the cut MPS about 3 to 1 at ss, 0 C} 360 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 640 0 0 {name=MPS1 L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 610 0 1 {name=l57 lab=x1}
+C {lab_pin.sym} 840 640 0 0 {name=l58 lab=na}
+C {lab_pin.sym} 880 670 0 1 {name=l59 lab=q1}
+C {lab_pin.sym} 880 640 0 1 {name=l60 lab=r2}
+T {cut while na is high; off when parked (gate VIN, source r2 near VIN)} 920 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 640 0 0 {name=MPL1 L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1440 610 0 1 {name=l61 lab=r2}
 C {lab_pin.sym} 1400 640 0 0 {name=l62 lab=q2}
-C {lab_pin.sym} 1440 670 0 1 {name=l63 lab=c2}
+C {lab_pin.sym} 1440 670 0 1 {name=l63 lab=x1}
 C {lab_pin.sym} 1440 640 0 1 {name=l64 lab=r2}
-T {} 1480 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 640 0 0 {name=MNC2 L=0.35 W=10 nf=1 mult=1
+T {latch pull-up, holds q1 between pulses} 1480 580 0 0 0.2 0.2 {}
+C {capa.sym} 1980 640 0 0 {name=Cw5 value=5f}
+C {lab_pin.sym} 1980 610 0 1 {name=l65 lab=q1}
+C {lab_pin.sym} 1980 670 0 1 {name=l66 lab=VSS}
+T {wire load estimate} 2040 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=MNG2 L=0.35 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2000 610 0 1 {name=l65 lab=c2}
-C {lab_pin.sym} 1960 640 0 0 {name=l66 lab=q2}
-C {lab_pin.sym} 2000 670 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 2000 640 0 1 {name=l68 lab=VSS}
-T {} 2040 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=CR2 model=cap_mim_m3_1 W=99.85 L=99.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 870 0 1 {name=l69 lab=r2}
-C {lab_pin.sym} 300 930 0 1 {name=l70 lab=VSS}
-T {rail reservoir; bottom plate on VSS} 360 840 0 0 0.2 0.2 {}
-C {capa.sym} 860 900 0 0 {name=Cw3 value=20f}
-C {lab_pin.sym} 860 870 0 1 {name=l71 lab=d1}
-C {lab_pin.sym} 860 930 0 1 {name=l72 lab=VSS}
-T {wire load estimate} 920 840 0 0 0.2 0.2 {}
-C {capa.sym} 1420 900 0 0 {name=Cw4 value=20f}
-C {lab_pin.sym} 1420 870 0 1 {name=l73 lab=d2}
-C {lab_pin.sym} 1420 930 0 1 {name=l74 lab=VSS}
-T {wire load estimate} 1480 840 0 0 0.2 0.2 {}
-C {capa.sym} 1980 900 0 0 {name=Cw7 value=20f}
-C {lab_pin.sym} 1980 870 0 1 {name=l75 lab=r2}
-C {lab_pin.sym} 1980 930 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 320 870 0 1 {name=l67 lab=q2}
+C {lab_pin.sym} 280 900 0 0 {name=l68 lab=nb}
+C {lab_pin.sym} 320 930 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} 320 900 0 1 {name=l70 lab=VSS}
+T {} 360 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 900 0 0 {name=MPS2 L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 870 0 1 {name=l71 lab=x2}
+C {lab_pin.sym} 840 900 0 0 {name=l72 lab=nb}
+C {lab_pin.sym} 880 930 0 1 {name=l73 lab=q2}
+C {lab_pin.sym} 880 900 0 1 {name=l74 lab=r2}
+T {} 920 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 900 0 0 {name=MPL2 L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 870 0 1 {name=l75 lab=r2}
+C {lab_pin.sym} 1400 900 0 0 {name=l76 lab=q1}
+C {lab_pin.sym} 1440 930 0 1 {name=l77 lab=x2}
+C {lab_pin.sym} 1440 900 0 1 {name=l78 lab=r2}
+T {} 1480 840 0 0 0.2 0.2 {}
+C {capa.sym} 1980 900 0 0 {name=Cw6 value=5f}
+C {lab_pin.sym} 1980 870 0 1 {name=l79 lab=q2}
+C {lab_pin.sym} 1980 930 0 1 {name=l80 lab=VSS}
 T {wire load estimate} 2040 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1160 0 0 {name=MPC1 L=0.35 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1130 0 1 {name=l81 lab=r2}
+C {lab_pin.sym} 280 1160 0 0 {name=l82 lab=q1}
+C {lab_pin.sym} 320 1190 0 1 {name=l83 lab=c1}
+C {lab_pin.sym} 320 1160 0 1 {name=l84 lab=r2}
+T {driver pull-up, Vsg = 2 VIN} 360 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1160 0 0 {name=MNC1 L=0.35 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 1130 0 1 {name=l85 lab=c1}
+C {lab_pin.sym} 840 1160 0 0 {name=l86 lab=q1}
+C {lab_pin.sym} 880 1190 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 880 1160 0 1 {name=l88 lab=VSS}
+T {driver pull-down, Vgs = 2 VIN} 920 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1160 0 0 {name=MPC2 L=0.35 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 1130 0 1 {name=l89 lab=r2}
+C {lab_pin.sym} 1400 1160 0 0 {name=l90 lab=q2}
+C {lab_pin.sym} 1440 1190 0 1 {name=l91 lab=c2}
+C {lab_pin.sym} 1440 1160 0 1 {name=l92 lab=r2}
+T {} 1480 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 1160 0 0 {name=MNC2 L=0.35 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2000 1130 0 1 {name=l93 lab=c2}
+C {lab_pin.sym} 1960 1160 0 0 {name=l94 lab=q2}
+C {lab_pin.sym} 2000 1190 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 2000 1160 0 1 {name=l96 lab=VSS}
+T {} 2040 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1420 0 0 {name=CR2 model=cap_mim_m3_1 W=99.85 L=99.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 1390 0 1 {name=l97 lab=r2}
+C {lab_pin.sym} 300 1450 0 1 {name=l98 lab=VSS}
+T {rail reservoir; bottom plate on VSS} 360 1360 0 0 0.2 0.2 {}
+C {capa.sym} 860 1420 0 0 {name=Cw3 value=20f}
+C {lab_pin.sym} 860 1390 0 1 {name=l99 lab=d1}
+C {lab_pin.sym} 860 1450 0 1 {name=l100 lab=VSS}
+T {wire load estimate} 920 1360 0 0 0.2 0.2 {}
+C {capa.sym} 1420 1420 0 0 {name=Cw4 value=20f}
+C {lab_pin.sym} 1420 1390 0 1 {name=l101 lab=d2}
+C {lab_pin.sym} 1420 1450 0 1 {name=l102 lab=VSS}
+T {wire load estimate} 1480 1360 0 0 0.2 0.2 {}
+C {capa.sym} 1980 1420 0 0 {name=Cw7 value=20f}
+C {lab_pin.sym} 1980 1390 0 1 {name=l103 lab=r2}
+C {lab_pin.sym} 1980 1450 0 1 {name=l104 lab=VSS}
+T {wire load estimate} 2040 1360 0 0 0.2 0.2 {}

@@ -214,7 +214,7 @@ C {lab_pin.sym} 880 870 0 1 {name=l85 lab=pg1b1}
 C {lab_pin.sym} 840 900 0 0 {name=l86 lab=pha}
 C {lab_pin.sym} 880 930 0 1 {name=l87 lab=vssv}
 C {lab_pin.sym} 880 900 0 1 {name=l88 lab=VSS}
-T {PMOS-gate chain, taper 4} 920 840 0 0 0.2 0.2 {}
+T {PMOS-gate chain, taper 3 to the 192 um pull-up} 920 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 900 0 0 {name=MPP1B1 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1400 900 0 0 {name=l90 lab=pha}
 C {lab_pin.sym} 1440 930 0 1 {name=l91 lab=pg1b1}
 C {lab_pin.sym} 1440 900 0 1 {name=l92 lab=VIN}
 T {} 1480 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 900 0 0 {name=MNP2B1 L=0.35 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 900 0 0 {name=MNP2B1 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 1960 900 0 0 {name=l94 lab=pg1b1}
 C {lab_pin.sym} 2000 930 0 1 {name=l95 lab=vssv}
 C {lab_pin.sym} 2000 900 0 1 {name=l96 lab=VSS}
 T {} 2040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1160 0 0 {name=MPP2B1 L=0.35 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1160 0 0 {name=MPP2B1 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 280 1160 0 0 {name=l98 lab=pg1b1}
 C {lab_pin.sym} 320 1190 0 1 {name=l99 lab=pg2b1}
 C {lab_pin.sym} 320 1160 0 1 {name=l100 lab=VIN}
 T {} 360 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1160 0 0 {name=MNP3B1 L=0.35 W=16 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1160 0 0 {name=MNP3B1 L=0.35 W=64 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 1400 1420 0 0 {name=l122 lab=ng1b1}
 C {lab_pin.sym} 1440 1450 0 1 {name=l123 lab=ngb1}
 C {lab_pin.sym} 1440 1420 0 1 {name=l124 lab=VIN}
 T {} 1480 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1420 0 0 {name=MPOB1 L=0.35 W=24 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1420 0 0 {name=MPOB1 L=0.35 W=192 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 2000 1390 0 1 {name=l125 lab=VIN}
 C {lab_pin.sym} 1960 1420 0 0 {name=l126 lab=pgb1}
 C {lab_pin.sym} 2000 1450 0 1 {name=l127 lab=b1}
 C {lab_pin.sym} 2000 1420 0 1 {name=l128 lab=VIN}
-T {24 um: booster plate edge about 10 ns at tt} 2040 1360 0 0 0.2 0.2 {}
+T {192 um: carries the 2 VIN rail current into CB at Vsg = VIN; b sags under 70 mV at 8.3 uA, ss, 0 C} 2040 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1680 0 0 {name=MNOB1 L=0.35 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -448,7 +448,7 @@ C {lab_pin.sym} 2000 2430 0 1 {name=l189 lab=pg1b2}
 C {lab_pin.sym} 1960 2460 0 0 {name=l190 lab=phb}
 C {lab_pin.sym} 2000 2490 0 1 {name=l191 lab=vssv}
 C {lab_pin.sym} 2000 2460 0 1 {name=l192 lab=VSS}
-T {PMOS-gate chain, taper 4} 2040 2400 0 0 0.2 0.2 {}
+T {PMOS-gate chain, taper 3 to the 192 um pull-up} 2040 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2720 0 0 {name=MPP1B2 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -458,7 +458,7 @@ C {lab_pin.sym} 280 2720 0 0 {name=l194 lab=phb}
 C {lab_pin.sym} 320 2750 0 1 {name=l195 lab=pg1b2}
 C {lab_pin.sym} 320 2720 0 1 {name=l196 lab=VIN}
 T {} 360 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 2720 0 0 {name=MNP2B2 L=0.35 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 2720 0 0 {name=MNP2B2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -467,7 +467,7 @@ C {lab_pin.sym} 840 2720 0 0 {name=l198 lab=pg1b2}
 C {lab_pin.sym} 880 2750 0 1 {name=l199 lab=vssv}
 C {lab_pin.sym} 880 2720 0 1 {name=l200 lab=VSS}
 T {} 920 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2720 0 0 {name=MPP2B2 L=0.35 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2720 0 0 {name=MPP2B2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -476,7 +476,7 @@ C {lab_pin.sym} 1400 2720 0 0 {name=l202 lab=pg1b2}
 C {lab_pin.sym} 1440 2750 0 1 {name=l203 lab=pg2b2}
 C {lab_pin.sym} 1440 2720 0 1 {name=l204 lab=VIN}
 T {} 1480 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 2720 0 0 {name=MNP3B2 L=0.35 W=16 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 2720 0 0 {name=MNP3B2 L=0.35 W=64 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -530,7 +530,7 @@ C {lab_pin.sym} 280 3240 0 0 {name=l226 lab=ng1b2}
 C {lab_pin.sym} 320 3270 0 1 {name=l227 lab=ngb2}
 C {lab_pin.sym} 320 3240 0 1 {name=l228 lab=VIN}
 T {} 360 3180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 3240 0 0 {name=MPOB2 L=0.35 W=24 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 3240 0 0 {name=MPOB2 L=0.35 W=192 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -538,7 +538,7 @@ C {lab_pin.sym} 880 3210 0 1 {name=l229 lab=VIN}
 C {lab_pin.sym} 840 3240 0 0 {name=l230 lab=pgb2}
 C {lab_pin.sym} 880 3270 0 1 {name=l231 lab=b2}
 C {lab_pin.sym} 880 3240 0 1 {name=l232 lab=VIN}
-T {24 um: booster plate edge about 10 ns at tt} 920 3180 0 0 0.2 0.2 {}
+T {192 um: carries the 2 VIN rail current into CB at Vsg = VIN; b sags under 70 mV at 8.3 uA, ss, 0 C} 920 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 3240 0 0 {name=MNOB2 L=0.35 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

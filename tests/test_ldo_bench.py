@@ -1,0 +1,43 @@
+"""LDO bench plumbing: figure parsing and deck assembly"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import ldo_bench  # noqa: E402
+
+
+def test_every_crossing_kept_in_order_with_sign():
+    text = "pm_deg = 48.9\nugf_khz = 14\npm_deg = -24.1\nugf_khz = 210\nvout_v = 1.0004\n"
+    found = ldo_bench.figures(text)
+    assert found["pm_deg"] == [48.9, -24.1]
+    assert found["ugf_khz"] == [14.0, 210.0]
+    assert found["vout_v"] == [1.0004]
+
+
+def test_garbled_figure_is_not_read():
+    found = ldo_bench.figures("pm_deg = failed\nvout_v = \n")
+    assert "pm_deg" not in found and "vout_v" not in found
+
+
+def test_header_follows_core_defaults(tmp_path):
+    core = tmp_path / "core.sp"
+    core.write_text("title\n.param iload=2e-6 noload=0\n.lib /kit/models tt\nR1 a 0 1k\n.end\n")
+    deck = ldo_bench.ldo_deck("/run/header.spice", "/run/cells.spice", core, 1.7, 35e3).splitlines()
+    assert deck.index('.include "/run/header.spice"') > deck.index(".param iload=2e-6 noload=0")
+    assert not any(line.startswith(".lib") for line in deck)
+    assert deck[-1] == ".end" or deck[-2] == ".end"
+    assert ".param voc=1.7 rout=35000" in deck
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ldo_bench.BenchError):
+        ldo_bench.main(["ldo_bench.py", "ac"])
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(ldo_bench.BenchError):
+        ldo_bench.main(["ldo_bench.py", "noise"])
