@@ -1,12 +1,12 @@
 pgood thresholds
 * measures the VOUT levels at which the comparator output rises and falls
-* VPUMP from 1.5 V through 50 kOhm and 30 pF, ib_pg {ibias}/2 through an LVT mirror, VOUT ramped 0.8-1.0-0.8 V over 2 x 600 us
+* VPUMP from 2.7 vdd (the pump near its open circuit) through 50 kOhm and 30 pF, ib_pg {ibias}/2 through an LVT mirror, VOUT ramped 0.8-1.0-0.8 V over 2 x 600 us
 * prints vth_rise_v (V), vth_fall_v (V), hyst_mv (mV)
 
 .param vdd=0.575 vref=0.5 ibias=100e-9 iload=2e-6
 
 * pump Thevenin source and reservoir
-Vvoc voc 0 1.5
+Vvoc voc 0 {2.7 * vdd}
 Rout voc VPUMP 50k
 Cres VPUMP 0 30p
 

@@ -143,7 +143,7 @@ C {lab_pin.sym} 280 640 0 0 {name=l54 lab=na}
 C {lab_pin.sym} 320 670 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 320 640 0 1 {name=l56 lab=VSS}
 T {20 um: at VIN drive beats the cut MPS about 3 to 1 at ss, 0 C} 360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 640 0 0 {name=MPS1 L=0.35 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 640 0 0 {name=MPS1 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -151,8 +151,8 @@ C {lab_pin.sym} 880 610 0 1 {name=l57 lab=x1}
 C {lab_pin.sym} 840 640 0 0 {name=l58 lab=na}
 C {lab_pin.sym} 880 670 0 1 {name=l59 lab=q1}
 C {lab_pin.sym} 880 640 0 1 {name=l60 lab=r2}
-T {cut while na is high; off when parked (gate VIN, source r2 near VIN)} 920 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 640 0 0 {name=MPL1 L=0.35 W=2 nf=1 mult=1
+T {4/1 um: cut while na is high; L = 1 since it stands off r2 near VIN when parked (110 nA/um at L = 0.35, ff, 70 C)} 920 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 640 0 0 {name=MPL1 L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 1440 610 0 1 {name=l61 lab=r2}
 C {lab_pin.sym} 1400 640 0 0 {name=l62 lab=q2}
 C {lab_pin.sym} 1440 670 0 1 {name=l63 lab=x1}
 C {lab_pin.sym} 1440 640 0 1 {name=l64 lab=r2}
-T {latch pull-up, holds q1 between pulses} 1480 580 0 0 0.2 0.2 {}
+T {4 um: latch pull-up, holds q1 between pulses and keeps the q edges, so c1, c2 cross near mid-swing} 1480 580 0 0 0.2 0.2 {}
 C {capa.sym} 1980 640 0 0 {name=Cw5 value=5f}
 C {lab_pin.sym} 1980 610 0 1 {name=l65 lab=q1}
 C {lab_pin.sym} 1980 670 0 1 {name=l66 lab=VSS}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 280 900 0 0 {name=l68 lab=nb}
 C {lab_pin.sym} 320 930 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 320 900 0 1 {name=l70 lab=VSS}
 T {} 360 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 900 0 0 {name=MPS2 L=0.35 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 900 0 0 {name=MPS2 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 840 900 0 0 {name=l72 lab=nb}
 C {lab_pin.sym} 880 930 0 1 {name=l73 lab=q2}
 C {lab_pin.sym} 880 900 0 1 {name=l74 lab=r2}
 T {} 920 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 900 0 0 {name=MPL2 L=0.35 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 900 0 0 {name=MPL2 L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
