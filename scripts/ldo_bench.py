@@ -15,7 +15,9 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 
 # pump loads of the fit: 2 uA and 7 uA at VOUT plus 1.3 uA quiescent
 FIT_LOADS = (3.3e-6, 8.3e-6)
-SETTLE = 8e-6
+# the load steps in once the clock chain runs: at ss_cold the chain can't start into 8.3 uA
+LOAD_ON = 10e-6
+SETTLE = 18e-6
 WINDOW = 12e-6
 
 
@@ -68,7 +70,7 @@ ren host_en en 10k
 vhost host_rail 0 1.2
 ibias host_rail ibias {{ibias}}
 xfront vin 0 en ibias vpump en_i enb vpump vpump vpump front
-bfit vpump 0 i = {{ifit}} * tanh(max(v(vpump), 0) / 0.05)
+bfit vpump 0 i = {{ifit}} * (time > {LOAD_ON:g} ? 1 : 0) * tanh(max(v(vpump), 0) / 0.05)
 .ic v(vpump)={start:.3f} v(xfront.xboost.r2)={1.9 * vdd:.3f}
 .control
 set num_threads=1
