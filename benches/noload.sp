@@ -1,9 +1,9 @@
 * sieboost no-load supply current, whole circuit
-* EN high from 5 us, VOUT carries only its 50 pF; VIN fed from the rectifier model; window 60 to 95 us
+* EN high from 5 us, VOUT carries only its 50 pF; VIN fed from the rectifier model; window 80 to 115 us
 * prints ivin_ua (uA, mean VIN pin current), vout_v (V, min and max over the window)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
-.param t_en=5u t_stop=95u
+.param t_en=5u t_stop=115u
 
 * rectifier model
 vrect rect 0 {vdd}
@@ -34,15 +34,15 @@ cpgood pgood 0 0.5p
 set num_threads=1
 run
 
-* settled window, 60 to 95 us: VIN current, and VOUT held steady without a load
-meas tran ivin avg i(vpin) from=60u to=95u
+* settled window, 80 to 115 us: VIN current, and VOUT held steady without a load
+meas tran ivin avg i(vpin) from=80u to=115u
 let ivin_ua = ivin / 1u
 echo "ivin_ua = $&ivin_ua"
-meas tran vout_lo min v(vout) from=60u to=95u
-meas tran vout_hi max v(vout) from=60u to=95u
+meas tran vout_lo min v(vout) from=80u to=115u
+meas tran vout_hi max v(vout) from=80u to=115u
 echo "vout_v = $&vout_lo"
 echo "vout_v = $&vout_hi"
-meas tran vpump_mean avg v(xdut.vpump) from=60u to=95u
+meas tran vpump_mean avg v(xdut.vpump) from=80u to=115u
 echo "vpump_mean_v = $&vpump_mean"
 .endc
 .end

@@ -1,9 +1,9 @@
 * sieboost wake-up, whole circuit
-* EN rises at 5 us with VIN fed from the rectifier model; settled window 60 to 95 us; EN falls at 100 us, run ends at 120 us
+* EN rises at 5 us with VIN fed from the rectifier model; settled window 80 to 115 us; EN falls at 120 us, run ends at 140 us
 * prints t_pgood_us (us), vout_v (V, min and max over the window), eff_pct (%), pgood_glitches (edges), vin_min_v (V)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
-.param t_en=5u t_off=100u t_stop=120u
+.param t_en=5u t_off=120u t_stop=140u
 
 * rectifier model
 vrect rect 0 {vdd}
@@ -42,29 +42,29 @@ meas tran t_pgood when v(pgood)=0.5 rise=1
 let t_pgood_us = (t_pgood - 5u) / 1u
 echo "t_pgood_us = $&t_pgood_us"
 
-* settled window, 60 to 95 us; efficiency over its first 20 us, 20 cycles at 1 MHz
-meas tran vout_lo min v(vout) from=60u to=95u
-meas tran vout_hi max v(vout) from=60u to=95u
+* settled window, 80 to 115 us; efficiency over its first 20 us, 20 cycles at 1 MHz
+meas tran vout_lo min v(vout) from=80u to=115u
+meas tran vout_hi max v(vout) from=80u to=115u
 echo "vout_v = $&vout_lo"
 echo "vout_v = $&vout_hi"
 let pin_w = v(vin_pin) * i(vpin)
 let pout_w = v(vout) * i(vload)
-meas tran pin avg pin_w from=60u to=80u
-meas tran pout avg pout_w from=60u to=80u
+meas tran pin avg pin_w from=80u to=100u
+meas tran pout avg pout_w from=80u to=100u
 let eff_pct = 100 * pout / pin
 echo "eff_pct = $&eff_pct"
-meas tran ivin avg i(vpin) from=60u to=95u
+meas tran ivin avg i(vpin) from=80u to=115u
 let ivin_ua = ivin / 1u
 echo "ivin_ua = $&ivin_ua"
 
 * settling shown by the VPUMP drift across the window
-meas tran vpump_early avg v(xdut.vpump) from=60u to=77.5u
-meas tran vpump_late avg v(xdut.vpump) from=77.5u to=95u
+meas tran vpump_early avg v(xdut.vpump) from=80u to=97.5u
+meas tran vpump_late avg v(xdut.vpump) from=97.5u to=115u
 let vpump_drift_mv = 1000 * (vpump_late - vpump_early)
 echo "vpump_drift_mv = $&vpump_drift_mv"
 
 * VIN pin sag during the start-up inrush
-meas tran vin_lo min v(vin_pin) from=5u to=100u
+meas tran vin_lo min v(vin_pin) from=5u to=120u
 echo "vin_min_v = $&vin_lo"
 
 wrdata wake_wave.txt v(en) v(pgood) v(vout) v(vin_pin) v(xdut.vpump)

@@ -129,88 +129,97 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l49 lab=g}
 C {lab_pin.sym} -20 640 0 0 {name=l50 lab=cmpb}
-C {lab_pin.sym} 20 670 0 1 {name=l51 lab=sb}
+C {lab_pin.sym} 20 670 0 1 {name=l51 lab=sr}
 C {lab_pin.sym} 20 640 0 1 {name=l52 lab=VSS}
 T {slew boost on while VOUT is under the PGOOD threshold} 60 630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 640 0 0 {name=MBK L=8 W=3.36 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 640 0 0 {name=MBR L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 610 0 1 {name=l53 lab=sb}
-C {lab_pin.sym} 680 640 0 0 {name=l54 lab=nb}
-C {lab_pin.sym} 720 670 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 720 610 0 1 {name=l53 lab=sr}
+C {lab_pin.sym} 680 640 0 0 {name=l54 lab=rdy}
+C {lab_pin.sym} 720 670 0 1 {name=l55 lab=sb}
 C {lab_pin.sym} 720 640 0 1 {name=l56 lab=VSS}
-T {boost, four tail units: 0.4 uA, VOUT ramps near 0.05 V/us instead of 0.016; more overshoots at no load} 760 630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 640 0 0 {name=MCS L=0.5 W=2 nf=1 mult=1
+T {boost off at once when rdy falls, before cmp and the tail bias follow} 760 630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 640 0 0 {name=MBK L=8 W=3.36 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 610 0 1 {name=l57 lab=sb}
+C {lab_pin.sym} 1380 640 0 0 {name=l58 lab=nb}
+C {lab_pin.sym} 1420 670 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1420 640 0 1 {name=l60 lab=VSS}
+T {boost, four tail units: 0.4 uA, VOUT ramps near 0.05 V/us instead of 0.016; more overshoots at no load} 1460 630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCS L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 610 0 1 {name=l57 lab=VPUMP}
-C {lab_pin.sym} 1380 640 0 0 {name=l58 lab=cmp}
-C {lab_pin.sym} 1420 670 0 1 {name=l59 lab=cl}
-C {lab_pin.sym} 1420 640 0 1 {name=l60 lab=VPUMP}
-T {clamp switch, on until cmp rises} 1460 630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCL L=1 W=0.45 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l61 lab=cl}
-C {lab_pin.sym} -20 800 0 0 {name=l62 lab=g}
-C {lab_pin.sym} 20 830 0 1 {name=l63 lab=g}
+C {lab_pin.sym} 20 770 0 1 {name=l61 lab=VPUMP}
+C {lab_pin.sym} -20 800 0 0 {name=l62 lab=cmp}
+C {lab_pin.sym} 20 830 0 1 {name=l63 lab=cl}
 C {lab_pin.sym} 20 800 0 1 {name=l64 lab=VPUMP}
-T {clamp: g rides a diode drop under VPUMP while starting, so the pump recovering after the first load does not overdrive the pass device} 60 790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=MEN L=1 W=1 nf=1 mult=1
+T {clamp switch, on until cmp rises} 60 790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=MCL L=1 W=0.45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 770 0 1 {name=l65 lab=VPUMP}
-C {lab_pin.sym} 680 800 0 0 {name=l66 lab=rdy}
-C {lab_pin.sym} 720 830 0 1 {name=l67 lab=ib_ldo}
+C {lab_pin.sym} 720 770 0 1 {name=l65 lab=cl}
+C {lab_pin.sym} 680 800 0 0 {name=l66 lab=g}
+C {lab_pin.sym} 720 830 0 1 {name=l67 lab=g}
 C {lab_pin.sym} 720 800 0 1 {name=l68 lab=VPUMP}
-T {rdy low: reference off} 760 790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 800 0 0 {name=MGO L=1 W=1 nf=1 mult=1
+T {clamp: g rides a diode drop under VPUMP while starting, so the pump recovering after the first load does not overdrive the pass device} 760 790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 800 0 0 {name=MEN L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l69 lab=VPUMP}
 C {lab_pin.sym} 1380 800 0 0 {name=l70 lab=rdy}
-C {lab_pin.sym} 1420 830 0 1 {name=l71 lab=g}
+C {lab_pin.sym} 1420 830 0 1 {name=l71 lab=ib_ldo}
 C {lab_pin.sym} 1420 800 0 1 {name=l72 lab=VPUMP}
-T {rdy low: pass gate to VPUMP} 1460 790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 960 0 0 {name=MNO L=0.5 W=0.42 nf=1 mult=1
+T {rdy low: reference off} 1460 790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MGO L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l73 lab=VPUMP}
+C {lab_pin.sym} -20 960 0 0 {name=l74 lab=rdy}
+C {lab_pin.sym} 20 990 0 1 {name=l75 lab=g}
+C {lab_pin.sym} 20 960 0 1 {name=l76 lab=VPUMP}
+T {rdy low: pass gate to VPUMP} 60 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 960 0 0 {name=MNO L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l73 lab=nb}
-C {lab_pin.sym} -20 960 0 0 {name=l74 lab=rdyb}
-C {lab_pin.sym} 20 990 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 20 960 0 1 {name=l76 lab=VSS}
-T {rdy low: tail and boost off} 60 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 960 0 0 {name=MD L=0.5 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 930 0 1 {name=l77 lab=VOUT}
-C {lab_pin.sym} 680 960 0 0 {name=l78 lab=enb}
+C {lab_pin.sym} 720 930 0 1 {name=l77 lab=nb}
+C {lab_pin.sym} 680 960 0 0 {name=l78 lab=rdyb}
 C {lab_pin.sym} 720 990 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 720 960 0 1 {name=l80 lab=VSS}
-T {EN low: VOUT discharged; LVT for a VIN-level gate} 760 950 0 0 0.15 0.15 {}
-C {capa.sym} 0 1120 0 0 {name=Cw1 value=60f}
-C {lab_pin.sym} 0 1090 0 1 {name=l81 lab=VOUT}
-C {lab_pin.sym} 0 1150 0 1 {name=l82 lab=VSS}
-T {wire load estimate, to the macro's pin} 20 1120 0 0 0.15 0.15 {}
-C {capa.sym} 700 1120 0 0 {name=Cw2 value=5f}
-C {lab_pin.sym} 700 1090 0 1 {name=l83 lab=g}
-C {lab_pin.sym} 700 1150 0 1 {name=l84 lab=VSS}
-T {wire load estimate} 720 1120 0 0 0.15 0.15 {}
-C {capa.sym} 1400 1120 0 0 {name=Cw3 value=2f}
-C {lab_pin.sym} 1400 1090 0 1 {name=l85 lab=d}
-C {lab_pin.sym} 1400 1150 0 1 {name=l86 lab=VSS}
-T {wire load estimate} 1420 1120 0 0 0.15 0.15 {}
-C {capa.sym} 0 1280 0 0 {name=Cw4 value=256f}
-C {lab_pin.sym} 0 1250 0 1 {name=l87 lab=VOUT}
-C {lab_pin.sym} 0 1310 0 1 {name=l88 lab=VSS}
-T {bottom plate of CC, 2 % of 12.8 pF} 20 1280 0 0 0.15 0.15 {}
+T {rdy low: tail and boost off} 760 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 960 0 0 {name=MD L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 930 0 1 {name=l81 lab=VOUT}
+C {lab_pin.sym} 1380 960 0 0 {name=l82 lab=enb}
+C {lab_pin.sym} 1420 990 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 1420 960 0 1 {name=l84 lab=VSS}
+T {EN low: VOUT discharged; LVT for a VIN-level gate} 1460 950 0 0 0.15 0.15 {}
+C {capa.sym} 0 1280 0 0 {name=Cw1 value=60f}
+C {lab_pin.sym} 0 1250 0 1 {name=l85 lab=VOUT}
+C {lab_pin.sym} 0 1310 0 1 {name=l86 lab=VSS}
+T {wire load estimate, to the macro's pin} 20 1280 0 0 0.15 0.15 {}
+C {capa.sym} 700 1280 0 0 {name=Cw2 value=5f}
+C {lab_pin.sym} 700 1250 0 1 {name=l87 lab=g}
+C {lab_pin.sym} 700 1310 0 1 {name=l88 lab=VSS}
+T {wire load estimate} 720 1280 0 0 0.15 0.15 {}
+C {capa.sym} 1400 1280 0 0 {name=Cw3 value=2f}
+C {lab_pin.sym} 1400 1250 0 1 {name=l89 lab=d}
+C {lab_pin.sym} 1400 1310 0 1 {name=l90 lab=VSS}
+T {wire load estimate} 1420 1280 0 0 0.15 0.15 {}
+C {capa.sym} 0 1440 0 0 {name=Cw4 value=256f}
+C {lab_pin.sym} 0 1410 0 1 {name=l91 lab=VOUT}
+C {lab_pin.sym} 0 1470 0 1 {name=l92 lab=VSS}
+T {bottom plate of CC, 2 % of 12.8 pF} 20 1440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CC W=80 L=80 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=lc1 lab=g}
 C {lab_pin.sym} 0 1430 0 1 {name=lc2 lab=VOUT}
