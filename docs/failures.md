@@ -14,8 +14,23 @@ schematic runs at the corner named.
 | boost | no start at ss_cold: the 2 VIN rail stuck at VIN, c1 and c2 near 0.5 V | the old level shifter's pull-up had its gate on the doubler's flying node, so it could not conduct while the rail sat at VIN; both drivers then crowbarred the rail | a latching level shifter on the 2 VIN rail that works with the rail at VIN |
 | boost | power-down current about 350 nA at ff_hot (budget 120 nA) | na = nb = VIN turned on both devices of each driver at once | parked state with the driver input low and c1 = c2 = the rail, so only NMOS stand off VIN |
 | boost | c1 and c2 both high for about 10 ns at each edge, 3.8 pC a cycle back through the pump's NMOS | the latch pull-up was slower than its pull-down | latch pull-up widened (1 um series, 2 um cross-coupled) |
-| boost, pump | VPUMP and the 2 VIN rail collapse at ss_cold when 8.3 uA is drawn | the doubler's refill NMOS gets only VIN of gate drive, 0.13 uA/um at ss and 0 C | open, see the pending list |
+| boost, pump | VPUMP and the 2 VIN rail collapsed at ss_cold when 8.3 uA was drawn (r2 at 0.7 V) | the doubler's refill NMOS got only VIN less the other flying node's droop of gate drive, 0.13 uA/um at ss and 0 C | PMOS refill switches (120 um) whose gates swing 0 to 2 VIN from a small inverter sourced from their own flying node; VPUMP minimum 1.195 V at 8.3 uA |
 | lsh | en_h never rose at ss_cold with VPUMP at 1.55 V or more, and stuck high at 1.2 V | a cross-coupled standard PMOS pair with VPUMP of gate drive beat an LVT pull-down with 0.50 V of gate drive | each pull-up is limited to 25 nA by a PMOS mirror from one IBIAS unit |
-| ldo | VOUT cycles between 0.35 and 1.15 V in the whole circuit at tt; the LDO alone oscillates near 170 kHz after a slow start | the loop gain has a second peak near 200 kHz that the phase-margin measure at the first unity crossing never saw, and the first stage slews 100 nA into a 2.9 pF compensation capacitor | see the LDO entry below |
+| ldo | VOUT cycled between 0.35 and 1.15 V in the whole circuit at tt; the LDO alone oscillated near 170 kHz after a slow start, with 830 mV peak to peak at 2 uA | the nested-Miller loop's gain rose above 0 dB again near 200 kHz (its inner loop was far faster than the output pole at light load), and the phase-margin measure read only the first unity crossing | the amplifier became one OTA stage with a 12.8 pF Miller capacitor across the pass device, sized for the divider-only load; ldo_core prints the margin at every unity crossing |
 | osc fault | a planted fault that tied the ring's NMOS sources to VSS moved the frequency only from 1.0 to 1.07 MHz | the period is set by the starved PMOS charging the timing capacitors | the fault plants a slip in the IBIAS diode instead, which moves every mirror |
 | wake bench | efficiency and EN-to-PGOOD printed as 'failed' | `.meas` with `par()` expressions needs vectors that `.save` dropped, and the netlist measures were evaluated twice | every measure of the whole-circuit benches runs in the control block |
+| ldo | VOUT took 90 to 150 us to reach 0.92 V after rdy | the OTA slews only its 200 nA tail into the 12.8 pF Miller capacitor | a 0.4 uA boost pulls the pass gate down while the comparator output is low |
+| ldo | VOUT overshot to 1.27 V at tt after the boost was added | VPUMP recovered from its start-up dip while the Miller capacitor held the pass gate, so the pass device was overdriven | a clamp holds the gate a diode drop under VPUMP while the boost runs, so the gate rides VPUMP; 1.09 V peak remains at no load, gone by 80 us |
+| ldo | VOUT jumped from 1.00 to 1.06 V as EN fell | the comparator output fell before the tail bias, so the boost pulled the pass gate down for a moment | the boost is also gated by rdy |
+| ldo | VOUT dips to about -0.09 V for a few us as rdy rises at ss_cold | the boost pulls the gate down by a threshold before the pass device conducts, and the Miller capacitor couples that step into VOUT | open; the dip is too small to forward-bias a junction |
+| wake bench | VOUT pulled to -0.3 V while EN was low and during start-up | '{iload - 1u} * (1 - exp(...))' is substituted without parentheses, so the sink read iload - 1u * (...) and drew iload at 0 V | the sink's amplitude is parenthesised in every bench |
+| ldo bench | no phase margin at ss_cold: the pump fit collapsed to 0.3 V at 8.3 uA | the fit applied its full load from time zero, before the clock chain had started at ss, 0 C | the fit's load steps in at 10 us, and the window runs from 18 to 30 us |
+| pgood, divider_noise benches | rows not measured in the sign-off: the deck never uses {vdd} | the pgood bench fed VPUMP from a fixed 1.5 V | VPUMP's source is 2.7 vdd behind 50 kOhm; the divider noise row says why {vdd} does not reach it |
+| wake bench | VOUT at ss_cold 1.0515 V at the start of the 60 us window | the start-up overshoot had not decayed when the window began at ss_cold, where PGOOD rises at 50 us | the settled window runs from 80 to 115 us, and EN falls at 120 us |
+| nov | the booster's b plates sagged 70 to 140 mV under load at ss_cold | the 24 um output pull-up at VIN drive could not carry the rail current | pull-ups widened to 192 um |
+| pump | wider pump NMOS (8 to 12 um) lowered VPUMP at ss_cold to 1.12 V and cost 3 to 5 uA at tt | more backward conduction at the c1, c2 crossings | NMOS kept at 4 um, only the PMOS widened to 4 um |
+| boost | power-down rose to 225 nA once the refill held r2 at VIN | the 1/0.35 um latch pull-ups leak about 100 nA each at ff, 70 C | 4/1 um, 32 nA |
+| pgood | rising threshold sigma 15 mV on VOUT, 3 sigma up to 0.956 V | input pair (4 um2) and mirror (2 um2) too small | pair 10/4, mirror 4/8: sigma 4.2 mV |
+| pgood | hysteresis grew to 50 to 65 mV | a large second-stage gate slowed node o1 | second stage back to 2/2 |
+| pgood | double edges at ff_hot (no hysteresis in 9 of 20 samples) | o2 dwelt at the NAND threshold, and the crowbar current sagged VPUMP by 160 mV through 50 kOhm, so cmp went back | a snap-through feedback pair and an output inverter at L = 1 um; the sag is now 20 mV |
+| ldo (first cut) | VOUT sigma 34 mV | weak-inversion buffer sinks at twice the pair current dominated the offset | replaced with the OTA of 20/4 pairs and 2/8 mirrors; 2.7 mV sigma on VOUT at tt |
