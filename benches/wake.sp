@@ -1,6 +1,6 @@
 * sieboost wake-up, whole circuit
 * EN rises at 5 us with VIN fed from the rectifier model; settled window 80 to 115 us; EN falls at 120 us, run ends at 140 us
-* prints t_pgood_us (us), vout_v (V, min and max over the window), eff_pct (%), pgood_glitches (edges), vin_min_v (V)
+* prints t_pgood_us (us), vout_v (V, min and max over the window), eff_pct (%), pgood_glitches (edges), vin_min_v (V), vpump_min_v (V)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
 .param t_en=5u t_off=120u t_stop=140u
@@ -62,6 +62,8 @@ meas tran vpump_early avg v(xdut.vpump) from=80u to=97.5u
 meas tran vpump_late avg v(xdut.vpump) from=97.5u to=115u
 let vpump_drift_mv = 1000 * (vpump_late - vpump_early)
 echo "vpump_drift_mv = $&vpump_drift_mv"
+meas tran vpump_low min v(xdut.vpump) from=80u to=115u
+echo "vpump_min_v = $&vpump_low"
 
 * VIN pin sag during the start-up inrush
 meas tran vin_lo min v(vin_pin) from=5u to=120u
