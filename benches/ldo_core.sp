@@ -70,6 +70,7 @@ while k < points
   let k = k + 1
 end
 echo "unity_crossings = $&crossings"
+wrdata loop_gain.txt gain_db phase_deg
 .endc
 
 .end
