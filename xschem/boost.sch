@@ -18,8 +18,11 @@ T {Refill: PMOS from VIN, gate g1 low only while nb and q1 are both high, inside
 T {g1 is pulled up from d1 itself, so it tracks d1 above VIN and MPR1 never conducts backward.} -600 -120 0 0 0.25 0.25 {}
 T {A cross-coupled NMOS refill would see only VIN less the droop of d2, and stalls under load at ss, 0 C.} -600 -80 0 0 0.25 0.25 {}
 T {A level shifter on r2 turns the VIN-level pulses na, nb into q1, q2 (0 to r2); it latches while both are low.} -600 -40 0 0 0.25 0.25 {}
-T {Each driver is a plain inverter on r2 driven by q, so c1 falls as c2 rises.} -600 0 0 0 0.25 0.25 {}
-T {Parked (na, nb, b1, b2 at VIN): q1 = q2 = 0 opens the g stacks; r2, d1, d2 settle near VIN; only NMOS stand off VIN.} -600 40 0 0 0.25 0.25 {}
+T {Both drivers follow q1 alone: c2 through one inverter and an always-on pass gate, c1 through two inverters,} -600 0 0 0 0.25 0.25 {}
+T {so the two paths differ by about 0.2 ns at tt and c1, c2 cross near mid-swing on both edges (q2 lags q1 by the latch, a} -600 40 0 0 0.25 0.25 {}
+T {skew the pump turns into backward charge). Pump edges about 2 ns at tt.} -600 80 0 0 0.25 0.25 {}
+T {Parked, c1 is high and c2 low; MPE2 (gate pk = na AND nb) cuts the c2 pull-up, so no wide PMOS stands off r2.} -600 120 0 0 0.25 0.25 {}
+T {Parked (na, nb, b1, b2 at VIN): q1 = q2 = 0 opens the g stacks; r2, d1, d2 settle near VIN; only NMOS and the two 0.42/1 um NAND PMOS stand off VIN.} -600 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=CB1 model=cap_mim_m3_1 W=162.6 L=162.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -430 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} 300 -370 0 1 {name=l2 lab=b1}
@@ -196,55 +199,188 @@ C {capa.sym} 1980 900 0 0 {name=Cw6 value=5f}
 C {lab_pin.sym} 1980 870 0 1 {name=l79 lab=q2}
 C {lab_pin.sym} 1980 930 0 1 {name=l80 lab=VSS}
 T {wire load estimate} 2040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1160 0 0 {name=MPC1 L=0.35 W=20 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1130 0 1 {name=l81 lab=r2}
-C {lab_pin.sym} 280 1160 0 0 {name=l82 lab=q1}
-C {lab_pin.sym} 320 1190 0 1 {name=l83 lab=c1}
-C {lab_pin.sym} 320 1160 0 1 {name=l84 lab=r2}
-T {driver pull-up, Vsg = 2 VIN} 360 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1160 0 0 {name=MNC1 L=0.35 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1160 0 0 {name=MNC1 L=0.35 W=30 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 880 1130 0 1 {name=l85 lab=c1}
-C {lab_pin.sym} 840 1160 0 0 {name=l86 lab=q1}
-C {lab_pin.sym} 880 1190 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 880 1160 0 1 {name=l88 lab=VSS}
-T {driver pull-down, Vgs = 2 VIN} 920 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1160 0 0 {name=MPC2 L=0.35 W=20 nf=2 mult=1
+C {lab_pin.sym} 320 1130 0 1 {name=l81 lab=c1}
+C {lab_pin.sym} 280 1160 0 0 {name=l82 lab=q1bb}
+C {lab_pin.sym} 320 1190 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 320 1160 0 1 {name=l84 lab=VSS}
+T {30 um: fall as fast as the rise, Vgs = 2 VIN} 360 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1160 0 0 {name=MPC1 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1440 1130 0 1 {name=l89 lab=r2}
-C {lab_pin.sym} 1400 1160 0 0 {name=l90 lab=q2}
-C {lab_pin.sym} 1440 1190 0 1 {name=l91 lab=c2}
-C {lab_pin.sym} 1440 1160 0 1 {name=l92 lab=r2}
+C {lab_pin.sym} 880 1130 0 1 {name=l85 lab=r2}
+C {lab_pin.sym} 840 1160 0 0 {name=l86 lab=q1bb}
+C {lab_pin.sym} 880 1190 0 1 {name=l87 lab=c1}
+C {lab_pin.sym} 880 1160 0 1 {name=l88 lab=r2}
+T {60/0.5 um: pump clock edges about 2 ns at tt; L = 0.5 since it stands off r2 half of each cycle (45 nA/um at L = 0.35, ff, 70 C)} 920 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1160 0 0 {name=MNC2 L=0.35 W=30 nf=3 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 1130 0 1 {name=l89 lab=c2}
+C {lab_pin.sym} 1400 1160 0 0 {name=l90 lab=q1bd}
+C {lab_pin.sym} 1440 1190 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1440 1160 0 1 {name=l92 lab=VSS}
 T {} 1480 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 1160 0 0 {name=MNC2 L=0.35 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1160 0 0 {name=MPC2 L=0.5 W=60 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2000 1130 0 1 {name=l93 lab=s2}
+C {lab_pin.sym} 1960 1160 0 0 {name=l94 lab=q1bd}
+C {lab_pin.sym} 2000 1190 0 1 {name=l95 lab=c2}
+C {lab_pin.sym} 2000 1160 0 1 {name=l96 lab=r2}
+T {} 2040 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1420 0 0 {name=MPE2 L=1 W=200 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1390 0 1 {name=l97 lab=r2}
+C {lab_pin.sym} 280 1420 0 0 {name=l98 lab=pk}
+C {lab_pin.sym} 320 1450 0 1 {name=l99 lab=s2}
+C {lab_pin.sym} 320 1420 0 1 {name=l100 lab=r2}
+T {200/1 um: on while running (pk = 0); parked, c2 is low and this cuts the stack (pk = VIN = r2)} 360 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1420 0 0 {name=MPQ1 L=0.5 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 1390 0 1 {name=l101 lab=r2}
+C {lab_pin.sym} 840 1420 0 0 {name=l102 lab=q1}
+C {lab_pin.sym} 880 1450 0 1 {name=l103 lab=q1b}
+C {lab_pin.sym} 880 1420 0 1 {name=l104 lab=r2}
+T {first inverter, drives MPC2/MNC2 and the second inverter} 920 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1420 0 0 {name=MNQ1 L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2000 1130 0 1 {name=l93 lab=c2}
-C {lab_pin.sym} 1960 1160 0 0 {name=l94 lab=q2}
-C {lab_pin.sym} 2000 1190 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 2000 1160 0 1 {name=l96 lab=VSS}
-T {} 2040 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1420 0 0 {name=CR2 model=cap_mim_m3_1 W=99.85 L=99.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 1390 0 1 {name=l97 lab=r2}
-C {lab_pin.sym} 300 1450 0 1 {name=l98 lab=VSS}
-T {rail reservoir; bottom plate on VSS} 360 1360 0 0 0.2 0.2 {}
-C {capa.sym} 860 1420 0 0 {name=Cw3 value=20f}
-C {lab_pin.sym} 860 1390 0 1 {name=l99 lab=d1}
-C {lab_pin.sym} 860 1450 0 1 {name=l100 lab=VSS}
-T {wire load estimate} 920 1360 0 0 0.2 0.2 {}
-C {capa.sym} 1420 1420 0 0 {name=Cw4 value=20f}
-C {lab_pin.sym} 1420 1390 0 1 {name=l101 lab=d2}
-C {lab_pin.sym} 1420 1450 0 1 {name=l102 lab=VSS}
-T {wire load estimate} 1480 1360 0 0 0.2 0.2 {}
-C {capa.sym} 1980 1420 0 0 {name=Cw7 value=20f}
-C {lab_pin.sym} 1980 1390 0 1 {name=l103 lab=r2}
-C {lab_pin.sym} 1980 1450 0 1 {name=l104 lab=VSS}
-T {wire load estimate} 2040 1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1440 1390 0 1 {name=l105 lab=q1b}
+C {lab_pin.sym} 1400 1420 0 0 {name=l106 lab=q1}
+C {lab_pin.sym} 1440 1450 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 1440 1420 0 1 {name=l108 lab=VSS}
+T {} 1480 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1420 0 0 {name=MPQ2 L=0.5 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2000 1390 0 1 {name=l109 lab=r2}
+C {lab_pin.sym} 1960 1420 0 0 {name=l110 lab=q1b}
+C {lab_pin.sym} 2000 1450 0 1 {name=l111 lab=q1bb}
+C {lab_pin.sym} 2000 1420 0 1 {name=l112 lab=r2}
+T {second inverter, fast rise: c1 falls with c2 rising} 2040 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1680 0 0 {name=MNQ2 L=0.35 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1650 0 1 {name=l113 lab=q1bb}
+C {lab_pin.sym} 280 1680 0 0 {name=l114 lab=q1b}
+C {lab_pin.sym} 320 1710 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 320 1680 0 1 {name=l116 lab=VSS}
+T {} 360 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1680 0 0 {name=MNT L=0.35 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 1650 0 1 {name=l117 lab=q1b}
+C {lab_pin.sym} 840 1680 0 0 {name=l118 lab=r2}
+C {lab_pin.sym} 880 1710 0 1 {name=l119 lab=q1bd}
+C {lab_pin.sym} 880 1680 0 1 {name=l120 lab=VSS}
+T {pass gate, always on: its delay matches the second inverter at tt} 920 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1680 0 0 {name=MPT L=0.5 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 1650 0 1 {name=l121 lab=q1bd}
+C {lab_pin.sym} 1400 1680 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 1440 1710 0 1 {name=l123 lab=q1b}
+C {lab_pin.sym} 1440 1680 0 1 {name=l124 lab=r2}
+T {} 1480 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 1680 0 0 {name=MNA1 L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2000 1650 0 1 {name=l125 lab=pkb}
+C {lab_pin.sym} 1960 1680 0 0 {name=l126 lab=na}
+C {lab_pin.sym} 2000 1710 0 1 {name=l127 lab=xa}
+C {lab_pin.sym} 2000 1680 0 1 {name=l128 lab=VSS}
+T {pk = na AND nb: high only when parked, since na and nb never overlap} 2040 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1940 0 0 {name=MNA2 L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1910 0 1 {name=l129 lab=xa}
+C {lab_pin.sym} 280 1940 0 0 {name=l130 lab=nb}
+C {lab_pin.sym} 320 1970 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 320 1940 0 1 {name=l132 lab=VSS}
+T {} 360 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1940 0 0 {name=MPA1 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 1910 0 1 {name=l133 lab=VIN}
+C {lab_pin.sym} 840 1940 0 0 {name=l134 lab=na}
+C {lab_pin.sym} 880 1970 0 1 {name=l135 lab=pkb}
+C {lab_pin.sym} 880 1940 0 1 {name=l136 lab=VIN}
+T {0.42/1 um: parked, these two stand off VIN, 1 nA at ff, 70 C} 920 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1940 0 0 {name=MPA2 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 1910 0 1 {name=l137 lab=VIN}
+C {lab_pin.sym} 1400 1940 0 0 {name=l138 lab=nb}
+C {lab_pin.sym} 1440 1970 0 1 {name=l139 lab=pkb}
+C {lab_pin.sym} 1440 1940 0 1 {name=l140 lab=VIN}
+T {} 1480 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1940 0 0 {name=MPB L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2000 1910 0 1 {name=l141 lab=VIN}
+C {lab_pin.sym} 1960 1940 0 0 {name=l142 lab=pkb}
+C {lab_pin.sym} 2000 1970 0 1 {name=l143 lab=pk}
+C {lab_pin.sym} 2000 1940 0 1 {name=l144 lab=VIN}
+T {} 2040 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2200 0 0 {name=MNB L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 2170 0 1 {name=l145 lab=pk}
+C {lab_pin.sym} 280 2200 0 0 {name=l146 lab=pkb}
+C {lab_pin.sym} 320 2230 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 320 2200 0 1 {name=l148 lab=VSS}
+T {} 360 2140 0 0 0.2 0.2 {}
+C {capa.sym} 860 2200 0 0 {name=Cw13 value=5f}
+C {lab_pin.sym} 860 2170 0 1 {name=l149 lab=pk}
+C {lab_pin.sym} 860 2230 0 1 {name=l150 lab=VSS}
+T {wire load estimate} 920 2140 0 0 0.2 0.2 {}
+C {capa.sym} 1420 2200 0 0 {name=Cw10 value=5f}
+C {lab_pin.sym} 1420 2170 0 1 {name=l151 lab=q1b}
+C {lab_pin.sym} 1420 2230 0 1 {name=l152 lab=VSS}
+T {wire load estimate} 1480 2140 0 0 0.2 0.2 {}
+C {capa.sym} 1980 2200 0 0 {name=Cw11 value=5f}
+C {lab_pin.sym} 1980 2170 0 1 {name=l153 lab=q1bb}
+C {lab_pin.sym} 1980 2230 0 1 {name=l154 lab=VSS}
+T {wire load estimate} 2040 2140 0 0 0.2 0.2 {}
+C {capa.sym} 300 2460 0 0 {name=Cw12 value=5f}
+C {lab_pin.sym} 300 2430 0 1 {name=l155 lab=q1bd}
+C {lab_pin.sym} 300 2490 0 1 {name=l156 lab=VSS}
+T {wire load estimate} 360 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 2460 0 0 {name=CR2 model=cap_mim_m3_1 W=99.85 L=99.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 860 2430 0 1 {name=l157 lab=r2}
+C {lab_pin.sym} 860 2490 0 1 {name=l158 lab=VSS}
+T {rail reservoir; bottom plate on VSS} 920 2400 0 0 0.2 0.2 {}
+C {capa.sym} 1420 2460 0 0 {name=Cw3 value=20f}
+C {lab_pin.sym} 1420 2430 0 1 {name=l159 lab=d1}
+C {lab_pin.sym} 1420 2490 0 1 {name=l160 lab=VSS}
+T {wire load estimate} 1480 2400 0 0 0.2 0.2 {}
+C {capa.sym} 1980 2460 0 0 {name=Cw4 value=20f}
+C {lab_pin.sym} 1980 2430 0 1 {name=l161 lab=d2}
+C {lab_pin.sym} 1980 2490 0 1 {name=l162 lab=VSS}
+T {wire load estimate} 2040 2400 0 0 0.2 0.2 {}
+C {capa.sym} 300 2720 0 0 {name=Cw7 value=20f}
+C {lab_pin.sym} 300 2690 0 1 {name=l163 lab=r2}
+C {lab_pin.sym} 300 2750 0 1 {name=l164 lab=VSS}
+T {wire load estimate} 360 2660 0 0 0.2 0.2 {}

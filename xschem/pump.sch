@@ -45,7 +45,7 @@ C {lab_pin.sym} 840 -140 0 0 {name=l14 lab=f1}
 C {lab_pin.sym} 880 -110 0 1 {name=l15 lab=VIN}
 C {lab_pin.sym} 880 -140 0 1 {name=l16 lab=VSS}
 T {} 920 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -140 0 0 {name=MP1 L=0.35 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -140 0 0 {name=MP1 L=0.5 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -53,8 +53,8 @@ C {lab_pin.sym} 1440 -170 0 1 {name=l17 lab=VPUMP}
 C {lab_pin.sym} 1400 -140 0 0 {name=l18 lab=f2}
 C {lab_pin.sym} 1440 -110 0 1 {name=l19 lab=f1}
 C {lab_pin.sym} 1440 -140 0 1 {name=l20 lab=VPUMP}
-T {4 um: transfer at 8.3 uA, ss, 0 C, with the rail sagged to 0.85 V; the NMOS stay at 4 um, since wider ones lose more while f1, f2 cross} 1480 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -140 0 0 {name=MP2 L=0.35 W=4 nf=1 mult=1
+T {6/0.5 um: transfer at 8.3 uA, ss, 0 C; L = 0.5 cuts the off current at ff, 70 C about 13 times (45 to 3.4 nA/um) and the conduction while f1, f2 cross} 1480 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -140 0 0 {name=MP2 L=0.5 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
