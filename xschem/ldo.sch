@@ -177,7 +177,7 @@ C {lab_pin.sym} 1380 800 0 0 {name=l70 lab=rdy}
 C {lab_pin.sym} 1420 830 0 1 {name=l71 lab=ib_ldo}
 C {lab_pin.sym} 1420 800 0 1 {name=l72 lab=VPUMP}
 T {rdy low: reference off} 1460 790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MGO L=1 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MGO L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 20 930 0 1 {name=l73 lab=VPUMP}
 C {lab_pin.sym} -20 960 0 0 {name=l74 lab=rdy}
 C {lab_pin.sym} 20 990 0 1 {name=l75 lab=g}
 C {lab_pin.sym} 20 960 0 1 {name=l76 lab=VPUMP}
-T {rdy low: pass gate to VPUMP} 60 950 0 0 0.15 0.15 {}
+T {rdy low: pass gate to VPUMP; 4 um so g follows VPUMP up against CC, L 1 um leaks 8 nA into g when off} 60 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 960 0 0 {name=MNO L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -140,3 +140,15 @@ C {capa.sym} 1400 800 0 0 {name=Cw3 value=5f}
 C {lab_pin.sym} 1400 770 0 1 {name=l57 lab=rdyb}
 C {lab_pin.sym} 1400 830 0 1 {name=l58 lab=VSS}
 T {wire load estimate, to ldo} 1420 800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CD W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 1 {name=lc1 lab=ib_por}
+C {lab_pin.sym} 0 1430 0 1 {name=lc2 lab=VSS}
+T {200 fF: holds ib_por near VSS while VPUMP rises before the 25 nA sink has started, which would release rdy at 0.4 V at ff, 70 C} 40 1390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1400 0 0 {name=CU W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 1370 0 1 {name=lc3 lab=detb}
+C {lab_pin.sym} 700 1430 0 1 {name=lc4 lab=VPUMP}
+T {50 fF: detb follows VPUMP up, so det starts low while its weak pull-up cannot act} 740 1390 0 0 0.15 0.15 {}
+C {capa.sym} 1400 1400 0 0 {name=Cw4 value=1f}
+C {lab_pin.sym} 1400 1370 0 1 {name=lc5 lab=VPUMP}
+C {lab_pin.sym} 1400 1430 0 1 {name=lc6 lab=VSS}
+T {bottom plate of CU, 2 % of 50 fF} 1420 1400 0 0 0.15 0.15 {}
