@@ -34,3 +34,8 @@ schematic runs at the corner named.
 | pgood | hysteresis grew to 50 to 65 mV | a large second-stage gate slowed node o1 | second stage back to 2/2 |
 | pgood | double edges at ff_hot (no hysteresis in 9 of 20 samples) | o2 dwelt at the NAND threshold, and the crowbar current sagged VPUMP by 160 mV through 50 kOhm, so cmp went back | a snap-through feedback pair and an output inverter at L = 1 um; the sag is now 20 mV |
 | ldo (first cut) | VOUT sigma 34 mV | weak-inversion buffer sinks at twice the pair current dominated the offset | replaced with the OTA of 20/4 pairs and 2/8 mirrors; 2.7 mV sigma on VOUT at tt |
+| por | at ff_hot rdy rose at VPUMP 0.43 V, 2 us after EN, and the hysteresis held it | VPUMP rose before the 25 nA sink had started, so ib_por was coupled up, while detb's weak standard pull-up could not act at 0.4 V | 200 fF from ib_por to VSS and 50 fF from detb to VPUMP set the power-up state; rdy now rises near 1.3 V at ff_hot |
+| ldo | at ff_hot VOUT rose to 0.25 V before rdy | the 1 um pull-up on the pass gate could not lift the gate, with its 12.8 pF Miller capacitor, as fast as VPUMP rose, so the pass device conducted | pull-up widened to 4 um at L 1 um; the early rise stays, smaller |
+| boost | 66 % of the load charge flowed back through the pump's NMOS at tt | the c2 driver followed q2, which lags q1 by the latch delay, so c1 and c2 were high together at every other edge | both drivers follow q1 through matched paths: 16.5 % at tt |
+| boost | power-down 234 nA at ff_hot after that change | parked c2 sits low, and its 50 um PMOS stood off the rail | a series PMOS (200/1) gated by na AND nb: 110 nA |
+| pump | pump PMOS leakage at ff_hot, about 0.3 uA each, counted as backward charge | L 0.35 um | 6/0.5 um |
