@@ -14,6 +14,8 @@ C {ipin.sym} -600 -330 0 0 {name=p6 lab=nb}
 C {opin.sym} -600 -300 0 0 {name=p7 lab=c1}
 C {opin.sym} -600 -270 0 0 {name=p8 lab=c2}
 T {The doubler flying nodes d1, d2 swing VIN to 2 VIN and refill the rail r2 through MPD1, MPD2.} -600 -200 0 0 0.25 0.25 {}
+T {Rail switch gates: k1 follows d2 through MPF1 (off at 2 VIN, on at VIN as a cross-coupled pair) and is pulled to 0 while na and q2 are high;} -600 -240 0 0 0.25 0.25 {}
+T {with Vsg = 2 VIN when on, 30 um replace 180 um at Vsg = VIN, and the off current r2 into d (45 nA/um at ff, 70 C) falls about 20 times.} -600 -280 0 0 0.25 0.25 {}
 T {Refill: PMOS from VIN, gate g1 low only while nb and q1 are both high, inside the b1-low window.} -600 -160 0 0 0.25 0.25 {}
 T {g1 is pulled up from d1 itself, so it tracks d1 above VIN and MPR1 never conducts backward.} -600 -120 0 0 0.25 0.25 {}
 T {A cross-coupled NMOS refill would see only VIN less the droop of d2, and stalls under load at ss, 0 C.} -600 -80 0 0 0.25 0.25 {}
@@ -39,7 +41,7 @@ C {capa.sym} 1980 -400 0 0 {name=Cw2 value=1.06p}
 C {lab_pin.sym} 1980 -430 0 1 {name=l7 lab=b2}
 C {lab_pin.sym} 1980 -370 0 1 {name=l8 lab=VSS}
 T {wire load estimate, bottom plate 2 %} 2040 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -140 0 0 {name=MPR1 L=0.35 W=120 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -140 0 0 {name=MPR1 L=0.35 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -47,8 +49,8 @@ C {lab_pin.sym} 320 -170 0 1 {name=l9 lab=VIN}
 C {lab_pin.sym} 280 -140 0 0 {name=l10 lab=g1}
 C {lab_pin.sym} 320 -110 0 1 {name=l11 lab=d1}
 C {lab_pin.sym} 320 -140 0 1 {name=l12 lab=d1}
-T {120 um: refill at Vsg = VIN, 24 uA within the window at ss, 0 C; n-well on d1, the higher terminal} 360 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -140 0 0 {name=MPR2 L=0.35 W=120 nf=12 mult=1
+T {80 um: refill at Vsg = VIN, 16 uA within the window at ss, 0 C; n-well on d1, the higher terminal; off (g1 = d1) it leaks 0.1 uA/um into VIN at ff, 70 C} 360 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -140 0 0 {name=MPR2 L=0.35 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -57,21 +59,21 @@ C {lab_pin.sym} 840 -140 0 0 {name=l14 lab=g2}
 C {lab_pin.sym} 880 -110 0 1 {name=l15 lab=d2}
 C {lab_pin.sym} 880 -140 0 1 {name=l16 lab=d2}
 T {} 920 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -140 0 0 {name=MPD1 L=0.35 W=180 nf=18 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -140 0 0 {name=MPD1 L=0.5 W=30 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1440 -170 0 1 {name=l17 lab=r2}
-C {lab_pin.sym} 1400 -140 0 0 {name=l18 lab=d2}
+C {lab_pin.sym} 1400 -140 0 0 {name=l18 lab=k1}
 C {lab_pin.sym} 1440 -110 0 1 {name=l19 lab=d1}
 C {lab_pin.sym} 1440 -140 0 1 {name=l20 lab=r2}
-T {180 um: rail switch, Vsg = VIN less the droop of d2, 11 uA at ss, 0 C} 1480 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -140 0 0 {name=MPD2 L=0.35 W=180 nf=18 mult=1
+T {30/0.5 um: rail switch; gate k1 at 0 in the na window, so Vsg = 2 VIN (21 kOhm um at ss, 0 C); off, k1 = d2 = 2 VIN, above r2} 1480 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -140 0 0 {name=MPD2 L=0.5 W=30 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2000 -170 0 1 {name=l21 lab=r2}
-C {lab_pin.sym} 1960 -140 0 0 {name=l22 lab=d1}
+C {lab_pin.sym} 1960 -140 0 0 {name=l22 lab=k2}
 C {lab_pin.sym} 2000 -110 0 1 {name=l23 lab=d2}
 C {lab_pin.sym} 2000 -140 0 1 {name=l24 lab=r2}
 T {} 2040 -200 0 0 0.2 0.2 {}
@@ -384,3 +386,65 @@ C {capa.sym} 300 2720 0 0 {name=Cw7 value=20f}
 C {lab_pin.sym} 300 2690 0 1 {name=l163 lab=r2}
 C {lab_pin.sym} 300 2750 0 1 {name=l164 lab=VSS}
 T {wire load estimate} 360 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2720 0 0 {name=MPF1 L=0.5 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 2690 0 1 {name=l165 lab=d2}
+C {lab_pin.sym} 840 2720 0 0 {name=l166 lab=na}
+C {lab_pin.sym} 880 2750 0 1 {name=l167 lab=k1}
+C {lab_pin.sym} 880 2720 0 1 {name=l168 lab=d2}
+T {3/0.5 um: k1 to d2 outside the na window, 30 ns at ss, 0 C; n-well on d2, which k1 never exceeds for long} 920 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 2720 0 0 {name=MNK1 L=0.35 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 2690 0 1 {name=l169 lab=k1}
+C {lab_pin.sym} 1400 2720 0 0 {name=l170 lab=na}
+C {lab_pin.sym} 1440 2750 0 1 {name=l171 lab=hk1}
+C {lab_pin.sym} 1440 2720 0 1 {name=l172 lab=VSS}
+T {k1 pull-down, released at once when na falls, before the plates move} 1480 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 2720 0 0 {name=MNJ1 L=0.35 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2000 2690 0 1 {name=l173 lab=hk1}
+C {lab_pin.sym} 1960 2720 0 0 {name=l174 lab=q2}
+C {lab_pin.sym} 2000 2750 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 2000 2720 0 1 {name=l176 lab=VSS}
+T {stacked with q2 so that it is open when parked} 2040 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2980 0 0 {name=MPF2 L=0.5 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 2950 0 1 {name=l177 lab=d1}
+C {lab_pin.sym} 280 2980 0 0 {name=l178 lab=nb}
+C {lab_pin.sym} 320 3010 0 1 {name=l179 lab=k2}
+C {lab_pin.sym} 320 2980 0 1 {name=l180 lab=d1}
+T {} 360 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 2980 0 0 {name=MNK2 L=0.35 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 2950 0 1 {name=l181 lab=k2}
+C {lab_pin.sym} 840 2980 0 0 {name=l182 lab=nb}
+C {lab_pin.sym} 880 3010 0 1 {name=l183 lab=hk2}
+C {lab_pin.sym} 880 2980 0 1 {name=l184 lab=VSS}
+T {} 920 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 2980 0 0 {name=MNJ2 L=0.35 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 2950 0 1 {name=l185 lab=hk2}
+C {lab_pin.sym} 1400 2980 0 0 {name=l186 lab=q1}
+C {lab_pin.sym} 1440 3010 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 1440 2980 0 1 {name=l188 lab=VSS}
+T {} 1480 2920 0 0 0.2 0.2 {}
+C {capa.sym} 1980 2980 0 0 {name=Cw14 value=5f}
+C {lab_pin.sym} 1980 2950 0 1 {name=l189 lab=k1}
+C {lab_pin.sym} 1980 3010 0 1 {name=l190 lab=VSS}
+T {wire load estimate} 2040 2920 0 0 0.2 0.2 {}
+C {capa.sym} 300 3240 0 0 {name=Cw15 value=5f}
+C {lab_pin.sym} 300 3210 0 1 {name=l191 lab=k2}
+C {lab_pin.sym} 300 3270 0 1 {name=l192 lab=VSS}
+T {wire load estimate} 360 3180 0 0 0.2 0.2 {}

@@ -214,7 +214,7 @@ C {lab_pin.sym} 880 870 0 1 {name=l85 lab=pg1b1}
 C {lab_pin.sym} 840 900 0 0 {name=l86 lab=pha}
 C {lab_pin.sym} 880 930 0 1 {name=l87 lab=vssv}
 C {lab_pin.sym} 880 900 0 1 {name=l88 lab=VSS}
-T {PMOS-gate chain, taper 3 to the 192 um pull-up} 920 840 0 0 0.2 0.2 {}
+T {PMOS-gate chain, taper 2 to 3 to the 128 um pull-up} 920 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 900 0 0 {name=MPP1B1 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -296,7 +296,7 @@ C {lab_pin.sym} 1400 1420 0 0 {name=l122 lab=ng1b1}
 C {lab_pin.sym} 1440 1450 0 1 {name=l123 lab=ngb1}
 C {lab_pin.sym} 1440 1420 0 1 {name=l124 lab=VIN}
 T {} 1480 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1420 0 0 {name=MPOB1 L=0.35 W=192 nf=32 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1420 0 0 {name=MPOB1 L=0.35 W=128 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 2000 1390 0 1 {name=l125 lab=VIN}
 C {lab_pin.sym} 1960 1420 0 0 {name=l126 lab=pgb1}
 C {lab_pin.sym} 2000 1450 0 1 {name=l127 lab=b1}
 C {lab_pin.sym} 2000 1420 0 1 {name=l128 lab=VIN}
-T {192 um: carries the 2 VIN rail current into CB at Vsg = VIN; b sags under 70 mV at 8.3 uA, ss, 0 C} 2040 1360 0 0 0.2 0.2 {}
+T {128 um: carries the 2 VIN rail current into CB at Vsg = VIN; b sags under 0.13 V at 8.3 uA, ss, 0 C; off (Vsg = 0) it leaks about 45 nA/um into the low plate at ff, 70 C} 2040 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1680 0 0 {name=MNOB1 L=0.35 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -448,7 +448,7 @@ C {lab_pin.sym} 2000 2430 0 1 {name=l189 lab=pg1b2}
 C {lab_pin.sym} 1960 2460 0 0 {name=l190 lab=phb}
 C {lab_pin.sym} 2000 2490 0 1 {name=l191 lab=vssv}
 C {lab_pin.sym} 2000 2460 0 1 {name=l192 lab=VSS}
-T {PMOS-gate chain, taper 3 to the 192 um pull-up} 2040 2400 0 0 0.2 0.2 {}
+T {PMOS-gate chain, taper 2 to 3 to the 128 um pull-up} 2040 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2720 0 0 {name=MPP1B2 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -530,7 +530,7 @@ C {lab_pin.sym} 280 3240 0 0 {name=l226 lab=ng1b2}
 C {lab_pin.sym} 320 3270 0 1 {name=l227 lab=ngb2}
 C {lab_pin.sym} 320 3240 0 1 {name=l228 lab=VIN}
 T {} 360 3180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 3240 0 0 {name=MPOB2 L=0.35 W=192 nf=32 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 3240 0 0 {name=MPOB2 L=0.35 W=128 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -538,7 +538,7 @@ C {lab_pin.sym} 880 3210 0 1 {name=l229 lab=VIN}
 C {lab_pin.sym} 840 3240 0 0 {name=l230 lab=pgb2}
 C {lab_pin.sym} 880 3270 0 1 {name=l231 lab=b2}
 C {lab_pin.sym} 880 3240 0 1 {name=l232 lab=VIN}
-T {192 um: carries the 2 VIN rail current into CB at Vsg = VIN; b sags under 70 mV at 8.3 uA, ss, 0 C} 920 3180 0 0 0.2 0.2 {}
+T {128 um: carries the 2 VIN rail current into CB at Vsg = VIN; b sags under 0.13 V at 8.3 uA, ss, 0 C; off (Vsg = 0) it leaks about 45 nA/um into the low plate at ff, 70 C} 920 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 3240 0 0 {name=MNOB2 L=0.35 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
