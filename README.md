@@ -33,20 +33,20 @@ comparator drives outbuf directly, gated by rdy (en_h and por).
 ## Results
 
 Every figure below is from a schematic run of the whole circuit or a block (no part is drawn yet),
-made by `signoff run signoff/sieboost.toml` (or `signoff sim` of the bench named) with the
-specification's corners: tt (0.575 V, 27 C), ss_cold (0.55 V, 0 C, low passives) and ff_hot
-(0.60 V, 70 C, high passives). The datasheet, [docs/datasheet.md](docs/datasheet.md), has every row.
+made by `signoff run signoff/sieboost.toml` with the specification's corners: tt (0.575 V, 27 C),
+ss_cold (0.55 V, 0 C, low passives) and ff_hot (0.60 V, 70 C, high passives). The datasheet, [docs/datasheet.md](docs/datasheet.md), has every row.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| VOUT at 2 uA, settled window | 0.95 to 1.05 V | 0.999 to 1.004 V | 0.62 to 1.08 V (VIN 0.55 V), 0.997 to 1.063 V (0.60 V) | 0.988 to 0.995 V | wake |
-| EN to PGOOD | 100 us | 25.6 to 31.3 us | 43 to 73 us | 25 to 32 us | wake |
-| efficiency at VIN 0.55 V | 10 % | 18.5 % | 16.8 % | 8.7 % | wake |
-| VIN current, no load | 12 uA | 15.8 uA | | | noload |
-| VIN current, EN low | 200 nA at ff_hot | | | 37 nA | pdown |
-| LDO phase margin, 2 to 7 uA | 45 deg | 68.6 to 74.8 deg | not measured | 73.5 to 79.0 deg | ldo_ac |
-| PGOOD rising threshold, 3 sigma | 0.88 to 0.94 V | 0.898 to 0.923 V | | | pgood |
-| oscillator frequency | 0.6 to 1.6 MHz | 0.99 to 1.02 MHz | 0.91 to 0.92 MHz | 1.00 to 1.09 MHz | osc |
+| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 0.999 to 1.002 V | 0.993 to 1.009 V | 0.986 to 0.993 V | wake |
+| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 34 to 40 us | 38 to 47 us | 32 to 37 us | wake |
+| efficiency at VIN 0.55 V | at least 10 % | 18.9 % | 21.1 % | 11.6 % | wake |
+| VIN current, no load | at most 12 uA | 14.9 uA (not met) | | | noload |
+| VIN current, EN low | at most 200 nA | | | 87.6 nA | pdown |
+| pump open circuit, VIN 0.60 V | at most 1.85 V | 1.74 V | 1.74 V | 1.68 V | pump_oc |
+| LDO phase margin, 2 to 7 uA | at least 45 deg | 72.9 to 78.1 deg | 70.2 to 75.1 deg | 73.6 to 79.2 deg | ldo_ac |
+| PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.898 to 0.923 V | 0.899 to 0.924 V | 0.897 to 0.922 V | pgood |
+| oscillator frequency | 0.6 to 1.6 MHz | 0.99 to 1.03 MHz | 0.91 to 0.92 MHz | 1.00 to 1.09 MHz | osc |
 
 The rows that are not met yet, and the parts not built yet, are listed with their figures and
 reasons in `signoff/pending`, which CI prints.

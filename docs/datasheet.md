@@ -30,7 +30,8 @@ With EN high, the bias block mirrors IBIAS into the ring oscillator, which runs 
 two-phase buffer drives the booster's doubler, whose local rail r2 sits near 2 VIN, and the
 booster's drivers swing the pump's 53 pF flying capacitors from 0 to 2 VIN. The pump charges its
 30 pF reservoir to VPUMP. The power-on detector releases rdy once VPUMP passes about 1.2 V (1.03 to
-1.34 V over the corners) and EN has reached the VPUMP domain through the level shifter. The LDO then
+1.34 V over the corners for a slow ramp, scratch runs of por alone) and EN has reached the VPUMP
+domain through the level shifter. The LDO then
 starts: while VOUT is below the PGOOD threshold, a 0.4 uA boost pulls the pass gate down and a clamp
 keeps the gate a diode drop under VPUMP, so VOUT ramps at about 0.05 V/us without emptying the
 reservoir. PGOOD rises when the comparator sees VOUT above 0.91 V.
@@ -46,22 +47,46 @@ capacitors).
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT at 2 uA, settled | 0.95 | 1.05 | V | 0.998 to 1.011 | 0.624 to 1.082 | 0.988 to 0.995 | wake |
-| EN to PGOOD | | 100 | us | 25.6 to 31.3 | 43.3 to 73.4 | 25.1 to 31.8 | wake |
-| efficiency, VIN 0.55 V | 10 | | % | 18.5 | 16.8 | 8.7 | wake |
+| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 0.999 to 1.002 | 0.993 to 1.009 | 0.986 to 0.993 | wake |
+| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.992 to 1.011 | 0.992 to 1.011 | 0.989 to 1.007 | ldo_dc |
+| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 34.2 to 39.7 | 38.3 to 47.2 | 32.0 to 37.3 | wake |
+| efficiency, VIN 0.55 V | 10 | | % | 18.9 | 21.1 | 11.6 | wake |
 | PGOOD rises after EN falls | | 0 | edges | 0 | 0 | 0 | wake |
-| VIN current, no load, VIN 0.575 V | | 12 | uA | 15.8 | | | noload |
-| VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 37 | pdown |
-| pump open circuit, VIN 0.60 V | | 1.85 | V | 1.70 | 1.69 | 1.66 | pump_oc |
-| oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.02 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
+| VIN current, no load, VIN 0.575 V | | 12 | uA | 14.9, not met | | | noload |
+| VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 87.6 | pdown |
+| pump open circuit, VIN 0.60 V | | 1.85 | V | 1.74 | 1.74 | 1.68 | pump_oc |
+| oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.03 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
 | PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.898 to 0.923 | 0.899 to 0.924 | 0.897 to 0.922 | pgood |
-| PGOOD hysteresis, 3 sigma | 20 | | mV | 29.2 | 29.4 | 28.9 | pgood |
-| LDO phase margin, 2 to 7 uA | 45 | | deg | 68.6 to 74.8 | not measured | 73.5 to 79.0 | ldo_ac |
-| VOUT with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.994 to 1.010 | | | ldo_dc |
+| PGOOD hysteresis, 3 sigma | 20 | | mV | 29.2 | 29.3 | 28.8 | pgood |
+| LDO phase margin, 2 to 7 uA | 45 | | deg | 72.9 to 78.1 | 70.2 to 75.1 | 73.6 to 79.2 | ldo_ac |
+| efficiency at tt (stretch) | 20 | | % | 18.9, not met | | | wake |
+| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 0.997 to 1.002 | | | wake |
 
-The ss_cold VOUT and phase-margin figures and the ff_hot efficiency are not met yet: the pump
-cannot hold VPUMP above the LDO's dropout at ss_cold, and the clock chain draws about twice its
-typical current at ff_hot. Both stand in `signoff/pending` with their figures.
+The project adds rows of its own for cases the specification implies:
+
+| row | min | max | unit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
+| VOUT steady with the load removed | 0.95 | 1.05 | V | 0.983 to 1.006 | 0.973 to 1.006 | 0.974 to 1.000 | noload |
+| LDO phase margin, divider as the only load | 45 | | deg | 51.2 | 53.6 | 49.7 | ldo_ac |
+| VOUT at the first PGOOD rise, also after a re-enable from 0.3 V | 0.88 | | V | 0.956 | 0.976 | 0.939 | reenable |
+| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.161 | | wake |
+| oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | 1.09 | 0.79 | 1.17 | osc |
+| en_h high from a 0.50 V pin, VPUMP 0.55 and 1.78 V | 90 | | % of VPUMP | 100 | 100 | 100 | lsh |
+| en_h low after EN falls, same conditions | | 10 | % of VPUMP | 0.0 | 0.0 | 0.0 | lsh |
+| backward charge in the pump, share of the load charge | | 5 | % | 15.6, not met | 8.2, not met | 17.6, not met | boost |
+| smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | 1.11 | 1.03 | 1.09 | boost |
+| fb tap noise at 1 kHz | 40 | 180 | nV/rtHz | 87.5 | 75.4 | 102.7 | divider_noise |
+
+The no-load VIN current and the pump's backward charge are not met yet, and stand in
+`signoff/pending` with their figures. About 6 uA of the no-load current charge the bottom plates of
+the four 53 pF flying capacitors at 1 MHz, an estimate of 2 % of each capacitor that the drawn core
+will replace.
+
+## Area
+
+Before layout, the MIM capacitors set the area of the boost and pump core: four 53 pF flying
+capacitors (162.6 um square each), the 30 pF reservoir and the 20 pF booster rail reservoir,
+131,000 um2 in all. The LDO's 12.8 pF Miller capacitor adds 6,400 um2.
 
 ## Single-device currents
 
@@ -86,4 +111,11 @@ parked with EN low so that only LVT NMOS devices stand off VIN.
 
 ![Start-up at tt](plots/wake_tt.png)
 
-Start-up of the whole circuit at tt with 2 uA at VOUT, schematic (wake bench, `make sim`).
+Start-up of the whole circuit at tt with 2 uA at VOUT, schematic (wake bench, made by `make plots`).
+VOUT overshoots to about 1.03 V after the start-up boost ends, and jumps to about 1.08 V for under
+1 us as EN falls, when the pass gate is pulled up through the Miller capacitor.
+
+![LDO loop at tt](plots/loop_tt.png)
+
+LDO loop gain and phase at tt for 2, 4.5 and 7 uA and with the divider as the only load, through the
+pump's Thevenin source fitted in the same run, schematic (ldo_ac bench, made by `make plots`).

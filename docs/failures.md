@@ -21,7 +21,7 @@ schematic runs at the corner named.
 | wake bench | efficiency and EN-to-PGOOD printed as 'failed' | `.meas` with `par()` expressions needs vectors that `.save` dropped, and the netlist measures were evaluated twice | every measure of the whole-circuit benches runs in the control block |
 | ldo | VOUT took 90 to 150 us to reach 0.92 V after rdy | the OTA slews only its 200 nA tail into the 12.8 pF Miller capacitor | a 0.4 uA boost pulls the pass gate down while the comparator output is low |
 | ldo | VOUT overshot to 1.27 V at tt after the boost was added | VPUMP recovered from its start-up dip while the Miller capacitor held the pass gate, so the pass device was overdriven | a clamp holds the gate a diode drop under VPUMP while the boost runs, so the gate rides VPUMP; 1.09 V peak remains at no load, gone by 80 us |
-| ldo | VOUT jumped from 1.00 to 1.06 V as EN fell | the comparator output fell before the tail bias, so the boost pulled the pass gate down for a moment | the boost is also gated by rdy |
+| ldo | VOUT jumps from 1.00 to about 1.08 V for under 1 us as EN falls | the pass gate is pulled up to VPUMP at once, and the 12.8 pF Miller capacitor couples that step into VOUT; gating the boost by rdy did not remove it | open; the discharge NMOS takes VOUT down within 2 us, and PGOOD is already low |
 | ldo | VOUT dips to about -0.09 V for a few us as rdy rises at ss_cold | the boost pulls the gate down by a threshold before the pass device conducts, and the Miller capacitor couples that step into VOUT | open; the dip is too small to forward-bias a junction |
 | wake bench | VOUT pulled to -0.3 V while EN was low and during start-up | '{iload - 1u} * (1 - exp(...))' is substituted without parentheses, so the sink read iload - 1u * (...) and drew iload at 0 V | the sink's amplitude is parenthesised in every bench |
 | ldo bench | no phase margin at ss_cold: the pump fit collapsed to 0.3 V at 8.3 uA | the fit applied its full load from time zero, before the clock chain had started at ss, 0 C | the fit's load steps in at 10 us, and the window runs from 18 to 30 us |
@@ -39,3 +39,23 @@ schematic runs at the corner named.
 | boost | 66 % of the load charge flowed back through the pump's NMOS at tt | the c2 driver followed q2, which lags q1 by the latch delay, so c1 and c2 were high together at every other edge | both drivers follow q1 through matched paths: 16.5 % at tt |
 | boost | power-down 234 nA at ff_hot after that change | parked c2 sits low, and its 50 um PMOS stood off the rail | a series PMOS (200/1) gated by na AND nb: 110 nA |
 | pump | pump PMOS leakage at ff_hot, about 0.3 uA each, counted as backward charge | L 0.35 um | 6/0.5 um |
+
+## Attempts on rows still missed
+
+Each attempt below is a schematic run of the bench named, at tt unless a corner is given.
+
+| row | attempt | change | figure |
+|---|---|---|---|
+| iq_noload | 1 | booster with a latching level shifter and parked drivers | 16.4 uA (noload) |
+| iq_noload | 2 | both clock drivers from one latch output, matched paths; pump PMOS 6/0.5 | 15.0 uA |
+| iq_noload | 3 | rail switches driven to 0 V inside their window, smaller refill switches and buffer pull-ups | 14.9 uA |
+| pump_reverse | 1 | PMOS refill switches, wider buffer and rail switches | 65.4 % (boost bench) |
+| pump_reverse | 2 | both clock drivers from one latch output through matched paths | 16.5 %; 11.8 % at ss_cold, 31.3 % at ff_hot |
+| pump_reverse | 3 | as above with less leakage in the booster | 15.6 %; 8.2 % at ss_cold, 17.6 % at ff_hot |
+
+The floor of pump_reverse was measured with the pump alone driven by ideal complementary clocks
+(scratch runs, not in CI): 2.6 % with 1 ns edges and 8.1 % with 3 ns edges. The PMOS conducts
+backward until its flying node passes VPUMP, which happens only in the slow tail of each clock
+edge, so the row needs edges near 1 ns with under 0.1 ns of skew. That costs driver current,
+which iq_noload cannot spare: about 6 uA of its 14.9 uA already go into the bottom plates of the
+four 53 pF flying capacitors at 1 MHz.

@@ -8,27 +8,28 @@ the corner named; "sign-off" means `signoff run signoff/sieboost.toml`.
 
 | id | failing case | severity | fix | shown by | figure and run | status |
 |---|---|---|---|---|---|---|
-| DR1 | Dead time at the flying nodes makes a cross-coupled stage conduct backward | high | phases complementary at the flying nodes; break-before-make only inside each driver | benches/boost.sp, reverse_pct | pending, see the note below | open |
-| DR2 | Booster drivers on the 2 VIN rail driven 0 to VIN never turn their PMOS off | high | drivers on r2 driven from a latching level shifter on r2; only NMOS stand off VIN when parked | benches/boost.sp, c_swing_v and r2_v | pending, see the note below | open |
-| DR3 | LDO output pole is the output conductance over 50 pF, not gm/CL; Miller inside the amplifier leaves no margin | high | OTA with the Miller capacitor across the pass device (12.8 pF), unity gain near 15 kHz | ldo_ac, pm_deg at every unity crossing at 2, 4.5 and 7 uA | tt 68.6 to 74.8 deg, ff_hot 73.5 to 79.0 deg (sign-off); ss_cold not measured, the pump fit collapses | open at ss_cold |
-| DR4 | A stiff VPUMP overstates the phase margin | medium | ldo_ac feeds VPUMP through the pump's Thevenin source fitted in the same run, and the reservoir | ldo_ac prints pump_voc_fit_v, pump_rout_fit_kohm, vout_v | tt 1.72 V and 65 kOhm, ff_hot 1.65 V and 22 kOhm; VOUT 0.999 to 1.000 V | done |
-| DR5 | Mixed threshold types at domain crossings: shifters never flip from a 0.50 V input | high | LVT pull-downs, pull-ups limited to 25 nA by a mirror from one IBIAS unit | lsh bench, rows lsh_flip_high and lsh_flip_low, VIN 0.50 V, VPUMP 0.55 and 1.78 V | en_h high 99.99 to 100 %, low under 0.02 % at tt, ss_cold and ff_hot (sign-off) | done |
-| DR6 | ctrl and outbuf never reset while VPUMP rises; re-enable with VOUT at 0.3 V | high | por (release near 1.2 V, hysteresis) ANDed with en_h gates ldo, pgood and outbuf | wake (every PGOOD edge, VOUT at the first); reenable bench, row reenable_pgood | tt: two PGOOD edges, VOUT 0.975 V at the first; re-enable from 0.34 V: VOUT 0.978 V at PGOOD, VPUMP stays above 1.39 V | done for the circuit; the Icarus reset test waits for ctrl |
-| DR7 | LDO in dropout at 4.5 and 7 uA at ss_cold with small flying capacitors | high | 53 pF flying capacitors (35 kOhm in booster and pump) | ldo_ac and ldo_dc print vpump_min_8u3_v from the pump fit | ss_cold: VPUMP collapses at 8.3 uA (sign-off) | open |
-| DR8 | Start-up inrush sags the VIN pin to 0.50 V | medium | VIN domain designed for a 0.50 V pin | wake prints vin_min_v; row osc_freq_sag at VIN 0.50 V | tt 0.476 to 0.498 V, ss_cold 0.518 V, ff_hot 0.42 to 0.44 V (the ff_hot chain current is too high) | open at ff_hot |
-| DR9 | Power-down leakage of wide LVT PMOS at ff_hot | high | wide stages parked so that only LVT NMOS stand off VIN | pdown at ff_hot; single-device table in the datasheet | 37 nA against 200 nA (sign-off) | done |
-| DR10 | Standard-Vt input pairs have no headroom at a 0.5 V common mode at ss, 0 C | high | LVT input pairs in ldo and pgood | ldo_dc prints tail_vds_v | see the sign-off values of ldo_dc.tail_vds_v | done |
+| DR1 | Dead time at the flying nodes makes a cross-coupled stage conduct backward | high | both clock drivers follow one latch output through matched paths, so c1 and c2 cross near mid-swing | boost bench, row pump_reverse (backward charge against load charge, 3.3 uA) | 15.6 % tt, 8.2 % ss_cold, 17.6 % ff_hot (sign-off) against 5 % | open, in the pending list |
+| DR2 | Booster drivers on the 2 VIN rail driven 0 to VIN never turn their PMOS off | high | drivers on r2 driven from a latching level shifter on r2; rail switches driven to 0 V inside their window; only NMOS and two 0.42/1 PMOS stand off VIN when parked | boost bench, row boost_swing; pdown | c1, c2 swing at least 1.03 V at every corner; r2 1.05 V at tt; power-down 87.6 nA at ff_hot (sign-off) | done |
+| DR3 | LDO output pole is the output conductance over 50 pF, not gm/CL; Miller inside the amplifier leaves no margin | high | OTA with the Miller capacitor across the pass device (12.8 pF), unity gain near 15 kHz | ldo_ac, pm_deg at every unity crossing at 2, 4.5 and 7 uA | 72.9 to 78.1 deg tt, 70.2 to 75.1 deg ss_cold, 73.6 to 79.2 deg ff_hot, one crossing each (sign-off) | done |
+| DR4 | A stiff VPUMP overstates the phase margin | medium | ldo_ac feeds VPUMP through the pump's Thevenin source fitted in the same run, and the reservoir | ldo_ac prints pump_voc_fit_v, pump_rout_fit_kohm, vout_v | tt 1.66 V and 23 kOhm, ss_cold 1.62 V and 45 kOhm, ff_hot 1.68 V and 21 kOhm; VOUT within 2 mV of 1.0 V (sign-off) | done |
+| DR5 | Mixed threshold types at domain crossings: shifters never flip from a 0.50 V input | high | LVT pull-downs; pull-ups limited to 25 nA by a mirror from one IBIAS unit | lsh bench, rows lsh_flip_high and lsh_flip_low, VIN 0.50 V, VPUMP 0.55 and 1.78 V | en_h high at 100 % and low under 0.02 % of VPUMP at every corner (sign-off) | done |
+| DR6 | ctrl and outbuf never reset while VPUMP rises; re-enable with VOUT at 0.3 V | high | por (release near 1.2 V, hysteresis, power-up state held by two capacitors) ANDed with en_h gates ldo, pgood and outbuf | wake (every PGOOD edge, VOUT at the first); reenable bench, row reenable_pgood | one rise and one fall per wake run; VOUT at the first PGOOD rise 0.939 to 0.976 V, also after a re-enable from 0.34 V (sign-off) | done for the circuit; the Icarus reset test waits for ctrl |
+| DR7 | LDO in dropout at 4.5 and 7 uA at ss_cold with small flying capacitors | high | 53 pF flying capacitors (35 kOhm in booster and pump); PMOS refill switches in the doubler | ldo_ac and ldo_dc print vpump_min_8u3_v from the pump fit; row vpump_7ua (whole circuit) | 1.204 V at 8.3 uA in the fit, 1.161 V with 7 uA at VOUT in the whole circuit, ss_cold (sign-off) | done |
+| DR8 | Start-up inrush sags the VIN pin to 0.50 V | medium | VIN domain designed for a 0.50 V pin | wake prints vin_min_v; row osc_freq_sag at VIN 0.50 V | the pin sags to 0.44 to 0.46 V at tt, 0.48 V at ss_cold and 0.42 to 0.44 V at ff_hot for a few us, below the 0.50 V design point; the whole circuit still starts at every corner, and the oscillator runs at 0.79 MHz at ss_cold with the pin at 0.50 V (sign-off) | open: the sag is deeper than the design point; no soft start yet |
+| DR9 | Power-down leakage of wide LVT PMOS at ff_hot | high | wide stages parked so that only LVT NMOS (and two 0.42/1 PMOS) stand off VIN | pdown at ff_hot; single-device table in the datasheet | 87.6 nA against 200 nA (sign-off) | done |
+| DR10 | Standard-Vt input pairs have no headroom at a 0.5 V common mode at ss, 0 C | high | LVT input pairs in ldo and pgood | ldo_dc prints tail_vds_v | LDO tail 0.10 to 0.12 V at ss_cold, 0.14 to 0.15 V at tt (sign-off, 20 samples); comparator tail 0.147 V at ss_cold (scratch run of pgood alone) | done |
 | DR11 | The model leaves out start-up delays | medium | model parameters for the EN-to-clock delay, por release and slew | model bench, wake_err_pct | the model is not built | not built |
-| DR12 | CI time of ldo_dc's pump fit and of the PGOOD ramp | medium | the fit starts near the settled point (20 us at two loads, in the same run); pgood is read unclocked | .ci/run prints the wall time | an ldo_ac run takes about 18 s at tt | done |
-| DR13 | Divider of narrow res_xhigh_po: 14 mV of 3-sigma ratio error | medium | res_high_po units, 60 in series | rows pgood_rise and vout_mismatch with mismatch; divider_noise | pgood rise 3 sigma 0.898 to 0.923 V at tt; fb noise 87.5 nV/rtHz at tt | done |
-| R1 | With the load removed the pass device carries only the divider's 0.5 uA; a loop sized at 2 uA can oscillate, and no bench would show it | high | compensation sized for the divider-only current; phase margin taken at every unity crossing | row ldo_pm_noload (ldo_ac at noload = 1); row vout_noload (noload, VOUT min and max over the window) | tt 49.0 deg, ff_hot 49.6 deg; VOUT 0.979 to 1.021 V at tt | done at tt and ff_hot |
-| R2 | Flying capacitors sized without the ripple, so the pass device drops out each cycle at ss_cold | high | 53 pF per flying capacitor (35 kOhm in all) | pump fit at 8.3 uA in ldo_ac and ldo_dc (vpump_min_8u3_v) | ss_cold: the pump collapses at 8.3 uA | open |
-| R3 | PGOOD rises at VOUT 0.70 V if VREF settles after EN | medium | the pin table requires VREF and IBIAS settled before EN rises; the model will report a violation | scratch run of the wake bench at tt with VREF at 0.35 V until 60 us | PGOOD rose at 26 us with VOUT 0.69 V | rule in the pin table; the model's check is not built |
+| DR12 | CI time of ldo_dc's pump fit and of the PGOOD ramp | medium | the fit starts near the settled point (24 us with the load stepped in at 10 us, two loads, in the same run); pgood is read unclocked | .ci/run prints the wall time | whole sign-off 10 min 55 s on 8 cores; one wake run about 1 minute | done |
+| DR13 | Divider of narrow res_xhigh_po: 14 mV of 3-sigma ratio error | medium | 60 res_high_po units in series | rows pgood_rise and vout_mismatch with mismatch; row divider_noise | PGOOD rise 0.897 to 0.924 V at 3 sigma; fb noise 75 to 103 nV/rtHz (sign-off) | done |
+| R1 | With the load removed the pass device carries only the divider's 0.5 uA; a loop sized at 2 uA can oscillate, and no bench would show it | high | compensation sized for the divider-only current; the margin is taken at every unity crossing | row ldo_pm_noload (ldo_ac at noload = 1); row vout_noload (noload, VOUT min and max over the window) | 51.2 deg tt, 53.6 deg ss_cold, 49.7 deg ff_hot; VOUT 0.973 to 1.006 V (sign-off) | fixed |
+| R2 | Flying capacitors sized without the ripple, so the pass device drops out each cycle at ss_cold | high | 53 pF per flying capacitor (35 kOhm in all) from the first cut | pump fit (vpump_min_8u3_v); row vpump_7ua | see DR7 | already handled |
+| R3 | PGOOD rises at VOUT 0.70 V if VREF settles after EN | medium | the pin table requires VREF and IBIAS settled before EN rises; the model will report a violation | scratch run of the wake bench at tt with VREF at 0.35 V until 60 us | PGOOD rose at 26 us with VOUT 0.69 V | rule in the pin table; the model's report is not built and stands in the pending list |
 
 Notes:
 - The first LDO (a two-stage amplifier with nested Miller compensation) printed 95 to 100 deg of
   phase margin because its bench read only the first unity crossing. Its loop gain crossed 0 dB again
   near 200 kHz, and the whole circuit cycled VOUT between 0.35 and 1.15 V at tt. The bench now prints
   the margin at every crossing, and each is judged.
-- DR1 and DR2: the booster's reverse charge and swing are measured by benches/boost.sp, which is
-  being written with the booster's fix for ss_cold.
+- DR1: the pump alone, driven by ideal complementary clocks, gives 2.6 % with 1 ns edges and 8.1 %
+  with 3 ns edges (scratch runs), so the row needs edges near 1 ns with little skew. The attempts
+  so far are listed in the failure notes.
