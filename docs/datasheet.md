@@ -10,7 +10,7 @@ model, which is not built yet.
 
 | pin | direction | range | notes |
 |---|---|---|---|
-| VIN | supply in | 0.50 to 0.60 V | the rectifier's rail (0.55 to 0.60 V open circuit behind 1 kOhm, 200 pF); the start-up inrush sags the pin to about 0.48 V for a few us |
+| VIN | supply in | 0.50 to 0.60 V | the rectifier's rail (0.55 to 0.60 V open circuit behind 1 kOhm, 200 pF); the start-up inrush sags the pin to 0.42 to 0.48 V for a few us (schematic, wake) |
 | VSS | ground | 0 V | one substrate ground |
 | VOUT | supply out | 1.0 V, 2 uA rated, 7 uA for stability | 50 pF on the board side; discharged to VSS while EN is low |
 | EN | in | 0 or VIN | host logic from the harvester rail, threshold near VIN/2 |
