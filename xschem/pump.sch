@@ -44,7 +44,7 @@ C {lab_pin.sym} 880 -170 0 1 {name=l13 lab=f2}
 C {lab_pin.sym} 840 -140 0 0 {name=l14 lab=f1}
 C {lab_pin.sym} 880 -110 0 1 {name=l15 lab=VIN}
 C {lab_pin.sym} 880 -140 0 1 {name=l16 lab=VSS}
-T {} 920 -200 0 0 0.2 0.2 {}
+T {as MN1, cross-driven from f1} 920 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -140 0 0 {name=MP1 L=0.5 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,7 +62,7 @@ C {lab_pin.sym} 2000 -170 0 1 {name=l21 lab=VPUMP}
 C {lab_pin.sym} 1960 -140 0 0 {name=l22 lab=f1}
 C {lab_pin.sym} 2000 -110 0 1 {name=l23 lab=f2}
 C {lab_pin.sym} 2000 -140 0 1 {name=l24 lab=VPUMP}
-T {} 2040 -200 0 0 0.2 0.2 {}
+T {as MP1, cross-driven from f1} 2040 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CRES model=cap_mim_m3_1 W=122.3 L=122.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 90 0 1 {name=l25 lab=VPUMP}
 C {lab_pin.sym} 300 150 0 1 {name=l26 lab=VSS}
