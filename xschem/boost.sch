@@ -58,7 +58,6 @@ C {lab_pin.sym} 880 -170 0 1 {name=l13 lab=VIN}
 C {lab_pin.sym} 840 -140 0 0 {name=l14 lab=g2}
 C {lab_pin.sym} 880 -110 0 1 {name=l15 lab=d2}
 C {lab_pin.sym} 880 -140 0 1 {name=l16 lab=d2}
-T {} 920 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -140 0 0 {name=MPD1 L=0.5 W=30 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -76,7 +75,6 @@ C {lab_pin.sym} 2000 -170 0 1 {name=l21 lab=r2}
 C {lab_pin.sym} 1960 -140 0 0 {name=l22 lab=k2}
 C {lab_pin.sym} 2000 -110 0 1 {name=l23 lab=d2}
 C {lab_pin.sym} 2000 -140 0 1 {name=l24 lab=r2}
-T {} 2040 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 120 0 0 {name=MPU1 L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -103,7 +101,6 @@ C {lab_pin.sym} 1440 90 0 1 {name=l33 lab=h1}
 C {lab_pin.sym} 1400 120 0 0 {name=l34 lab=q1}
 C {lab_pin.sym} 1440 150 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1440 120 0 1 {name=l36 lab=VSS}
-T {} 1480 60 0 0 0.2 0.2 {}
 C {capa.sym} 1980 120 0 0 {name=Cw8 value=5f}
 C {lab_pin.sym} 1980 90 0 1 {name=l37 lab=g1}
 C {lab_pin.sym} 1980 150 0 1 {name=l38 lab=VSS}
@@ -116,7 +113,6 @@ C {lab_pin.sym} 320 350 0 1 {name=l39 lab=d2}
 C {lab_pin.sym} 280 380 0 0 {name=l40 lab=na}
 C {lab_pin.sym} 320 410 0 1 {name=l41 lab=g2}
 C {lab_pin.sym} 320 380 0 1 {name=l42 lab=d2}
-T {} 360 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 380 0 0 {name=MNU2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -125,7 +121,6 @@ C {lab_pin.sym} 880 350 0 1 {name=l43 lab=g2}
 C {lab_pin.sym} 840 380 0 0 {name=l44 lab=na}
 C {lab_pin.sym} 880 410 0 1 {name=l45 lab=h2}
 C {lab_pin.sym} 880 380 0 1 {name=l46 lab=VSS}
-T {} 920 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 380 0 0 {name=MNV2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,7 +129,6 @@ C {lab_pin.sym} 1440 350 0 1 {name=l47 lab=h2}
 C {lab_pin.sym} 1400 380 0 0 {name=l48 lab=q2}
 C {lab_pin.sym} 1440 410 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1440 380 0 1 {name=l50 lab=VSS}
-T {} 1480 320 0 0 0.2 0.2 {}
 C {capa.sym} 1980 380 0 0 {name=Cw9 value=5f}
 C {lab_pin.sym} 1980 350 0 1 {name=l51 lab=g2}
 C {lab_pin.sym} 1980 410 0 1 {name=l52 lab=VSS}
@@ -178,7 +172,6 @@ C {lab_pin.sym} 320 870 0 1 {name=l67 lab=q2}
 C {lab_pin.sym} 280 900 0 0 {name=l68 lab=nb}
 C {lab_pin.sym} 320 930 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 320 900 0 1 {name=l70 lab=VSS}
-T {} 360 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 900 0 0 {name=MPS2 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -187,7 +180,6 @@ C {lab_pin.sym} 880 870 0 1 {name=l71 lab=x2}
 C {lab_pin.sym} 840 900 0 0 {name=l72 lab=nb}
 C {lab_pin.sym} 880 930 0 1 {name=l73 lab=q2}
 C {lab_pin.sym} 880 900 0 1 {name=l74 lab=r2}
-T {} 920 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 900 0 0 {name=MPL2 L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -196,7 +188,6 @@ C {lab_pin.sym} 1440 870 0 1 {name=l75 lab=r2}
 C {lab_pin.sym} 1400 900 0 0 {name=l76 lab=q1}
 C {lab_pin.sym} 1440 930 0 1 {name=l77 lab=x2}
 C {lab_pin.sym} 1440 900 0 1 {name=l78 lab=r2}
-T {} 1480 840 0 0 0.2 0.2 {}
 C {capa.sym} 1980 900 0 0 {name=Cw6 value=5f}
 C {lab_pin.sym} 1980 870 0 1 {name=l79 lab=q2}
 C {lab_pin.sym} 1980 930 0 1 {name=l80 lab=VSS}
@@ -227,7 +218,6 @@ C {lab_pin.sym} 1440 1130 0 1 {name=l89 lab=c2}
 C {lab_pin.sym} 1400 1160 0 0 {name=l90 lab=q1bd}
 C {lab_pin.sym} 1440 1190 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1440 1160 0 1 {name=l92 lab=VSS}
-T {} 1480 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1160 0 0 {name=MPC2 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -236,7 +226,6 @@ C {lab_pin.sym} 2000 1130 0 1 {name=l93 lab=s2}
 C {lab_pin.sym} 1960 1160 0 0 {name=l94 lab=q1bd}
 C {lab_pin.sym} 2000 1190 0 1 {name=l95 lab=c2}
 C {lab_pin.sym} 2000 1160 0 1 {name=l96 lab=r2}
-T {} 2040 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1420 0 0 {name=MPE2 L=1 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -263,7 +252,6 @@ C {lab_pin.sym} 1440 1390 0 1 {name=l105 lab=q1b}
 C {lab_pin.sym} 1400 1420 0 0 {name=l106 lab=q1}
 C {lab_pin.sym} 1440 1450 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 1440 1420 0 1 {name=l108 lab=VSS}
-T {} 1480 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1420 0 0 {name=MPQ2 L=0.5 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -281,7 +269,6 @@ C {lab_pin.sym} 320 1650 0 1 {name=l113 lab=q1bb}
 C {lab_pin.sym} 280 1680 0 0 {name=l114 lab=q1b}
 C {lab_pin.sym} 320 1710 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 320 1680 0 1 {name=l116 lab=VSS}
-T {} 360 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1680 0 0 {name=MNT L=0.35 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -299,7 +286,6 @@ C {lab_pin.sym} 1440 1650 0 1 {name=l121 lab=q1bd}
 C {lab_pin.sym} 1400 1680 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 1440 1710 0 1 {name=l123 lab=q1b}
 C {lab_pin.sym} 1440 1680 0 1 {name=l124 lab=r2}
-T {} 1480 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 1680 0 0 {name=MNA1 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -317,7 +303,6 @@ C {lab_pin.sym} 320 1910 0 1 {name=l129 lab=xa}
 C {lab_pin.sym} 280 1940 0 0 {name=l130 lab=nb}
 C {lab_pin.sym} 320 1970 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 320 1940 0 1 {name=l132 lab=VSS}
-T {} 360 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1940 0 0 {name=MPA1 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -335,7 +320,6 @@ C {lab_pin.sym} 1440 1910 0 1 {name=l137 lab=VIN}
 C {lab_pin.sym} 1400 1940 0 0 {name=l138 lab=nb}
 C {lab_pin.sym} 1440 1970 0 1 {name=l139 lab=pkb}
 C {lab_pin.sym} 1440 1940 0 1 {name=l140 lab=VIN}
-T {} 1480 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1940 0 0 {name=MPB L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -344,7 +328,6 @@ C {lab_pin.sym} 2000 1910 0 1 {name=l141 lab=VIN}
 C {lab_pin.sym} 1960 1940 0 0 {name=l142 lab=pkb}
 C {lab_pin.sym} 2000 1970 0 1 {name=l143 lab=pk}
 C {lab_pin.sym} 2000 1940 0 1 {name=l144 lab=VIN}
-T {} 2040 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2200 0 0 {name=MNB L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -353,7 +336,6 @@ C {lab_pin.sym} 320 2170 0 1 {name=l145 lab=pk}
 C {lab_pin.sym} 280 2200 0 0 {name=l146 lab=pkb}
 C {lab_pin.sym} 320 2230 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 320 2200 0 1 {name=l148 lab=VSS}
-T {} 360 2140 0 0 0.2 0.2 {}
 C {capa.sym} 860 2200 0 0 {name=Cw13 value=5f}
 C {lab_pin.sym} 860 2170 0 1 {name=l149 lab=pk}
 C {lab_pin.sym} 860 2230 0 1 {name=l150 lab=VSS}
@@ -421,7 +403,6 @@ C {lab_pin.sym} 320 2950 0 1 {name=l177 lab=d1}
 C {lab_pin.sym} 280 2980 0 0 {name=l178 lab=nb}
 C {lab_pin.sym} 320 3010 0 1 {name=l179 lab=k2}
 C {lab_pin.sym} 320 2980 0 1 {name=l180 lab=d1}
-T {} 360 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 2980 0 0 {name=MNK2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -430,7 +411,6 @@ C {lab_pin.sym} 880 2950 0 1 {name=l181 lab=k2}
 C {lab_pin.sym} 840 2980 0 0 {name=l182 lab=nb}
 C {lab_pin.sym} 880 3010 0 1 {name=l183 lab=hk2}
 C {lab_pin.sym} 880 2980 0 1 {name=l184 lab=VSS}
-T {} 920 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 2980 0 0 {name=MNJ2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -439,7 +419,6 @@ C {lab_pin.sym} 1440 2950 0 1 {name=l185 lab=hk2}
 C {lab_pin.sym} 1400 2980 0 0 {name=l186 lab=q1}
 C {lab_pin.sym} 1440 3010 0 1 {name=l187 lab=VSS}
 C {lab_pin.sym} 1440 2980 0 1 {name=l188 lab=VSS}
-T {} 1480 2920 0 0 0.2 0.2 {}
 C {capa.sym} 1980 2980 0 0 {name=Cw14 value=5f}
 C {lab_pin.sym} 1980 2950 0 1 {name=l189 lab=k1}
 C {lab_pin.sym} 1980 3010 0 1 {name=l190 lab=VSS}

@@ -34,7 +34,6 @@ C {lab_pin.sym} 880 -430 0 1 {name=l5 lab=en}
 C {lab_pin.sym} 840 -400 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 880 -370 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 880 -400 0 1 {name=l8 lab=VSS}
-T {} 920 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 -400 0 0 {name=MFOOT L=0.35 W=1000 nf=50 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -61,7 +60,6 @@ C {lab_pin.sym} 320 -170 0 1 {name=l17 lab=VIN}
 C {lab_pin.sym} 280 -140 0 0 {name=l18 lab=ck}
 C {lab_pin.sym} 320 -110 0 1 {name=l19 lab=ckb}
 C {lab_pin.sym} 320 -140 0 1 {name=l20 lab=VIN}
-T {} 360 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 -140 0 0 {name=MNLAa L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -79,7 +77,6 @@ C {lab_pin.sym} 1440 -170 0 1 {name=l25 lab=pha}
 C {lab_pin.sym} 1400 -140 0 0 {name=l26 lab=phbd}
 C {lab_pin.sym} 1440 -110 0 1 {name=l27 lab=vssv}
 C {lab_pin.sym} 1440 -140 0 1 {name=l28 lab=VSS}
-T {} 1480 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -140 0 0 {name=MPLAa L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -88,7 +85,6 @@ C {lab_pin.sym} 2000 -170 0 1 {name=l29 lab=VIN}
 C {lab_pin.sym} 1960 -140 0 0 {name=l30 lab=ck}
 C {lab_pin.sym} 2000 -110 0 1 {name=l31 lab=sla}
 C {lab_pin.sym} 2000 -140 0 1 {name=l32 lab=VIN}
-T {} 2040 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 120 0 0 {name=MPLAb L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -97,7 +93,6 @@ C {lab_pin.sym} 320 90 0 1 {name=l33 lab=sla}
 C {lab_pin.sym} 280 120 0 0 {name=l34 lab=phbd}
 C {lab_pin.sym} 320 150 0 1 {name=l35 lab=pha}
 C {lab_pin.sym} 320 120 0 1 {name=l36 lab=VIN}
-T {} 360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 120 0 0 {name=MND1A L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -115,7 +110,6 @@ C {lab_pin.sym} 1440 90 0 1 {name=l41 lab=VIN}
 C {lab_pin.sym} 1400 120 0 0 {name=l42 lab=pha}
 C {lab_pin.sym} 1440 150 0 1 {name=l43 lab=phax}
 C {lab_pin.sym} 1440 120 0 1 {name=l44 lab=VIN}
-T {} 1480 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 120 0 0 {name=MND2A L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -124,7 +118,6 @@ C {lab_pin.sym} 2000 90 0 1 {name=l45 lab=phad}
 C {lab_pin.sym} 1960 120 0 0 {name=l46 lab=phax}
 C {lab_pin.sym} 2000 150 0 1 {name=l47 lab=vssv}
 C {lab_pin.sym} 2000 120 0 1 {name=l48 lab=VSS}
-T {} 2040 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 380 0 0 {name=MPD2A L=0.35 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -133,7 +126,6 @@ C {lab_pin.sym} 320 350 0 1 {name=l49 lab=VIN}
 C {lab_pin.sym} 280 380 0 0 {name=l50 lab=phax}
 C {lab_pin.sym} 320 410 0 1 {name=l51 lab=phad}
 C {lab_pin.sym} 320 380 0 1 {name=l52 lab=VIN}
-T {} 360 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 380 0 0 {name=MNLBa L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -151,7 +143,6 @@ C {lab_pin.sym} 1440 350 0 1 {name=l57 lab=phb}
 C {lab_pin.sym} 1400 380 0 0 {name=l58 lab=phad}
 C {lab_pin.sym} 1440 410 0 1 {name=l59 lab=vssv}
 C {lab_pin.sym} 1440 380 0 1 {name=l60 lab=VSS}
-T {} 1480 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 380 0 0 {name=MPLBa L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,7 +151,6 @@ C {lab_pin.sym} 2000 350 0 1 {name=l61 lab=VIN}
 C {lab_pin.sym} 1960 380 0 0 {name=l62 lab=ckb}
 C {lab_pin.sym} 2000 410 0 1 {name=l63 lab=slb}
 C {lab_pin.sym} 2000 380 0 1 {name=l64 lab=VIN}
-T {} 2040 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 640 0 0 {name=MPLBb L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -169,7 +159,6 @@ C {lab_pin.sym} 320 610 0 1 {name=l65 lab=slb}
 C {lab_pin.sym} 280 640 0 0 {name=l66 lab=phad}
 C {lab_pin.sym} 320 670 0 1 {name=l67 lab=phb}
 C {lab_pin.sym} 320 640 0 1 {name=l68 lab=VIN}
-T {} 360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 640 0 0 {name=MND1B L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -187,7 +176,6 @@ C {lab_pin.sym} 1440 610 0 1 {name=l73 lab=VIN}
 C {lab_pin.sym} 1400 640 0 0 {name=l74 lab=phb}
 C {lab_pin.sym} 1440 670 0 1 {name=l75 lab=phbx}
 C {lab_pin.sym} 1440 640 0 1 {name=l76 lab=VIN}
-T {} 1480 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 640 0 0 {name=MND2B L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -196,7 +184,6 @@ C {lab_pin.sym} 2000 610 0 1 {name=l77 lab=phbd}
 C {lab_pin.sym} 1960 640 0 0 {name=l78 lab=phbx}
 C {lab_pin.sym} 2000 670 0 1 {name=l79 lab=vssv}
 C {lab_pin.sym} 2000 640 0 1 {name=l80 lab=VSS}
-T {} 2040 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MPD2B L=0.35 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -205,7 +192,6 @@ C {lab_pin.sym} 320 870 0 1 {name=l81 lab=VIN}
 C {lab_pin.sym} 280 900 0 0 {name=l82 lab=phbx}
 C {lab_pin.sym} 320 930 0 1 {name=l83 lab=phbd}
 C {lab_pin.sym} 320 900 0 1 {name=l84 lab=VIN}
-T {} 360 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 900 0 0 {name=MNP1B1 L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -223,7 +209,6 @@ C {lab_pin.sym} 1440 870 0 1 {name=l89 lab=VIN}
 C {lab_pin.sym} 1400 900 0 0 {name=l90 lab=pha}
 C {lab_pin.sym} 1440 930 0 1 {name=l91 lab=pg1b1}
 C {lab_pin.sym} 1440 900 0 1 {name=l92 lab=VIN}
-T {} 1480 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 900 0 0 {name=MNP2B1 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -232,7 +217,6 @@ C {lab_pin.sym} 2000 870 0 1 {name=l93 lab=pg2b1}
 C {lab_pin.sym} 1960 900 0 0 {name=l94 lab=pg1b1}
 C {lab_pin.sym} 2000 930 0 1 {name=l95 lab=vssv}
 C {lab_pin.sym} 2000 900 0 1 {name=l96 lab=VSS}
-T {} 2040 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1160 0 0 {name=MPP2B1 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -241,7 +225,6 @@ C {lab_pin.sym} 320 1130 0 1 {name=l97 lab=VIN}
 C {lab_pin.sym} 280 1160 0 0 {name=l98 lab=pg1b1}
 C {lab_pin.sym} 320 1190 0 1 {name=l99 lab=pg2b1}
 C {lab_pin.sym} 320 1160 0 1 {name=l100 lab=VIN}
-T {} 360 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1160 0 0 {name=MNP3B1 L=0.35 W=64 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -250,7 +233,6 @@ C {lab_pin.sym} 880 1130 0 1 {name=l101 lab=pgb1}
 C {lab_pin.sym} 840 1160 0 0 {name=l102 lab=pg2b1}
 C {lab_pin.sym} 880 1190 0 1 {name=l103 lab=vssv}
 C {lab_pin.sym} 880 1160 0 1 {name=l104 lab=VSS}
-T {} 920 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1160 0 0 {name=MPP3B1 L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -259,7 +241,6 @@ C {lab_pin.sym} 1440 1130 0 1 {name=l105 lab=VIN}
 C {lab_pin.sym} 1400 1160 0 0 {name=l106 lab=pg2b1}
 C {lab_pin.sym} 1440 1190 0 1 {name=l107 lab=pgb1}
 C {lab_pin.sym} 1440 1160 0 1 {name=l108 lab=VIN}
-T {} 1480 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 1160 0 0 {name=MNN1B1 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -277,7 +258,6 @@ C {lab_pin.sym} 320 1390 0 1 {name=l113 lab=VIN}
 C {lab_pin.sym} 280 1420 0 0 {name=l114 lab=phb}
 C {lab_pin.sym} 320 1450 0 1 {name=l115 lab=ng1b1}
 C {lab_pin.sym} 320 1420 0 1 {name=l116 lab=VIN}
-T {} 360 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1420 0 0 {name=MNN2B1 L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -286,7 +266,6 @@ C {lab_pin.sym} 880 1390 0 1 {name=l117 lab=ngb1}
 C {lab_pin.sym} 840 1420 0 0 {name=l118 lab=ng1b1}
 C {lab_pin.sym} 880 1450 0 1 {name=l119 lab=vssv}
 C {lab_pin.sym} 880 1420 0 1 {name=l120 lab=VSS}
-T {} 920 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1420 0 0 {name=MPN2B1 L=0.35 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -295,7 +274,6 @@ C {lab_pin.sym} 1440 1390 0 1 {name=l121 lab=VIN}
 C {lab_pin.sym} 1400 1420 0 0 {name=l122 lab=ng1b1}
 C {lab_pin.sym} 1440 1450 0 1 {name=l123 lab=ngb1}
 C {lab_pin.sym} 1440 1420 0 1 {name=l124 lab=VIN}
-T {} 1480 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1420 0 0 {name=MPOB1 L=0.35 W=128 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -331,7 +309,6 @@ C {lab_pin.sym} 1440 1650 0 1 {name=l137 lab=VIN}
 C {lab_pin.sym} 1400 1680 0 0 {name=l138 lab=pha}
 C {lab_pin.sym} 1440 1710 0 1 {name=l139 lab=e1a}
 C {lab_pin.sym} 1440 1680 0 1 {name=l140 lab=VIN}
-T {} 1480 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 1680 0 0 {name=MNE2A L=1.0 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -340,7 +317,6 @@ C {lab_pin.sym} 2000 1650 0 1 {name=l141 lab=e2a}
 C {lab_pin.sym} 1960 1680 0 0 {name=l142 lab=e1a}
 C {lab_pin.sym} 2000 1710 0 1 {name=l143 lab=vssv}
 C {lab_pin.sym} 2000 1680 0 1 {name=l144 lab=VSS}
-T {} 2040 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1940 0 0 {name=MPE2A L=0.35 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -349,7 +325,6 @@ C {lab_pin.sym} 320 1910 0 1 {name=l145 lab=VIN}
 C {lab_pin.sym} 280 1940 0 0 {name=l146 lab=e1a}
 C {lab_pin.sym} 320 1970 0 1 {name=l147 lab=e2a}
 C {lab_pin.sym} 320 1940 0 1 {name=l148 lab=VIN}
-T {} 360 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1940 0 0 {name=MNE3A L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -358,7 +333,6 @@ C {lab_pin.sym} 880 1910 0 1 {name=l149 lab=e3a}
 C {lab_pin.sym} 840 1940 0 0 {name=l150 lab=e2a}
 C {lab_pin.sym} 880 1970 0 1 {name=l151 lab=vssv}
 C {lab_pin.sym} 880 1940 0 1 {name=l152 lab=VSS}
-T {} 920 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1940 0 0 {name=MPE3A L=0.35 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -367,7 +341,6 @@ C {lab_pin.sym} 1440 1910 0 1 {name=l153 lab=VIN}
 C {lab_pin.sym} 1400 1940 0 0 {name=l154 lab=e2a}
 C {lab_pin.sym} 1440 1970 0 1 {name=l155 lab=e3a}
 C {lab_pin.sym} 1440 1940 0 1 {name=l156 lab=VIN}
-T {} 1480 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 1940 0 0 {name=MNEAa L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -385,7 +358,6 @@ C {lab_pin.sym} 320 2170 0 1 {name=l161 lab=e4a}
 C {lab_pin.sym} 280 2200 0 0 {name=l162 lab=e3a}
 C {lab_pin.sym} 320 2230 0 1 {name=l163 lab=vssv}
 C {lab_pin.sym} 320 2200 0 1 {name=l164 lab=VSS}
-T {} 360 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2200 0 0 {name=MPEAa L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -394,7 +366,6 @@ C {lab_pin.sym} 880 2170 0 1 {name=l165 lab=VIN}
 C {lab_pin.sym} 840 2200 0 0 {name=l166 lab=e1a}
 C {lab_pin.sym} 880 2230 0 1 {name=l167 lab=sea}
 C {lab_pin.sym} 880 2200 0 1 {name=l168 lab=VIN}
-T {} 920 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2200 0 0 {name=MPEAb L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -403,7 +374,6 @@ C {lab_pin.sym} 1440 2170 0 1 {name=l169 lab=sea}
 C {lab_pin.sym} 1400 2200 0 0 {name=l170 lab=e3a}
 C {lab_pin.sym} 1440 2230 0 1 {name=l171 lab=e4a}
 C {lab_pin.sym} 1440 2200 0 1 {name=l172 lab=VIN}
-T {} 1480 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 2200 0 0 {name=MNE5A L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -412,7 +382,6 @@ C {lab_pin.sym} 2000 2170 0 1 {name=l173 lab=e5a}
 C {lab_pin.sym} 1960 2200 0 0 {name=l174 lab=e4a}
 C {lab_pin.sym} 2000 2230 0 1 {name=l175 lab=vssv}
 C {lab_pin.sym} 2000 2200 0 1 {name=l176 lab=VSS}
-T {} 2040 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2460 0 0 {name=MPE5A L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -421,7 +390,6 @@ C {lab_pin.sym} 320 2430 0 1 {name=l177 lab=VIN}
 C {lab_pin.sym} 280 2460 0 0 {name=l178 lab=e4a}
 C {lab_pin.sym} 320 2490 0 1 {name=l179 lab=e5a}
 C {lab_pin.sym} 320 2460 0 1 {name=l180 lab=VIN}
-T {} 360 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 2460 0 0 {name=MNE6A L=0.35 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -430,7 +398,6 @@ C {lab_pin.sym} 880 2430 0 1 {name=l181 lab=na}
 C {lab_pin.sym} 840 2460 0 0 {name=l182 lab=e5a}
 C {lab_pin.sym} 880 2490 0 1 {name=l183 lab=vssv}
 C {lab_pin.sym} 880 2460 0 1 {name=l184 lab=VSS}
-T {} 920 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2460 0 0 {name=MPE6A L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -439,7 +406,6 @@ C {lab_pin.sym} 1440 2430 0 1 {name=l185 lab=VIN}
 C {lab_pin.sym} 1400 2460 0 0 {name=l186 lab=e5a}
 C {lab_pin.sym} 1440 2490 0 1 {name=l187 lab=na}
 C {lab_pin.sym} 1440 2460 0 1 {name=l188 lab=VIN}
-T {} 1480 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 2460 0 0 {name=MNP1B2 L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -457,7 +423,6 @@ C {lab_pin.sym} 320 2690 0 1 {name=l193 lab=VIN}
 C {lab_pin.sym} 280 2720 0 0 {name=l194 lab=phb}
 C {lab_pin.sym} 320 2750 0 1 {name=l195 lab=pg1b2}
 C {lab_pin.sym} 320 2720 0 1 {name=l196 lab=VIN}
-T {} 360 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 2720 0 0 {name=MNP2B2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -466,7 +431,6 @@ C {lab_pin.sym} 880 2690 0 1 {name=l197 lab=pg2b2}
 C {lab_pin.sym} 840 2720 0 0 {name=l198 lab=pg1b2}
 C {lab_pin.sym} 880 2750 0 1 {name=l199 lab=vssv}
 C {lab_pin.sym} 880 2720 0 1 {name=l200 lab=VSS}
-T {} 920 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 2720 0 0 {name=MPP2B2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -475,7 +439,6 @@ C {lab_pin.sym} 1440 2690 0 1 {name=l201 lab=VIN}
 C {lab_pin.sym} 1400 2720 0 0 {name=l202 lab=pg1b2}
 C {lab_pin.sym} 1440 2750 0 1 {name=l203 lab=pg2b2}
 C {lab_pin.sym} 1440 2720 0 1 {name=l204 lab=VIN}
-T {} 1480 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 2720 0 0 {name=MNP3B2 L=0.35 W=64 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -484,7 +447,6 @@ C {lab_pin.sym} 2000 2690 0 1 {name=l205 lab=pgb2}
 C {lab_pin.sym} 1960 2720 0 0 {name=l206 lab=pg2b2}
 C {lab_pin.sym} 2000 2750 0 1 {name=l207 lab=vssv}
 C {lab_pin.sym} 2000 2720 0 1 {name=l208 lab=VSS}
-T {} 2040 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2980 0 0 {name=MPP3B2 L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -493,7 +455,6 @@ C {lab_pin.sym} 320 2950 0 1 {name=l209 lab=VIN}
 C {lab_pin.sym} 280 2980 0 0 {name=l210 lab=pg2b2}
 C {lab_pin.sym} 320 3010 0 1 {name=l211 lab=pgb2}
 C {lab_pin.sym} 320 2980 0 1 {name=l212 lab=VIN}
-T {} 360 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 2980 0 0 {name=MNN1B2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -511,7 +472,6 @@ C {lab_pin.sym} 1440 2950 0 1 {name=l217 lab=VIN}
 C {lab_pin.sym} 1400 2980 0 0 {name=l218 lab=pha}
 C {lab_pin.sym} 1440 3010 0 1 {name=l219 lab=ng1b2}
 C {lab_pin.sym} 1440 2980 0 1 {name=l220 lab=VIN}
-T {} 1480 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 2980 0 0 {name=MNN2B2 L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -520,7 +480,6 @@ C {lab_pin.sym} 2000 2950 0 1 {name=l221 lab=ngb2}
 C {lab_pin.sym} 1960 2980 0 0 {name=l222 lab=ng1b2}
 C {lab_pin.sym} 2000 3010 0 1 {name=l223 lab=vssv}
 C {lab_pin.sym} 2000 2980 0 1 {name=l224 lab=VSS}
-T {} 2040 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3240 0 0 {name=MPN2B2 L=0.35 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -529,7 +488,6 @@ C {lab_pin.sym} 320 3210 0 1 {name=l225 lab=VIN}
 C {lab_pin.sym} 280 3240 0 0 {name=l226 lab=ng1b2}
 C {lab_pin.sym} 320 3270 0 1 {name=l227 lab=ngb2}
 C {lab_pin.sym} 320 3240 0 1 {name=l228 lab=VIN}
-T {} 360 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 3240 0 0 {name=MPOB2 L=0.35 W=128 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -565,7 +523,6 @@ C {lab_pin.sym} 320 3470 0 1 {name=l241 lab=VIN}
 C {lab_pin.sym} 280 3500 0 0 {name=l242 lab=phb}
 C {lab_pin.sym} 320 3530 0 1 {name=l243 lab=e1b}
 C {lab_pin.sym} 320 3500 0 1 {name=l244 lab=VIN}
-T {} 360 3440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 3500 0 0 {name=MNE2B L=1.0 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -574,7 +531,6 @@ C {lab_pin.sym} 880 3470 0 1 {name=l245 lab=e2b}
 C {lab_pin.sym} 840 3500 0 0 {name=l246 lab=e1b}
 C {lab_pin.sym} 880 3530 0 1 {name=l247 lab=vssv}
 C {lab_pin.sym} 880 3500 0 1 {name=l248 lab=VSS}
-T {} 920 3440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 3500 0 0 {name=MPE2B L=0.35 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -583,7 +539,6 @@ C {lab_pin.sym} 1440 3470 0 1 {name=l249 lab=VIN}
 C {lab_pin.sym} 1400 3500 0 0 {name=l250 lab=e1b}
 C {lab_pin.sym} 1440 3530 0 1 {name=l251 lab=e2b}
 C {lab_pin.sym} 1440 3500 0 1 {name=l252 lab=VIN}
-T {} 1480 3440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 3500 0 0 {name=MNE3B L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -592,7 +547,6 @@ C {lab_pin.sym} 2000 3470 0 1 {name=l253 lab=e3b}
 C {lab_pin.sym} 1960 3500 0 0 {name=l254 lab=e2b}
 C {lab_pin.sym} 2000 3530 0 1 {name=l255 lab=vssv}
 C {lab_pin.sym} 2000 3500 0 1 {name=l256 lab=VSS}
-T {} 2040 3440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3760 0 0 {name=MPE3B L=0.35 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -601,7 +555,6 @@ C {lab_pin.sym} 320 3730 0 1 {name=l257 lab=VIN}
 C {lab_pin.sym} 280 3760 0 0 {name=l258 lab=e2b}
 C {lab_pin.sym} 320 3790 0 1 {name=l259 lab=e3b}
 C {lab_pin.sym} 320 3760 0 1 {name=l260 lab=VIN}
-T {} 360 3700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 3760 0 0 {name=MNEBa L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -619,7 +572,6 @@ C {lab_pin.sym} 1440 3730 0 1 {name=l265 lab=e4b}
 C {lab_pin.sym} 1400 3760 0 0 {name=l266 lab=e3b}
 C {lab_pin.sym} 1440 3790 0 1 {name=l267 lab=vssv}
 C {lab_pin.sym} 1440 3760 0 1 {name=l268 lab=VSS}
-T {} 1480 3700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 3760 0 0 {name=MPEBa L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -628,7 +580,6 @@ C {lab_pin.sym} 2000 3730 0 1 {name=l269 lab=VIN}
 C {lab_pin.sym} 1960 3760 0 0 {name=l270 lab=e1b}
 C {lab_pin.sym} 2000 3790 0 1 {name=l271 lab=seb}
 C {lab_pin.sym} 2000 3760 0 1 {name=l272 lab=VIN}
-T {} 2040 3700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 4020 0 0 {name=MPEBb L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -637,7 +588,6 @@ C {lab_pin.sym} 320 3990 0 1 {name=l273 lab=seb}
 C {lab_pin.sym} 280 4020 0 0 {name=l274 lab=e3b}
 C {lab_pin.sym} 320 4050 0 1 {name=l275 lab=e4b}
 C {lab_pin.sym} 320 4020 0 1 {name=l276 lab=VIN}
-T {} 360 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 4020 0 0 {name=MNE5B L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -646,7 +596,6 @@ C {lab_pin.sym} 880 3990 0 1 {name=l277 lab=e5b}
 C {lab_pin.sym} 840 4020 0 0 {name=l278 lab=e4b}
 C {lab_pin.sym} 880 4050 0 1 {name=l279 lab=vssv}
 C {lab_pin.sym} 880 4020 0 1 {name=l280 lab=VSS}
-T {} 920 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 4020 0 0 {name=MPE5B L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -655,7 +604,6 @@ C {lab_pin.sym} 1440 3990 0 1 {name=l281 lab=VIN}
 C {lab_pin.sym} 1400 4020 0 0 {name=l282 lab=e4b}
 C {lab_pin.sym} 1440 4050 0 1 {name=l283 lab=e5b}
 C {lab_pin.sym} 1440 4020 0 1 {name=l284 lab=VIN}
-T {} 1480 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 4020 0 0 {name=MNE6B L=0.35 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -664,7 +612,6 @@ C {lab_pin.sym} 2000 3990 0 1 {name=l285 lab=nb}
 C {lab_pin.sym} 1960 4020 0 0 {name=l286 lab=e5b}
 C {lab_pin.sym} 2000 4050 0 1 {name=l287 lab=vssv}
 C {lab_pin.sym} 2000 4020 0 1 {name=l288 lab=VSS}
-T {} 2040 3960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 4280 0 0 {name=MPE6B L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -673,7 +620,6 @@ C {lab_pin.sym} 320 4250 0 1 {name=l289 lab=VIN}
 C {lab_pin.sym} 280 4280 0 0 {name=l290 lab=e5b}
 C {lab_pin.sym} 320 4310 0 1 {name=l291 lab=nb}
 C {lab_pin.sym} 320 4280 0 1 {name=l292 lab=VIN}
-T {} 360 4220 0 0 0.2 0.2 {}
 C {capa.sym} 860 4280 0 0 {name=Cw1 value=20f}
 C {lab_pin.sym} 860 4250 0 1 {name=l293 lab=b1}
 C {lab_pin.sym} 860 4310 0 1 {name=l294 lab=VSS}
