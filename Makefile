@@ -36,12 +36,12 @@ symbols:
 # whole circuit at the typical corner: figures on the terminal, start-up plot in build/plots
 sim: netlists
 	signoff sim $(CONFIG) wake --corner tt --out build/signoff/sim
-	$(PYTHON) scripts/plot_wake.py build/signoff/sim build/plots/wake_tt.png
+	$(PYTHON) scripts/plots.py wake build/signoff/sim build/plots/wake_tt.png
 
 # the committed plots of the datasheet: the start-up of make sim, and the LDO loop at tt
 plots: sim
 	signoff sim $(CONFIG) ldo_ac --corner tt --out build/signoff/loop
-	$(PYTHON) scripts/plot_loop.py build/signoff/loop build/plots/loop_tt.png
+	$(PYTHON) scripts/plots.py loop build/signoff/loop build/plots/loop_tt.png
 	@mkdir -p docs/plots
 	cp build/plots/wake_tt.png build/plots/loop_tt.png docs/plots/
 

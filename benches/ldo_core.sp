@@ -1,6 +1,6 @@
 ldo loop and DC operating point
 * measures the LDO loop gain, broken at the error amplifier's fb input (1 GH in series, 1 F from the AC source)
-* VPUMP from a Thevenin source {voc} behind {rout} into a 30 pF plain capacitor; divider cell; load {iload} (noload=1 leaves the divider only)
+* VPUMP from a Thevenin source {voc} behind {rout} into the 30 pF MIM reservoir (as drawn in pump); divider cell; load {iload} (noload=1 leaves the divider only)
 * prints pm_deg and ugf_khz at every unity crossing (deg, kHz), vout_v (V, DC), iq_ua (uA, the amplifier's own VPUMP current), tail_vds_v (V)
 
 .param vdd=0.575 vref=0.5 ibias=100e-9 iload=2e-6
@@ -9,7 +9,7 @@ ldo loop and DC operating point
 * pump Thevenin source and reservoir
 Vvoc voc 0 {voc}
 Rout voc VPUMP {rout}
-Cres VPUMP 0 30p
+XCres VPUMP 0 sky130_fd_pr__cap_mim_m3_1 W=122.3 L=122.3 MF=1
 
 * host inputs
 Vvref vref_host 0 {vref}

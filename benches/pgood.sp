@@ -8,7 +8,7 @@ pgood thresholds
 * pump Thevenin source and reservoir
 Vvoc voc 0 {2.7 * vdd}
 Rout voc VPUMP 50k
-Cres VPUMP 0 30p
+XCres VPUMP 0 sky130_fd_pr__cap_mim_m3_1 W=122.3 L=122.3 MF=1
 
 * host inputs
 Vvref vref_host 0 {vref}

@@ -77,7 +77,7 @@ While designing, run one bench at one corner:
 | xschem/ | one schematic per leaf cell, each device with the reason for its size |
 | spice/ | the top netlist `sieboost`, which only wires leaves, and `front` (bias to pump) for block benches |
 | benches/ | one ngspice deck per bench, named as the rows name them |
-| scripts/ | the pump's Thevenin fit, the LDO command bench, the PGOOD edge analysis, the start-up plot |
+| scripts/ | the pump's Thevenin fit, the LDO command bench, the PGOOD edge analysis, the datasheet plots |
 | signoff/ | `sieboost.toml`, the locked `sieboost.limits.toml`, `pending` |
 | tests/ | tests of the measurement code (`cases/`), planted faults (`faults/`) |
 | docs/ | datasheet, design review table, failure notes, plots |

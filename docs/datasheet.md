@@ -15,7 +15,7 @@ model, which is not built yet.
 | VOUT | supply out | 1.0 V, 2 uA rated, 7 uA for stability | 50 pF on the board side; discharged to VSS while EN is low |
 | EN | in | 0 or VIN | host logic from the harvester rail, threshold near VIN/2 |
 | VREF | in | 0.5 V | gate loads only. VREF must be settled at 0.5 V before EN rises, and held until EN falls |
-| IBIAS | in | 100 nA into the pin | a diode-connected LVT NMOS holds the pin near 0.3 V, so the host source needs 0.5 V of compliance. IBIAS must be present before EN rises, and held until EN falls |
+| IBIAS | in | 100 nA into the pin | four diode-connected LVT NMOS hold the pin at 0.36 V (ff, 70 C) to 0.45 V (ss, 0 C), 0.41 V at tt (operating point of bias alone, scratch run), so the host source needs at least 0.5 V of compliance. IBIAS must be present before EN rises, and held until EN falls |
 | PGOOD | out | 0 or VOUT | push-pull from VOUT; pulled low at once when EN falls |
 
 The macro cannot detect a late VREF. Both PGOOD thresholds and the regulated voltage scale with

@@ -39,6 +39,9 @@ schematic runs at the corner named.
 | boost | 66 % of the load charge flowed back through the pump's NMOS at tt | the c2 driver followed q2, which lags q1 by the latch delay, so c1 and c2 were high together at every other edge | both drivers follow q1 through matched paths: 16.5 % at tt |
 | boost | power-down 234 nA at ff_hot after that change | parked c2 sits low, and its 50 um PMOS stood off the rail | a series PMOS (200/1) gated by na AND nb: 110 nA |
 | pump | pump PMOS leakage at ff_hot, about 0.3 uA each, counted as backward charge | L 0.35 um | 6/0.5 um |
+| ldo | start-up into 7 uA takes 86 us at ss_cold and does not finish within 120 us at ff_hot | the start-up clamp limits the pass current to about 10 uA, which leaves little above a 7 uA load | open; the rated load is 2 uA and the 5 uA stretch row starts at every corner |
+| ldo bench | only the last phase margin of a run reached the sign-off | the command bench kept one value per figure name | every value of each name is forwarded, so each unity crossing is judged |
+| ldo bench | VPUMP went negative in the pump fit when the pump collapsed | the fit's load was an ideal current sink | the sink falls to zero at 0 V, as the bench load does |
 
 ## Attempts on rows still missed
 

@@ -9,7 +9,7 @@ the corner named; "sign-off" means `signoff run signoff/sieboost.toml`.
 | id | failing case | severity | fix | shown by | figure and run | status |
 |---|---|---|---|---|---|---|
 | DR1 | Dead time at the flying nodes makes a cross-coupled stage conduct backward | high | both clock drivers follow one latch output through matched paths, so c1 and c2 cross near mid-swing | boost bench, row pump_reverse (backward charge against load charge, 3.3 uA) | 15.6 % tt, 8.2 % ss_cold, 17.6 % ff_hot (sign-off) against 5 % | open, in the pending list |
-| DR2 | Booster drivers on the 2 VIN rail driven 0 to VIN never turn their PMOS off | high | drivers on r2 driven from a latching level shifter on r2; rail switches driven to 0 V inside their window; only NMOS and two 0.42/1 PMOS stand off VIN when parked | boost bench, row boost_swing; pdown | c1, c2 swing at least 1.03 V at every corner; r2 1.05 V at tt; power-down 87.6 nA at ff_hot (sign-off) | done |
+| DR2 | Booster drivers on the 2 VIN rail driven 0 to VIN never turn their PMOS off | high | drivers on r2 driven from a latching level shifter on r2; rail switches driven to 0 V inside their window; only NMOS and two 0.42/1 PMOS stand off VIN when parked | boost bench, row boost_swing; pdown | c1, c2 swing at least 1.03 V at every corner; r2 1.05 V at tt; power-down 87.6 nA at ff_hot (sign-off) | done; note the timing exception below |
 | DR3 | LDO output pole is the output conductance over 50 pF, not gm/CL; Miller inside the amplifier leaves no margin | high | OTA with the Miller capacitor across the pass device (12.8 pF), unity gain near 15 kHz | ldo_ac, pm_deg at every unity crossing at 2, 4.5 and 7 uA | 72.9 to 78.1 deg tt, 70.2 to 75.1 deg ss_cold, 73.6 to 79.2 deg ff_hot, one crossing each (sign-off) | done |
 | DR4 | A stiff VPUMP overstates the phase margin | medium | ldo_ac feeds VPUMP through the pump's Thevenin source fitted in the same run, and the reservoir | ldo_ac prints pump_voc_fit_v, pump_rout_fit_kohm, vout_v | tt 1.66 V and 23 kOhm, ss_cold 1.62 V and 45 kOhm, ff_hot 1.68 V and 21 kOhm; VOUT within 2 mV of 1.0 V (sign-off) | done |
 | DR5 | Mixed threshold types at domain crossings: shifters never flip from a 0.50 V input | high | LVT pull-downs; pull-ups limited to 25 nA by a mirror from one IBIAS unit | lsh bench, rows lsh_flip_high and lsh_flip_low, VIN 0.50 V, VPUMP 0.55 and 1.78 V | en_h high at 100 % and low under 0.02 % of VPUMP at every corner (sign-off) | done |
@@ -26,6 +26,11 @@ the corner named; "sign-off" means `signoff run signoff/sieboost.toml`.
 | R3 | PGOOD rises at VOUT 0.70 V if VREF settles after EN | medium | the pin table requires VREF and IBIAS settled before EN rises; the model will report a violation | scratch run of the wake bench at tt with VREF at 0.35 V until 60 us | PGOOD rose at 26 us with VOUT 0.69 V | rule in the pin table; the model's report is not built and stands in the pending list |
 
 Notes:
+- DR2: four small PMOS in boost (MPU1, MPU2 at 2 um and MPF1, MPF2 at 3 um) take a 0-to-VIN gate
+  (na, nb) while their sources sit on a doubler flying node. They are off only because their gate
+  is high while that node sits at VIN; any overlap of na or nb with the node's high phase makes them
+  conduct. Their widths keep such a crowbar small, and the boost bench's rail and swing figures
+  include it, but a timing change in nov must be checked against it.
 - The first LDO (a two-stage amplifier with nested Miller compensation) printed 95 to 100 deg of
   phase margin because its bench read only the first unity crossing. Its loop gain crossed 0 dB again
   near 200 kHz, and the whole circuit cycled VOUT between 0.35 and 1.15 V at tt. The bench now prints
