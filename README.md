@@ -44,8 +44,8 @@ ss_cold (0.55 V, 0 C, low passives) and ff_hot (0.60 V, 70 C, high passives). Th
 | VIN current, no load | at most 12 uA | 14.9 uA (not met) | | | noload |
 | VIN current, EN low | at most 200 nA | | | 87.6 nA | pdown |
 | pump open circuit, VIN 0.60 V | at most 1.85 V | 1.74 V | 1.74 V | 1.68 V | pump_oc |
-| LDO phase margin, 2 to 7 uA | at least 45 deg | 72.9 to 78.1 deg | 70.2 to 75.1 deg | 73.6 to 79.2 deg | ldo_ac |
-| PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.898 to 0.923 V | 0.899 to 0.924 V | 0.897 to 0.922 V | pgood |
+| LDO phase margin, 2 to 7 uA | at least 45 deg | 72.9 to 78.1 deg | 70.0 to 75.0 deg | 73.7 to 79.2 deg | ldo_ac |
+| PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.896 to 0.923 V | 0.897 to 0.924 V | 0.895 to 0.922 V | pgood |
 | oscillator frequency | 0.6 to 1.6 MHz | 0.99 to 1.03 MHz | 0.91 to 0.92 MHz | 1.00 to 1.09 MHz | osc |
 
 The rows that are not met yet, and the parts not built yet, are listed with their figures and

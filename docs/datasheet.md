@@ -48,7 +48,7 @@ capacitors).
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
 | VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 0.999 to 1.002 | 0.993 to 1.009 | 0.986 to 0.993 | wake |
-| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.992 to 1.011 | 0.992 to 1.011 | 0.989 to 1.007 | ldo_dc |
+| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.987 to 1.014 | 0.987 to 1.014 | 0.985 to 1.010 | ldo_dc |
 | EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 34.2 to 39.7 | 38.3 to 47.2 | 32.0 to 37.3 | wake |
 | efficiency, VIN 0.55 V | 10 | | % | 18.9 | 21.1 | 11.6 | wake |
 | PGOOD rises after EN falls | | 0 | edges | 0 | 0 | 0 | wake |
@@ -56,9 +56,9 @@ capacitors).
 | VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 87.6 | pdown |
 | pump open circuit, VIN 0.60 V | | 1.85 | V | 1.74 | 1.74 | 1.68 | pump_oc |
 | oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.03 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
-| PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.898 to 0.923 | 0.899 to 0.924 | 0.897 to 0.922 | pgood |
-| PGOOD hysteresis, 3 sigma | 20 | | mV | 29.2 | 29.3 | 28.8 | pgood |
-| LDO phase margin, 2 to 7 uA | 45 | | deg | 72.9 to 78.1 | 70.2 to 75.1 | 73.6 to 79.2 | ldo_ac |
+| PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.896 to 0.923 | 0.897 to 0.924 | 0.895 to 0.922 | pgood |
+| PGOOD hysteresis, 3 sigma | 20 | | mV | 28.5 | 28.4 | 28.4 | pgood |
+| LDO phase margin, 2 to 7 uA | 45 | | deg | 72.9 to 78.1 | 70.0 to 75.0 | 73.7 to 79.2 | ldo_ac |
 | efficiency at tt (stretch) | 20 | | % | 18.9, not met | | | wake |
 | VOUT at 5 uA at tt (stretch) | 0.95 | | V | 0.997 to 1.002 | | | wake |
 
@@ -67,7 +67,7 @@ The project adds rows of its own for cases the specification implies:
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
 | VOUT steady with the load removed | 0.95 | 1.05 | V | 0.983 to 1.006 | 0.973 to 1.006 | 0.974 to 1.000 | noload |
-| LDO phase margin, divider as the only load | 45 | | deg | 51.2 | 53.6 | 49.7 | ldo_ac |
+| LDO phase margin, divider as the only load | 45 | | deg | 51.2 | 53.4 | 49.7 | ldo_ac |
 | VOUT at the first PGOOD rise, also after a re-enable from 0.3 V | 0.88 | | V | 0.956 | 0.976 | 0.939 | reenable |
 | VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.161 | | wake |
 | oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | 1.09 | 0.79 | 1.17 | osc |

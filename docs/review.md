@@ -10,7 +10,7 @@ the corner named; "sign-off" means `signoff run signoff/sieboost.toml`.
 |---|---|---|---|---|---|---|
 | DR1 | Dead time at the flying nodes makes a cross-coupled stage conduct backward | high | both clock drivers follow one latch output through matched paths, so c1 and c2 cross near mid-swing | boost bench, row pump_reverse (backward charge against load charge, 3.3 uA) | 15.6 % tt, 8.2 % ss_cold, 17.6 % ff_hot (sign-off) against 5 % | open, in the pending list |
 | DR2 | Booster drivers on the 2 VIN rail driven 0 to VIN never turn their PMOS off | high | drivers on r2 driven from a latching level shifter on r2; rail switches driven to 0 V inside their window; only NMOS and two 0.42/1 PMOS stand off VIN when parked | boost bench, row boost_swing; pdown | c1, c2 swing at least 1.03 V at every corner; r2 1.05 V at tt; power-down 87.6 nA at ff_hot (sign-off) | done; note the timing exception below |
-| DR3 | LDO output pole is the output conductance over 50 pF, not gm/CL; Miller inside the amplifier leaves no margin | high | OTA with the Miller capacitor across the pass device (12.8 pF), unity gain near 15 kHz | ldo_ac, pm_deg at every unity crossing at 2, 4.5 and 7 uA | 72.9 to 78.1 deg tt, 70.2 to 75.1 deg ss_cold, 73.6 to 79.2 deg ff_hot, one crossing each (sign-off) | done |
+| DR3 | LDO output pole is the output conductance over 50 pF, not gm/CL; Miller inside the amplifier leaves no margin | high | OTA with the Miller capacitor across the pass device (12.8 pF), unity gain near 15 kHz | ldo_ac, pm_deg at every unity crossing at 2, 4.5 and 7 uA | 72.9 to 78.1 deg tt, 70.0 to 75.0 deg ss_cold, 73.7 to 79.2 deg ff_hot, one crossing each (sign-off) | done |
 | DR4 | A stiff VPUMP overstates the phase margin | medium | ldo_ac feeds VPUMP through the pump's Thevenin source fitted in the same run, and the reservoir | ldo_ac prints pump_voc_fit_v, pump_rout_fit_kohm, vout_v | tt 1.66 V and 23 kOhm, ss_cold 1.62 V and 45 kOhm, ff_hot 1.68 V and 21 kOhm; VOUT within 2 mV of 1.0 V (sign-off) | done |
 | DR5 | Mixed threshold types at domain crossings: shifters never flip from a 0.50 V input | high | LVT pull-downs; pull-ups limited to 25 nA by a mirror from one IBIAS unit | lsh bench, rows lsh_flip_high and lsh_flip_low, VIN 0.50 V, VPUMP 0.55 and 1.78 V | en_h high at 100 % and low under 0.02 % of VPUMP at every corner (sign-off) | done |
 | DR6 | ctrl and outbuf never reset while VPUMP rises; re-enable with VOUT at 0.3 V | high | por (release near 1.2 V, hysteresis, power-up state held by two capacitors) ANDed with en_h gates ldo, pgood and outbuf | wake (every PGOOD edge, VOUT at the first); reenable bench, row reenable_pgood | one rise and one fall per wake run; VOUT at the first PGOOD rise 0.939 to 0.976 V, also after a re-enable from 0.34 V (sign-off) | done for the circuit; the Icarus reset test waits for ctrl |
@@ -19,9 +19,9 @@ the corner named; "sign-off" means `signoff run signoff/sieboost.toml`.
 | DR9 | Power-down leakage of wide LVT PMOS at ff_hot | high | wide stages parked so that only LVT NMOS (and two 0.42/1 PMOS) stand off VIN | pdown at ff_hot; single-device table in the datasheet | 87.6 nA against 200 nA (sign-off) | done |
 | DR10 | Standard-Vt input pairs have no headroom at a 0.5 V common mode at ss, 0 C | high | LVT input pairs in ldo and pgood | ldo_dc prints tail_vds_v | LDO tail 0.10 to 0.12 V at ss_cold, 0.14 to 0.15 V at tt (sign-off, 20 samples); comparator tail 0.147 V at ss_cold (scratch run of pgood alone) | done |
 | DR11 | The model leaves out start-up delays | medium | model parameters for the EN-to-clock delay, por release and slew | model bench, wake_err_pct | the model is not built | not built |
-| DR12 | CI time of ldo_dc's pump fit and of the PGOOD ramp | medium | the fit starts near the settled point (24 us with the load stepped in at 10 us, two loads, in the same run); pgood is read unclocked | .ci/run prints the wall time | whole sign-off 10 min 55 s on 8 cores; one wake run about 1 minute | done |
-| DR13 | Divider of narrow res_xhigh_po: 14 mV of 3-sigma ratio error | medium | 60 res_high_po units in series | rows pgood_rise and vout_mismatch with mismatch; row divider_noise | PGOOD rise 0.897 to 0.924 V at 3 sigma; fb noise 75 to 103 nV/rtHz (sign-off) | done |
-| R1 | With the load removed the pass device carries only the divider's 0.5 uA; a loop sized at 2 uA can oscillate, and no bench would show it | high | compensation sized for the divider-only current; the margin is taken at every unity crossing | row ldo_pm_noload (ldo_ac at noload = 1); row vout_noload (noload, VOUT min and max over the window) | 51.2 deg tt, 53.6 deg ss_cold, 49.7 deg ff_hot; VOUT 0.973 to 1.006 V (sign-off) | fixed |
+| DR12 | CI time of ldo_dc's pump fit and of the PGOOD ramp | medium | the fit starts near the settled point (24 us with the load stepped in at 10 us, two loads, in the same run); pgood is read unclocked | .ci/run prints the wall time | whole sign-off 10 min 36 s on 8 cores (.ci/run on a clean clone); one wake run about 1 minute | done |
+| DR13 | Divider of narrow res_xhigh_po: 14 mV of 3-sigma ratio error | medium | 60 res_high_po units in series | rows pgood_rise and vout_mismatch with mismatch; row divider_noise | PGOOD rise 0.895 to 0.924 V at 3 sigma; fb noise 75 to 103 nV/rtHz (sign-off) | done |
+| R1 | With the load removed the pass device carries only the divider's 0.5 uA; a loop sized at 2 uA can oscillate, and no bench would show it | high | compensation sized for the divider-only current; the margin is taken at every unity crossing | row ldo_pm_noload (ldo_ac at noload = 1); row vout_noload (noload, VOUT min and max over the window) | 51.2 deg tt, 53.4 deg ss_cold, 49.7 deg ff_hot; VOUT 0.973 to 1.006 V (sign-off) | fixed |
 | R2 | Flying capacitors sized without the ripple, so the pass device drops out each cycle at ss_cold | high | 53 pF per flying capacitor (35 kOhm in all) from the first cut | pump fit (vpump_min_8u3_v); row vpump_7ua | see DR7 | already handled |
 | R3 | PGOOD rises at VOUT 0.70 V if VREF settles after EN | medium | the pin table requires VREF and IBIAS settled before EN rises; the model will report a violation | scratch run of the wake bench at tt with VREF at 0.35 V until 60 us | PGOOD rose at 26 us with VOUT 0.69 V | rule in the pin table; the model's report is not built and stands in the pending list |
 
