@@ -3,13 +3,15 @@
 LEAVES   := bias osc nov boost pump ldo divider pgood lsh por outbuf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+DRAWN    := pump boost
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/sieboost.toml
 PYTHON   ?= python3
 
-.PHONY: all netlists symbols sim plots test pytest signoff devices check-tools clean
+.PHONY: all netlists layout symbols sim plots test pytest signoff devices check-tools clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists layout
 
 # refuse to start without the kit and the tools
 check-tools:
@@ -27,6 +29,15 @@ build/xschem/%.spice: xschem/%.sch | check-tools
 	@HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "make: xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+# draw one core cell: its script writes CELL.mag and CELL.gds into build/layout
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl | check-tools
+	@mkdir -p build/layout
+	@echo "layout $*"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "make: layout/$*.tcl wrote no $@"; exit 1; }
 
 # symbols are made by xschem's own symbol maker from each schematic's pins
 symbols:

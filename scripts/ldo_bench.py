@@ -21,6 +21,14 @@ SETTLE = 18e-6
 WINDOW = 12e-6
 
 
+# each mode's deck behind the fitted pump, and the figures it must print
+MODES = {
+    "dc": ("ldo_core.sp", ("vout_v", "tail_vds_v", "iq_ua")),
+    "ac": ("ldo_core.sp", ("pm_deg", "ugf_khz", "vout_v")),
+    "step": ("ldo_step.sp", ("vout_min_v", "vout_max_v", "cmp_falls", "rej_1k_db", "rej_100k_db", "rej_1m_db")),
+}
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -106,8 +114,8 @@ def ldo_deck(header, netlist, core, voc, rout):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("dc", "ac"):
-        raise BenchError("usage: ldo_bench.py dc|ac")
+    if len(argv) != 2 or argv[1] not in MODES:
+        raise BenchError(f"usage: ldo_bench.py {'|'.join(MODES)}")
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
@@ -118,10 +126,10 @@ def main(argv):
     print(f"pump_voc_fit_v = {voc:.5g}")
     print(f"pump_rout_fit_kohm = {rout / 1e3:.5g}")
 
-    core = ROOT / "benches" / "ldo_core.sp"
+    deck, wanted = MODES[argv[1]]
+    core = ROOT / "benches" / deck
     text = simulate(ldo_deck(header, netlist, core, voc, rout), folder, core.stem)
     found = figures(text)
-    wanted = ("pm_deg", "ugf_khz", "vout_v") if argv[1] == "ac" else ("vout_v", "tail_vds_v", "iq_ua")
     missing = [name for name in wanted if name not in found]
     if missing:
         raise BenchError(f"{core.name} printed no {', '.join(missing)}")
