@@ -3,12 +3,12 @@
 LEAVES   := bias osc nov boost pump ldo divider pgood lsh por outbuf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-DRAWN    := pump boost
+DRAWN    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/sieboost.toml
 PYTHON   ?= python3
 
-.PHONY: all netlists layout symbols sim plots test pytest signoff devices check-tools clean
+.PHONY: all netlists layout symbols sim plots test pytest signoff crossings devices check-tools clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -64,6 +64,10 @@ pytest:
 signoff: netlists
 	signoff run $(CONFIG)
 
+# each block's bench at the corner crossings, outside CI: docs/crossings.md
+crossings: netlists layout
+	$(PYTHON) scripts/crossings.py
+
 # single-device on and off currents at the two ends of the corners
 devices: | check-tools
 	@mkdir -p build/devices
@@ -74,3 +78,9 @@ devices: | check-tools
 
 clean:
 	rm -rf build
+
+# plot of the drawn core, from its GDS
+.PHONY: layout-plot
+layout-plot: layout
+	@mkdir -p docs/plots
+	klayout -zz -r scripts/layout_png.py -rd out=docs/plots/core_layout.png -rd gds="$(wildcard $(DRAWN:%=build/layout/%.gds))"

@@ -31,7 +31,7 @@ bsink vout_l 0 i = ({iload - 1u}) * (1 - exp(-max(v(vout_l), 0) / 0.05))
 cpgood pgood 0 0.5p
 
 .tran 5n {t_stop}
-.save v(vin) v(vin_pin) i(vpin) v(vout) i(vload) v(pgood) v(en) v(xdut.vpump)
+.save v(vin) v(vin_pin) i(vpin) v(vout) i(vload) v(pgood) v(en) v(xdut.vpump) v(xdut.ck)
 
 .control
 set num_threads=1
@@ -42,15 +42,23 @@ meas tran t_pgood when v(pgood)=0.5 rise=1
 let t_pgood_us = (t_pgood - 5u) / 1u
 echo "t_pgood_us = $&t_pgood_us"
 
-* settled window, 80 to 115 us; efficiency over its first 20 us, 20 cycles at 1 MHz
+* settled window, 80 to 115 us
 meas tran vout_lo min v(vout) from=80u to=115u
 meas tran vout_hi max v(vout) from=80u to=115u
 echo "vout_v = $&vout_lo"
 echo "vout_v = $&vout_hi"
+
+* efficiency over exactly 20 periods of the run's own clock from 80 us
+let cycle_from = -1
+let cycle_to = -1
+meas tran cycle_from when v(xdut.ck)=0.25 rise=1 td=80u
+meas tran cycle_to when v(xdut.ck)=0.25 rise=21 td=80u
+let eff_cycles_us = (cycle_to - cycle_from) / 1u
+echo "eff_window_us = $&eff_cycles_us"
 let pin_w = v(vin_pin) * i(vpin)
 let pout_w = v(vout) * i(vload)
-meas tran pin avg pin_w from=80u to=100u
-meas tran pout avg pout_w from=80u to=100u
+meas tran pin avg pin_w from=$&cycle_from to=$&cycle_to
+meas tran pout avg pout_w from=$&cycle_from to=$&cycle_to
 let eff_pct = 100 * pout / pin
 echo "eff_pct = $&eff_pct"
 meas tran ivin avg i(vpin) from=80u to=115u

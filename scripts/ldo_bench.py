@@ -15,10 +15,13 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 
 # pump loads of the fit: 2 uA and 7 uA at VOUT plus 1.3 uA quiescent
 FIT_LOADS = (3.3e-6, 8.3e-6)
-# the load steps in once the clock chain runs: at ss_cold the chain can't start into 8.3 uA
-LOAD_ON = 10e-6
-SETTLE = 18e-6
-WINDOW = 12e-6
+# one transient from near the settled point: the first load from the start, the second stepped in
+# after the first window; each window is whole clock periods, at most WINDOW_MAX long
+SETTLE_FIRST = 8e-6
+SETTLE_SECOND = 12e-6
+PERIODS = 3
+WINDOW_MAX = 5e-6
+IBIAS_START = 0.42
 
 
 # each mode's deck behind the fitted pump, and the figures it must print
@@ -62,14 +65,14 @@ def simulate(deck_text, folder, stem):
 
 
 def pump_points(header, netlist, folder, vdd):
-    """Mean VPUMP over a window at each fit load, from the transistor clock chain, booster and pump."""
-    start = 3 * vdd * 0.9
-    loads = " ".join(f"{load:g}" for load in FIT_LOADS)
+    """Mean VPUMP over whole clock periods at each fit load, from the transistor clock chain, booster and pump."""
+    first, second = FIT_LOADS
+    step = SETTLE_FIRST + WINDOW_MAX
+    stop = step + SETTLE_SECOND + WINDOW_MAX
     deck = f"""* pump load points
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/spice/front.spice"
-.param ifit={FIT_LOADS[0]}
 vrect rect 0 {{vdd}}
 rrect rect vin 1k
 cvin vin 0 200p
@@ -78,28 +81,48 @@ ren host_en en 10k
 vhost host_rail 0 1.2
 ibias host_rail ibias {{ibias}}
 xfront vin 0 en ibias vpump en_i enb vpump vpump vpump front
-bfit vpump 0 i = {{ifit}} * (time > {LOAD_ON:g} ? 1 : 0) * tanh(max(v(vpump), 0) / 0.05)
-.ic v(vpump)={start:.3f} v(xfront.xboost.r2)={1.9 * vdd:.3f}
+bfit vpump 0 i = ({first:g} + {second - first:g} * min(max((time - {step:g}) / 100n, 0), 1)) * tanh(max(v(vpump), 0) / 0.05)
+.ic v(vin)={vdd:.3f} v(en)={vdd:.3f} v(ibias)={IBIAS_START:.3f} v(vpump)={2.7 * vdd:.3f}
++ v(xfront.xboost.r2)={1.9 * vdd:.3f} v(xfront.xboost.d1)={0.95 * vdd:.3f} v(xfront.xboost.d2)={0.95 * vdd:.3f}
++ v(xfront.xpump.f1)={0.95 * vdd:.3f} v(xfront.xpump.f2)={0.95 * vdd:.3f}
 .control
 set num_threads=1
-foreach load {loads}
-  alterparam ifit=$load
-  reset
-  tran 5n {SETTLE + WINDOW:g} uic
-  meas tran vmean avg v(vpump) from={SETTLE:g} to={SETTLE + WINDOW:g}
-  meas tran vlow min v(vpump) from={SETTLE:g} to={SETTLE + WINDOW:g}
-  echo "point = $load $&vmean $&vlow"
+tran 5n {stop:g} uic
+let marker = -1
+foreach settle {SETTLE_FIRST:g} {step + SETTLE_SECOND:g}
+  let t_from = marker
+  let t_to = marker
+  meas tran t_from when v(xfront.ck)={0.5 * vdd:.3f} rise=1 td=$settle
+  meas tran t_to when v(xfront.ck)={0.5 * vdd:.3f} rise={1 + PERIODS} td=$settle
+  let vmean = marker
+  let vlow = marker
+  meas tran vmean avg v(vpump) from=$&t_from to=$&t_to
+  meas tran vlow min v(vpump) from=$&t_from to=$&t_to
+  echo "point = $settle $&t_from $&t_to $&vmean $&vlow"
 end
 .endc
 .end
 """
-    text = simulate(deck, folder, "pump_fit")
-    rows = re.findall(r"^point = (\S+) (\S+) (\S+)\s*$", text, re.M)
+    return read_points(simulate(deck, folder, "pump_fit"), stop)
+
+
+def read_points(text, stop):
+    """(load, mean VPUMP) at each fit load, and the lowest VPUMP at the last, from the fit's point lines."""
+    rows = re.findall(r"^point = (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M)
     if len(rows) != len(FIT_LOADS):
         raise BenchError(f"the pump fit printed {len(rows)} of {len(FIT_LOADS)} load points")
-    points = [(float(load), float(mean)) for load, mean, _ in rows]
-    lowest = float(rows[-1][2])
-    return points, lowest
+    points = []
+    for load, row in zip(FIT_LOADS, rows):
+        try:
+            settle, t_from, t_to, mean, low = (float(value) for value in row)
+        except ValueError:
+            raise BenchError(f"the pump fit printed a point that is not numbers: {' '.join(row)}") from None
+        if not (settle < t_from < t_to <= stop) or t_to - t_from > WINDOW_MAX:
+            raise BenchError(f"the fit window at {load:g} A is {t_from:g} to {t_to:g} s: the clock is missing or too slow")
+        if not 0 < low <= mean < 2:
+            raise BenchError(f"the fit's VPUMP at {load:g} A is {mean:g} V mean, {low:g} V low")
+        points.append((load, mean))
+    return points, low
 
 
 def ldo_deck(header, netlist, core, voc, rout):

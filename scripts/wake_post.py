@@ -5,8 +5,12 @@ import os
 import sys
 from pathlib import Path
 
-# thresholds on PGOOD and EN, as shares of their own high level
+# EN thresholds, as shares of its own high level; PGOOD counts as high above an absolute level,
+# since its high level is VOUT and a false rise can come at any VOUT
 LOW, HIGH = 0.3, 0.7
+PGOOD_LEVEL = 0.3
+# PGOOD still high this long after EN falls counts as a glitch
+LATE_FALL = 1e-6
 
 
 class WaveError(ValueError):
@@ -53,26 +57,80 @@ def edges(time, values, level):
     return found
 
 
-def analyse(time, enable, pgood, vout):
-    """Every PGOOD edge, VOUT at the first rise, and the rises after EN's fall."""
-    enable_edges = edges(time, enable, max(enable))
-    falls = [moment for moment, sign in enable_edges if sign < 0]
-    if not any(sign > 0 for _, sign in enable_edges) or not falls:
+def crossings(time, values, level):
+    """(time, +1 or -1) of each crossing of one level."""
+    state = values[0] > level
+    found = []
+    for moment, value in zip(time, values):
+        if value > level and not state:
+            found.append((moment, +1))
+        elif value <= level and state:
+            found.append((moment, -1))
+        state = value > level
+    return found
+
+
+def value_at(time, values, moment):
+    """The sample at or just after a moment."""
+    for when, value in zip(time, values):
+        if when >= moment:
+            return value
+    raise WaveError(f"the run ends before {moment * 1e6:.4g} us")
+
+
+def enable_edges(time, enable):
+    found = edges(time, enable, max(enable))
+    rises = [moment for moment, sign in found if sign > 0]
+    falls = [moment for moment, sign in found if sign < 0]
+    if not rises or not falls:
         raise WaveError("EN neither rose nor fell in the run")
-    pgood_edges = edges(time, pgood, max(max(vout), 1e-3))
+    return rises, falls
+
+
+def analyse(time, enable, pgood, vout):
+    """Every PGOOD edge, VOUT at the first rise, and the glitches after EN's last fall."""
+    _, falls = enable_edges(time, enable)
+    pgood_edges = crossings(time, pgood, PGOOD_LEVEL)
     rises = [moment for moment, sign in pgood_edges if sign > 0]
-    first = rises[0] if rises else None
-    vout_first = vout[time.index(first)] if first is not None else math.nan
+    vout_first = value_at(time, vout, rises[0]) if rises else math.nan
+    # every return above the level after EN falls, and a fall later than LATE_FALL
     glitches = sum(1 for moment in rises if moment > falls[-1])
+    if value_at(time, pgood, falls[-1] + LATE_FALL) > PGOOD_LEVEL:
+        glitches += 1
     return pgood_edges, vout_first, glitches
 
 
+def analyse_enables(time, enable, pgood, vout):
+    """VOUT at every PGOOD rise, the lowest VOUT while PGOOD and EN are high, and enables with no rise."""
+    enable_rises, enable_falls = enable_edges(time, enable)
+    rises = [moment for moment, sign in crossings(time, pgood, PGOOD_LEVEL) if sign > 0]
+    vout_at_rises = [value_at(time, vout, moment) for moment in rises]
+    high_level = HIGH * max(enable)
+    held = [volts for volts, good, on in zip(vout, pgood, enable) if good > PGOOD_LEVEL and on > high_level]
+    lowest = min(held) if held else math.nan
+    # an enable that ends, or a run that ends, with no PGOOD rise in it
+    ends = [min([fall for fall in enable_falls if fall > start] or [time[-1]]) for start in enable_rises]
+    missing = sum(1 for start, end in zip(enable_rises, ends) if not any(start < moment < end for moment in rises))
+    return vout_at_rises, lowest, missing
+
+
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    args = list(argv[1:])
+    mode = args.pop(0) if args and args[0] in ("wake", "reenable") else "wake"
+    folder = Path(args[0] if args else os.environ.get("SIGNOFF_DIR", "."))
     time, columns = read_columns(folder / "wake_wave.txt")
     if len(columns) < 3:
         raise WaveError("wake_wave.txt needs EN, PGOOD and VOUT")
     enable, pgood, vout = columns[:3]
+    if mode == "reenable":
+        vout_at_rises, lowest, missing = analyse_enables(time, enable, pgood, vout)
+        if not vout_at_rises or math.isnan(lowest):
+            raise WaveError("PGOOD never rose in the run")
+        for volts in vout_at_rises:
+            print(f"vout_pgood_rise_v = {volts:.4g}")
+        print(f"vout_min_pgood_v = {lowest:.4g}")
+        print(f"enables_without_pgood = {missing}")
+        return 0
     pgood_edges, vout_first, glitches = analyse(time, enable, pgood, vout)
     print(f"pgood_edges = {len(pgood_edges)}")
     for moment, sign in pgood_edges:

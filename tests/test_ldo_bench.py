@@ -41,3 +41,34 @@ def test_missing_environment_fails(monkeypatch):
 def test_unknown_mode_fails():
     with pytest.raises(ldo_bench.BenchError):
         ldo_bench.main(["ldo_bench.py", "noise"])
+
+
+def test_fit_points_read_in_load_order():
+    text = ("point = 8e-06 8.1E-06 1.13E-05 1.5588 1.5515\n"
+            "point = 2.5e-05 2.52E-05 2.83E-05 1.3944 1.3780\n")
+    points, low = ldo_bench.read_points(text, 30e-6)
+    assert points == [(3.3e-6, 1.5588), (8.3e-6, 1.3944)]
+    assert low == 1.3780
+
+
+def test_fit_point_missing_or_garbled_fails():
+    with pytest.raises(ldo_bench.BenchError):
+        ldo_bench.read_points("point = 8e-06 8.1E-06 1.13E-05 1.5588 1.5515\n", 30e-6)
+    with pytest.raises(ldo_bench.BenchError):
+        ldo_bench.read_points("point = 8e-06 8.1E-06 1.13E-05 1.5588 1.5515\n"
+                              "point = 2.5e-05 2.52E-05 2.83E-05 failed 1.3780\n", 30e-6)
+
+
+def test_fit_window_without_clock_fails():
+    # the marker -1 is what a window measure that found no clock edge leaves
+    text = ("point = 8e-06 -1 -1 1.5588 1.5515\n"
+            "point = 2.5e-05 2.52E-05 2.83E-05 1.3944 1.3780\n")
+    with pytest.raises(ldo_bench.BenchError):
+        ldo_bench.read_points(text, 30e-6)
+
+
+def test_fit_window_longer_than_allowed_fails():
+    text = ("point = 8e-06 8.1E-06 1.43E-05 1.5588 1.5515\n"
+            "point = 2.5e-05 2.52E-05 2.83E-05 1.3944 1.3780\n")
+    with pytest.raises(ldo_bench.BenchError):
+        ldo_bench.read_points(text, 30e-6)

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import wake_post  # noqa: E402
-from wake_post import WaveError, analyse, edges, read_columns  # noqa: E402
+from wake_post import WaveError, analyse, analyse_enables, edges, read_columns  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -73,3 +73,96 @@ def test_garbled_file_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         wake_post.main(["wake_post", str(tmp_path)])
+
+
+def fine_time(stop, step=10e-9):
+    return [index * step for index in range(int(round(stop / step)))]
+
+
+def test_short_glitch_to_half_a_volt_counts():
+    time = fine_time(30e-6)
+    enable = square(time, 1e-6, 20e-6, 0.575)
+    pgood = [max(a, b) for a, b in zip(square(time, 5e-6, 20.1e-6), square(time, 22e-6, 22.05e-6, 0.5))]
+    _, _, glitches = analyse(time, enable, pgood, [1.08] * len(time))
+    assert glitches == 1
+
+
+def test_clean_fall_counts_nothing_whatever_vout_spikes_to():
+    time = fine_time(30e-6)
+    enable = square(time, 1e-6, 20e-6, 0.575)
+    pgood = square(time, 5e-6, 20.1e-6)
+    vout = [1.08 if 20e-6 <= moment < 21e-6 else 1.0 for moment in time]
+    _, _, glitches = analyse(time, enable, pgood, vout)
+    assert glitches == 0
+
+
+def test_late_fall_counts():
+    time = fine_time(30e-6)
+    enable = square(time, 1e-6, 20e-6, 0.575)
+    pgood = square(time, 5e-6, 21.5e-6)
+    _, _, glitches = analyse(time, enable, pgood, [1.0] * len(time))
+    assert glitches == 1
+
+
+def test_glitch_below_the_level_is_not_counted():
+    time = fine_time(30e-6)
+    enable = square(time, 1e-6, 20e-6, 0.575)
+    pgood = [max(a, b) for a, b in zip(square(time, 5e-6, 20.1e-6), square(time, 22e-6, 22.05e-6, 0.2))]
+    _, _, glitches = analyse(time, enable, pgood, [1.0] * len(time))
+    assert glitches == 0
+
+
+def enables_case(first_dip, second_dip):
+    """EN high 1-40 us and 45-90 us; PGOOD rises at 10 and 60 us; VOUT dips once in each enable."""
+    time = fine_time(100e-6, 50e-9)
+    enable = [0.575 if (1e-6 <= moment < 40e-6 or 45e-6 <= moment < 90e-6) else 0.0 for moment in time]
+    pgood = [1.0 if (10e-6 <= moment < 40e-6 or 60e-6 <= moment < 90e-6) else 0.0 for moment in time]
+    vout = []
+    for moment in time:
+        if moment < 40e-6:
+            volts = min(1.0, 0.91 * moment / 10e-6)
+        elif moment >= 45e-6:
+            volts = min(1.0, 0.3 + 0.62 * (moment - 45e-6) / 15e-6)
+        else:
+            volts = 0.3
+        if 20e-6 <= moment < 21e-6:
+            volts = first_dip
+        if 70e-6 <= moment < 71e-6:
+            volts = second_dip
+        vout.append(volts)
+    return time, enable, pgood, vout
+
+
+def test_vout_at_each_pgood_rise_and_lowest_while_high():
+    vout_at_rises, lowest, missing = analyse_enables(*enables_case(0.86, 0.95))
+    assert vout_at_rises == pytest.approx([0.91, 0.92], abs=0.005)
+    assert lowest == pytest.approx(0.86)
+    assert missing == 0
+
+
+def test_lowest_vout_found_in_either_enable():
+    _, lowest, _ = analyse_enables(*enables_case(0.95, 0.84))
+    assert lowest == pytest.approx(0.84)
+
+
+def test_enable_without_pgood_is_counted():
+    time, enable, pgood, vout = enables_case(0.95, 0.95)
+    pgood = [0.0 if moment >= 45e-6 else value for moment, value in zip(time, pgood)]
+    vout_at_rises, _, missing = analyse_enables(time, enable, pgood, vout)
+    assert len(vout_at_rises) == 1
+    assert missing == 1
+
+
+def test_false_rise_at_low_vout_is_reported():
+    time, enable, pgood, vout = enables_case(0.95, 0.95)
+    pgood = [1.0 if 47e-6 <= moment < 48e-6 else value for moment, value in zip(time, pgood)]
+    vout_at_rises, lowest, _ = analyse_enables(time, enable, pgood, vout)
+    assert min(vout_at_rises) < 0.4
+    assert lowest < 0.4
+
+
+def test_reenable_mode_needs_a_pgood_rise(tmp_path):
+    rows = ["0 0 0 0 0 0"] + [f"{t:e} 0.575 {t:e} 0 {t:e} 1.0" for t in (1e-6, 2e-6)] + ["3e-06 0 3e-06 0 3e-06 1.0"]
+    (tmp_path / "wake_wave.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(WaveError, match="never rose"):
+        wake_post.main(["wake_post", "reenable", str(tmp_path)])

@@ -244,3 +244,48 @@ C {lab_pin.sym} 400 600 0 0 {name=l90 lab=cmpb}
 C {lab_pin.sym} 440 570 0 1 {name=l91 lab=h}
 C {lab_pin.sym} 440 600 0 1 {name=l92 lab=VPUMP}
 T {adds it to o2 while cmp is high: o2 snaps through the NAND threshold both ways, so the crowbar lasts well under 1 us} 480 580 0 0 0.2 0.2 {}
+T {restart state: not good until the first stage decides} 0 810 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 890 0 0 {name=MRP L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 860 0 1 {name=l93 lab=VPUMP}
+C {lab_pin.sym} -20 890 0 0 {name=l94 lab=rdy}
+C {lab_pin.sym} 20 920 0 1 {name=l95 lab=rdyl}
+C {lab_pin.sym} 20 890 0 1 {name=l96 lab=VPUMP}
+T {rdy inverter} 60 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 890 0 0 {name=MRN L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 860 0 1 {name=l97 lab=rdyl}
+C {lab_pin.sym} 400 890 0 0 {name=l98 lab=rdy}
+C {lab_pin.sym} 440 920 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 440 890 0 1 {name=l100 lab=VSS}
+T {rdy inverter} 480 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 890 0 0 {name=MFO1 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 860 0 1 {name=l101 lab=VPUMP}
+C {lab_pin.sym} 820 890 0 0 {name=l102 lab=rdy}
+C {lab_pin.sym} 860 920 0 1 {name=l103 lab=o1}
+C {lab_pin.sym} 860 890 0 1 {name=l104 lab=VPUMP}
+T {o1 held high while rdy is low; L 1 for leakage into o1} 900 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 890 0 0 {name=MFO2 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 860 0 1 {name=l105 lab=o2}
+C {lab_pin.sym} 1240 890 0 0 {name=l106 lab=rdyl}
+C {lab_pin.sym} 1280 920 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 1280 890 0 1 {name=l108 lab=VSS}
+T {o2 held low while rdy is low, so the comparator restarts not good} 1320 870 0 0 0.2 0.2 {}
+C {capa.sym} 0 1150 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 0 1120 0 1 {name=l109 lab=rdyl}
+C {lab_pin.sym} 0 1180 0 1 {name=l110 lab=VSS}
+T {wire load estimate} 40 1130 0 0 0.2 0.2 {}

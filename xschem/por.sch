@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {por: VPUMP power-on detector, released only with en_h} -400 -400 0 0 0.4 0.4 {}
+T {por: VPUMP power-on detector, released only with en_h and the bias current} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VPUMP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=en_h}
@@ -107,7 +107,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 450 0 1 {name=l41 lab=m}
 C {lab_pin.sym} 680 480 0 0 {name=l42 lab=en_h}
-C {lab_pin.sym} 720 510 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 720 510 0 1 {name=l43 lab=m2}
 C {lab_pin.sym} 720 480 0 1 {name=l44 lab=VSS}
 T {NAND} 760 470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 480 0 0 {name=MP5 L=1 W=0.42 nf=1 mult=1
@@ -152,3 +152,80 @@ C {capa.sym} 1400 1400 0 0 {name=Cw4 value=1f}
 C {lab_pin.sym} 1400 1370 0 1 {name=lc5 lab=VPUMP}
 C {lab_pin.sym} 1400 1430 0 1 {name=lc6 lab=VSS}
 T {bottom plate of CU, 2 % of 50 fF} 1420 1400 0 0 0.15 0.15 {}
+T {bias sign: rdy waits for the sink current after a re-enable} 0 1610 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1690 0 0 {name=MPB L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1660 0 1 {name=l59 lab=VPUMP}
+C {lab_pin.sym} -20 1690 0 0 {name=l60 lab=ib_por}
+C {lab_pin.sym} 20 1720 0 1 {name=l61 lab=bok}
+C {lab_pin.sym} 20 1690 0 1 {name=l62 lab=VPUMP}
+T {as MPD: copies the 25 nA sink, so bok charges only once the bias is up again} 60 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1690 0 0 {name=CB model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 1660 0 1 {name=l63 lab=bok}
+C {lab_pin.sym} 420 1720 0 1 {name=l64 lab=VSS}
+T {128 fF: bok crosses the NAND threshold about 2 us after the sink current returns} 460 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1690 0 0 {name=MNR L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 1660 0 1 {name=l65 lab=bok}
+C {lab_pin.sym} 820 1690 0 0 {name=l66 lab=enhb}
+C {lab_pin.sym} 860 1720 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 860 1690 0 1 {name=l68 lab=VSS}
+T {bok reset while en_h is low} 900 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1690 0 0 {name=MPI L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 1660 0 1 {name=l69 lab=VPUMP}
+C {lab_pin.sym} 1240 1690 0 0 {name=l70 lab=en_h}
+C {lab_pin.sym} 1280 1720 0 1 {name=l71 lab=enhb}
+C {lab_pin.sym} 1280 1690 0 1 {name=l72 lab=VPUMP}
+T {en_h inverter} 1320 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1950 0 0 {name=MNI L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1920 0 1 {name=l73 lab=enhb}
+C {lab_pin.sym} -20 1950 0 0 {name=l74 lab=en_h}
+C {lab_pin.sym} 20 1980 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 20 1950 0 1 {name=l76 lab=VSS}
+T {en_h inverter} 60 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1950 0 0 {name=MP6 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 1920 0 1 {name=l77 lab=VPUMP}
+C {lab_pin.sym} 400 1950 0 0 {name=l78 lab=bok}
+C {lab_pin.sym} 440 1980 0 1 {name=l79 lab=rdyb}
+C {lab_pin.sym} 440 1950 0 1 {name=l80 lab=VPUMP}
+T {NAND, third input} 480 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1950 0 0 {name=MN6 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 1920 0 1 {name=l81 lab=m2}
+C {lab_pin.sym} 820 1950 0 0 {name=l82 lab=bok}
+C {lab_pin.sym} 860 1980 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 860 1950 0 1 {name=l84 lab=VSS}
+T {NAND, third input} 900 1930 0 0 0.2 0.2 {}
+C {capa.sym} 1260 1950 0 0 {name=Cw5 m=1 value=2f}
+C {lab_pin.sym} 1260 1920 0 1 {name=l85 lab=bok}
+C {lab_pin.sym} 1260 1980 0 1 {name=l86 lab=VSS}
+T {wire load estimate} 1300 1930 0 0 0.2 0.2 {}
+C {capa.sym} 0 2210 0 0 {name=Cw6 m=1 value=1f}
+C {lab_pin.sym} 0 2180 0 1 {name=l87 lab=enhb}
+C {lab_pin.sym} 0 2240 0 1 {name=l88 lab=VSS}
+T {wire load estimate} 40 2190 0 0 0.2 0.2 {}
+C {capa.sym} 420 2210 0 0 {name=Cw7 m=1 value=1.6f}
+C {lab_pin.sym} 420 2180 0 1 {name=l89 lab=bok}
+C {lab_pin.sym} 420 2240 0 1 {name=l90 lab=VSS}
+T {bottom plate of CB: 64 um2 and 32 um of edge at the kit's figures} 460 2190 0 0 0.2 0.2 {}
