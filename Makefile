@@ -18,7 +18,7 @@ check-tools:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set (the sky130A kit is needed)"; exit 1; }
 	@test -f "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "make: no sky130A kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "make: the kit's xschemrc is missing: $(XSCHEMRC)"; exit 1; }
-	@for tool in xschem ngspice signoff; do command -v $$tool >/dev/null || { echo "make: the tool $$tool is not installed"; exit 1; }; done
+	@for tool in xschem ngspice magic klayout signoff; do command -v $$tool >/dev/null || { echo "make: the tool $$tool is not installed"; exit 1; }; done
 
 netlists: $(NETLISTS)
 
@@ -56,13 +56,14 @@ plots: sim
 	@mkdir -p docs/plots
 	cp build/plots/wake_tt.png build/plots/loop_tt.png docs/plots/
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+# both configurations run, whichever fails first
+signoff: netlists layout
+	@status=0; signoff run signoff/core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # each block's bench at the corner crossings, outside CI: docs/crossings.md
 crossings: netlists layout

@@ -1,6 +1,6 @@
 * sieboost clock booster and pump under load
 * bias, oscillator, two-phase buffer, booster and pump with the reservoir; EN high from 1 us, 3.3 uA drawn from VPUMP from 15 us
-* prints c_swing_v (V, smaller peak-to-peak swing of c1, c2), r2_v (V, mean 2 VIN rail), reverse_pct (% of the load charge), vpump_v (V, mean), window 30 to 40 us
+* prints c_swing_v (V, smaller peak-to-peak swing of c1, c2), r2_v (V, mean 2 VIN rail), vpump_v (V, mean), window 30 to 40 us
 
 .param vdd=0.575 vref=0.5 ibias=100e-9 iload=2e-6
 .param t_en=1u t_load=15u t_stop=40u
@@ -25,11 +25,7 @@ vsense vpump vload 0
 iload vload 0 pwl(0 0 {t_load} 0 {t_load+1u} 3.3u)
 
 .tran 5n {t_stop}
-.save v(vpump) v(vin) v(xfront.xpump.f1) v(xfront.xpump.f2) v(xfront.c1) v(xfront.c2) v(xfront.xboost.r2) i(vsense)
-.save @m.xfront.xpump.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xfront.xpump.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xfront.xpump.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xfront.xpump.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+.save v(vpump) v(vin) v(xfront.c1) v(xfront.c2) v(xfront.xboost.r2) i(vsense)
 
 .control
 set num_threads=1
@@ -41,10 +37,6 @@ let c2_pp = -1e9
 let r2_v = -1e9
 let vpump_v = -1e9
 let q_load = -1e9
-let q_rev_p1 = -1e9
-let q_rev_p2 = -1e9
-let q_rev_n1 = -1e9
-let q_rev_n2 = -1e9
 
 * settled window, 30 to 40 us, about ten clock cycles
 meas tran c1_pp pp v(xfront.c1) from=30u to=40u
@@ -53,23 +45,9 @@ meas tran r2_v avg v(xfront.xboost.r2) from=30u to=40u
 meas tran vpump_v avg v(vpump) from=30u to=40u
 meas tran q_load integ i(vsense) from=30u to=40u
 
-* reverse charge: [id] is a magnitude, so the direction comes from the flying node against VPUMP and VIN
-let ip1 = abs(@m.xfront.xpump.xmp1.msky130_fd_pr__pfet_01v8_lvt[id])
-let ip2 = abs(@m.xfront.xpump.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
-let in1 = abs(@m.xfront.xpump.xmn1.msky130_fd_pr__nfet_01v8_lvt[id])
-let in2 = abs(@m.xfront.xpump.xmn2.msky130_fd_pr__nfet_01v8_lvt[id])
-let rp1 = ip1 * (v(xfront.xpump.f1) lt v(vpump))
-let rp2 = ip2 * (v(xfront.xpump.f2) lt v(vpump))
-let rn1 = in1 * (v(xfront.xpump.f1) gt v(vin))
-let rn2 = in2 * (v(xfront.xpump.f2) gt v(vin))
-meas tran q_rev_p1 integ rp1 from=30u to=40u
-meas tran q_rev_p2 integ rp2 from=30u to=40u
-meas tran q_rev_n1 integ rn1 from=30u to=40u
-meas tran q_rev_n2 integ rn2 from=30u to=40u
 
 * stop with an error when any figure kept its marker
 let marks = (c1_pp lt -1e8) + (c2_pp lt -1e8) + (r2_v lt -1e8) + (vpump_v lt -1e8) + (q_load lt -1e8)
-let marks = marks + (q_rev_p1 lt -1e8) + (q_rev_p2 lt -1e8) + (q_rev_n1 lt -1e8) + (q_rev_n2 lt -1e8)
 if marks gt 0
   echo "boost: a measurement failed"
   quit 1
@@ -83,10 +61,8 @@ let c_swing_v = c1_pp
 if c2_pp lt c1_pp
   let c_swing_v = c2_pp
 end
-let reverse_pct = 100 * (q_rev_p1 + q_rev_p2 + q_rev_n1 + q_rev_n2) / q_load
 echo "c_swing_v = $&c_swing_v"
 echo "r2_v = $&r2_v"
-echo "reverse_pct = $&reverse_pct"
 echo "vpump_v = $&vpump_v"
 .endc
 .end

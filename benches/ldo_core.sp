@@ -21,13 +21,13 @@ Ibias host ibd {ibias}
 XMbd ibd ibd 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 XMbm ib_ldo ibd 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
-* enables: running, comparator high (start-up boost and clamp off)
+* enables: running
 Vrdy rdy 0 {voc}
 Vrdyb rdyb 0 0
 Venb enb 0 0
 
 * cells; Vpass senses the pass device's current
-Xldo VPUMP 0 VREF fbg rdy rdyb enb ib_ldo rdy vout_ldo ldo
+Xldo VPUMP 0 VREF fbg rdy rdyb enb ib_ldo vout_ldo ldo
 Vpass vout_ldo VOUT 0
 Xdiv VOUT 0 fb pg pgl divider
 
@@ -40,6 +40,11 @@ Vac ac_in 0 dc 0 ac 1
 Rload VOUT 0 {noload > 0.5 ? 1e15 : 1e6}
 Bload VOUT 0 I = ({noload > 0.5 ? 0 : iload - 1u}) * tanh(max(V(VOUT), 0) / 0.05)
 Cload VOUT 0 50p
+
+* regulated operating point as a hint, and more Newton iterations: without both, the operating point fell back
+* to gmin stepping, which the bench treats as a failure
+.nodeset v(VOUT)=1.0 v(fb)=0.5 v(Xldo.ok)=1.6 v(Xldo.k)=0
+.options itl1=2000
 
 .control
 op

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Clock booster} -600 -560 0 0 0.5 0.5 {}
+T {Wire loads and bottom plates are not drawn here: simulations take them from the extracted layout.} -600 -520 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -480 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -600 -450 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -420 0 0 {name=p3 lab=b1}
@@ -25,22 +26,14 @@ T {so the two paths differ by about 0.2 ns at tt and c1, c2 cross near mid-swing
 T {skew the pump turns into backward charge). Pump edges about 2 ns at tt.} -600 80 0 0 0.25 0.25 {}
 T {Parked, c1 is high and c2 low; MPE2 (gate pk = na AND nb) cuts the c2 pull-up, so no wide PMOS stands off r2.} -600 120 0 0 0.25 0.25 {}
 T {Parked (na, nb, b1, b2 at VIN): q1 = q2 = 0 opens the g stacks; r2, d1, d2 settle near VIN; only NMOS and the two 0.42/1 um NAND PMOS stand off VIN.} -600 160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=CB1 model=cap_mim_m3_1 W=162.6 L=162.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=CB1 model=cap_mim_m3_1 W=29.7 L=29.7 MF=30 spiceprefix=X}
 C {lab_pin.sym} 300 -430 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} 300 -370 0 1 {name=l2 lab=b1}
-T {47 pF (low corner): booster and pump 35 kOhm at 0.6 MHz} 360 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -400 0 0 {name=CB2 model=cap_mim_m3_1 W=162.6 L=162.6 MF=1 spiceprefix=X}
+T {30 units of 29.7 um, 53 pF (47 pF low): booster and pump 35 kOhm at 0.6 MHz} 360 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -400 0 0 {name=CB2 model=cap_mim_m3_1 W=29.7 L=29.7 MF=30 spiceprefix=X}
 C {lab_pin.sym} 860 -430 0 1 {name=l3 lab=d2}
 C {lab_pin.sym} 860 -370 0 1 {name=l4 lab=b2}
-T {bottom plate (met3) on the driven node} 920 -460 0 0 0.2 0.2 {}
-C {capa.sym} 1420 -400 0 0 {name=Cw1 value=1.06p}
-C {lab_pin.sym} 1420 -430 0 1 {name=l5 lab=b1}
-C {lab_pin.sym} 1420 -370 0 1 {name=l6 lab=VSS}
-T {wire load estimate, bottom plate 2 %} 1480 -460 0 0 0.2 0.2 {}
-C {capa.sym} 1980 -400 0 0 {name=Cw2 value=1.06p}
-C {lab_pin.sym} 1980 -430 0 1 {name=l7 lab=b2}
-C {lab_pin.sym} 1980 -370 0 1 {name=l8 lab=VSS}
-T {wire load estimate, bottom plate 2 %} 2040 -460 0 0 0.2 0.2 {}
+T {6 x 5 array as CB1; bottom plate (met3) on the driven node} 920 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -140 0 0 {name=MPR1 L=0.35 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,10 +94,6 @@ C {lab_pin.sym} 1440 90 0 1 {name=l33 lab=h1}
 C {lab_pin.sym} 1400 120 0 0 {name=l34 lab=q1}
 C {lab_pin.sym} 1440 150 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1440 120 0 1 {name=l36 lab=VSS}
-C {capa.sym} 1980 120 0 0 {name=Cw8 value=5f}
-C {lab_pin.sym} 1980 90 0 1 {name=l37 lab=g1}
-C {lab_pin.sym} 1980 150 0 1 {name=l38 lab=VSS}
-T {wire load estimate} 2040 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 380 0 0 {name=MPU2 L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -129,10 +118,6 @@ C {lab_pin.sym} 1440 350 0 1 {name=l47 lab=h2}
 C {lab_pin.sym} 1400 380 0 0 {name=l48 lab=q2}
 C {lab_pin.sym} 1440 410 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1440 380 0 1 {name=l50 lab=VSS}
-C {capa.sym} 1980 380 0 0 {name=Cw9 value=5f}
-C {lab_pin.sym} 1980 350 0 1 {name=l51 lab=g2}
-C {lab_pin.sym} 1980 410 0 1 {name=l52 lab=VSS}
-T {wire load estimate} 2040 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 640 0 0 {name=MNG1 L=0.35 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,10 +145,6 @@ C {lab_pin.sym} 1400 640 0 0 {name=l62 lab=q2}
 C {lab_pin.sym} 1440 670 0 1 {name=l63 lab=x1}
 C {lab_pin.sym} 1440 640 0 1 {name=l64 lab=r2}
 T {4 um: latch pull-up, holds q1 between pulses and keeps the q edges, so c1, c2 cross near mid-swing} 1480 580 0 0 0.2 0.2 {}
-C {capa.sym} 1980 640 0 0 {name=Cw5 value=5f}
-C {lab_pin.sym} 1980 610 0 1 {name=l65 lab=q1}
-C {lab_pin.sym} 1980 670 0 1 {name=l66 lab=VSS}
-T {wire load estimate} 2040 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=MNG2 L=0.35 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -188,10 +169,6 @@ C {lab_pin.sym} 1440 870 0 1 {name=l75 lab=r2}
 C {lab_pin.sym} 1400 900 0 0 {name=l76 lab=q1}
 C {lab_pin.sym} 1440 930 0 1 {name=l77 lab=x2}
 C {lab_pin.sym} 1440 900 0 1 {name=l78 lab=r2}
-C {capa.sym} 1980 900 0 0 {name=Cw6 value=5f}
-C {lab_pin.sym} 1980 870 0 1 {name=l79 lab=q2}
-C {lab_pin.sym} 1980 930 0 1 {name=l80 lab=VSS}
-T {wire load estimate} 2040 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1160 0 0 {name=MNC1 L=0.35 W=30 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -336,38 +313,10 @@ C {lab_pin.sym} 320 2170 0 1 {name=l145 lab=pk}
 C {lab_pin.sym} 280 2200 0 0 {name=l146 lab=pkb}
 C {lab_pin.sym} 320 2230 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 320 2200 0 1 {name=l148 lab=VSS}
-C {capa.sym} 860 2200 0 0 {name=Cw13 value=5f}
-C {lab_pin.sym} 860 2170 0 1 {name=l149 lab=pk}
-C {lab_pin.sym} 860 2230 0 1 {name=l150 lab=VSS}
-T {wire load estimate} 920 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1420 2200 0 0 {name=Cw10 value=5f}
-C {lab_pin.sym} 1420 2170 0 1 {name=l151 lab=q1b}
-C {lab_pin.sym} 1420 2230 0 1 {name=l152 lab=VSS}
-T {wire load estimate} 1480 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1980 2200 0 0 {name=Cw11 value=5f}
-C {lab_pin.sym} 1980 2170 0 1 {name=l153 lab=q1bb}
-C {lab_pin.sym} 1980 2230 0 1 {name=l154 lab=VSS}
-T {wire load estimate} 2040 2140 0 0 0.2 0.2 {}
-C {capa.sym} 300 2460 0 0 {name=Cw12 value=5f}
-C {lab_pin.sym} 300 2430 0 1 {name=l155 lab=q1bd}
-C {lab_pin.sym} 300 2490 0 1 {name=l156 lab=VSS}
-T {wire load estimate} 360 2400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 2460 0 0 {name=CR2 model=cap_mim_m3_1 W=99.85 L=99.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 2460 0 0 {name=CR2 model=cap_mim_m3_1 W=28.9 L=28.9 MF=12 spiceprefix=X}
 C {lab_pin.sym} 860 2430 0 1 {name=l157 lab=r2}
 C {lab_pin.sym} 860 2490 0 1 {name=l158 lab=VSS}
-T {rail reservoir; bottom plate on VSS} 920 2400 0 0 0.2 0.2 {}
-C {capa.sym} 1420 2460 0 0 {name=Cw3 value=20f}
-C {lab_pin.sym} 1420 2430 0 1 {name=l159 lab=d1}
-C {lab_pin.sym} 1420 2490 0 1 {name=l160 lab=VSS}
-T {wire load estimate} 1480 2400 0 0 0.2 0.2 {}
-C {capa.sym} 1980 2460 0 0 {name=Cw4 value=20f}
-C {lab_pin.sym} 1980 2430 0 1 {name=l161 lab=d2}
-C {lab_pin.sym} 1980 2490 0 1 {name=l162 lab=VSS}
-T {wire load estimate} 2040 2400 0 0 0.2 0.2 {}
-C {capa.sym} 300 2720 0 0 {name=Cw7 value=20f}
-C {lab_pin.sym} 300 2690 0 1 {name=l163 lab=r2}
-C {lab_pin.sym} 300 2750 0 1 {name=l164 lab=VSS}
-T {wire load estimate} 360 2660 0 0 0.2 0.2 {}
+T {12 units of 28.9 um, 20 pF rail reservoir; bottom plate on VSS} 920 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2720 0 0 {name=MPF1 L=0.5 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -419,11 +368,3 @@ C {lab_pin.sym} 1440 2950 0 1 {name=l185 lab=hk2}
 C {lab_pin.sym} 1400 2980 0 0 {name=l186 lab=q1}
 C {lab_pin.sym} 1440 3010 0 1 {name=l187 lab=VSS}
 C {lab_pin.sym} 1440 2980 0 1 {name=l188 lab=VSS}
-C {capa.sym} 1980 2980 0 0 {name=Cw14 value=5f}
-C {lab_pin.sym} 1980 2950 0 1 {name=l189 lab=k1}
-C {lab_pin.sym} 1980 3010 0 1 {name=l190 lab=VSS}
-T {wire load estimate} 2040 2920 0 0 0.2 0.2 {}
-C {capa.sym} 300 3240 0 0 {name=Cw15 value=5f}
-C {lab_pin.sym} 300 3210 0 1 {name=l191 lab=k2}
-C {lab_pin.sym} 300 3270 0 1 {name=l192 lab=VSS}
-T {wire load estimate} 360 3180 0 0 0.2 0.2 {}
