@@ -41,9 +41,10 @@ Rload VOUT 0 {noload > 0.5 ? 1e15 : 1e6}
 Bload VOUT 0 I = ({noload > 0.5 ? 0 : iload - 1u}) * tanh(max(V(VOUT), 0) / 0.05)
 Cload VOUT 0 50p
 
-* regulated operating point as a hint, and more Newton iterations: without both, the operating point fell back
-* to gmin stepping, which the bench treats as a failure
-.nodeset v(VOUT)=1.0 v(fb)=0.5 v(Xldo.ok)=1.6 v(Xldo.k)=0
+* regulated operating point as a hint, and more Newton iterations: with mismatch and no hint on the loop's
+* inner nodes, the solver could settle on a point with VOUT near 0.6 V that no transient reaches
+.nodeset v(VOUT)=1.0 v(fb)=0.5 v(Xldo.ok)={voc} v(Xldo.k)=0 v(Xldo.g)={voc - 0.47} v(Xldo.d)={voc - 0.52}
++ v(Xldo.nc)=0.73 v(Xldo.x1)=0.32 v(Xldo.x2)=0.32 v(Xldo.tail)=0.2 v(Xldo.s)=0.13
 .options itl1=2000
 
 .control

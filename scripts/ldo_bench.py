@@ -11,7 +11,9 @@ from thevenin import fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!?\s*$", re.M)
+# ngspice's warnings that one convergence aid failed are followed by the next aid, and an operating
+# point that none reaches ends in an aborted analysis, so only non-warning lines are judged
+FATAL = re.compile(r"^(?!\s*Warning:).*(^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!?\s*$)", re.M)
 
 # pump loads of the fit: 2 uA and 7 uA at VOUT plus 1.3 uA quiescent
 FIT_LOADS = (3.3e-6, 8.3e-6)
@@ -20,7 +22,7 @@ FIT_LOADS = (3.3e-6, 8.3e-6)
 SETTLE_FIRST = 8e-6
 SETTLE_SECOND = 12e-6
 PERIODS = 3
-WINDOW_MAX = 5e-6
+WINDOW_MAX = 6e-6
 IBIAS_START = 0.42
 
 

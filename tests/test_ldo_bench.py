@@ -68,7 +68,16 @@ def test_fit_window_without_clock_fails():
 
 
 def test_fit_window_longer_than_allowed_fails():
-    text = ("point = 8e-06 8.1E-06 1.43E-05 1.5588 1.5515\n"
+    text = ("point = 8e-06 8.1E-06 1.53E-05 1.5588 1.5515\n"
             "point = 2.5e-05 2.52E-05 2.83E-05 1.3944 1.3780\n")
     with pytest.raises(ldo_bench.BenchError):
         ldo_bench.read_points(text, 30e-6)
+
+
+def test_failed_convergence_aid_is_not_fatal_but_an_aborted_run_is():
+    recovered = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                 "Note: Starting source stepping\nNote: Source stepping completed\nvout_v = 1.0158\n")
+    assert not ldo_bench.FATAL.search(recovered)
+    assert ldo_bench.FATAL.search(recovered + "op simulation(s) aborted\n")
+    assert ldo_bench.FATAL.search("Error: no such vector vout\n")
+    assert ldo_bench.FATAL.search("measure vmean failed!\n")

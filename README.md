@@ -20,7 +20,7 @@ are the ones its own buffer makes into its own flying capacitors.
                                         v
                       pump (cross-coupled stage, 2 x 53 pF, 30 pF reservoir) -- VPUMP
                                         |                                  [VPUMP domain]
- VREF 0.5 V -----> ldo (OTA, PMOS pass, 12.8 pF Miller) -- VOUT (50 pF, 2 uA)
+ VREF 0.5 V -----> ldo (OTA, cascode Miller 3.2 pF, PMOS pass) -- VOUT (50 pF, 2 uA)
              |        ^ fb = VOUT/2           |
              |      divider (60 x res_high_po) +-- pg, pgl taps
              +-----> pgood (comparator, hysteresis) -- cmp --> outbuf -- PGOOD  [VOUT domain]
@@ -28,37 +28,48 @@ are the ones its own buffer makes into its own flying capacitors.
 ```
 
 The controller that will hold PGOOD for four clock edges is not built yet. Until it is, the
-comparator drives outbuf directly, gated by rdy (en_h and por).
+comparator drives outbuf directly, gated by rdy (en_h, por and the return of the bias current).
+The booster and the pump with its capacitors form the drawn core (`layout/`, Magic scripts run by
+`make layout`), 190,800 um2 in two cells.
 
 ## Results
 
-Every figure below is from a schematic run of the whole circuit or a block (no part is drawn yet),
-made by `signoff run signoff/sieboost.toml` with the specification's corners: tt (0.575 V, 27 C),
-ss_cold (0.55 V, 0 C, low passives) and ff_hot (0.60 V, 70 C, high passives). The datasheet, [docs/datasheet.md](docs/datasheet.md), has every row.
+Every figure below is from `signoff run signoff/sieboost.toml` at the specification's corners: tt
+(0.575 V, 27 C), ss_cold (0.55 V, 0 C, low passives) and ff_hot (0.60 V, 70 C, high passives). The
+boost and pump core is drawn in Magic and simulated as its extracted netlist (capacitance only); every
+other block is a schematic. The datasheet, [docs/datasheet.md](docs/datasheet.md), has every row.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 0.999 to 1.002 V | 0.993 to 1.009 V | 0.986 to 0.993 V | wake |
-| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 34 to 40 us | 38 to 47 us | 32 to 37 us | wake |
-| efficiency at VIN 0.55 V | at least 10 % | 18.9 % | 21.1 % | 11.6 % | wake |
-| VIN current, no load | at most 12 uA | 14.9 uA (not met) | | | noload |
-| VIN current, EN low | at most 200 nA | | | 87.6 nA | pdown |
-| pump open circuit, VIN 0.60 V | at most 1.85 V | 1.74 V | 1.74 V | 1.68 V | pump_oc |
-| LDO phase margin, 2 to 7 uA | at least 45 deg | 72.9 to 78.1 deg | 70.0 to 75.0 deg | 73.7 to 79.2 deg | ldo_ac |
-| PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.896 to 0.923 V | 0.897 to 0.924 V | 0.895 to 0.922 V | pgood |
-| oscillator frequency | 0.6 to 1.6 MHz | 0.99 to 1.03 MHz | 0.91 to 0.92 MHz | 1.00 to 1.09 MHz | osc |
+| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.000 to 1.002 V | 1.000 to 1.001 V | 0.999 to 1.002 V | wake |
+| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 29.0 to 30.7 us | 25.4 to 37.4 us | 25.6 to 26.9 us | wake |
+| efficiency at VIN 0.55 V | at least 10 % | 22.4 % | 24.8 % | 12.2 % | wake |
+| VIN current, no load | at most 12 uA | 11.7 uA | | | noload |
+| VIN current, EN low | at most 200 nA | | | 88.0 nA | pdown |
+| pump open circuit, VIN 0.60 V | at most 1.85 V | 1.76 V | 1.76 V | 1.69 V | pump_oc |
+| LDO phase margin, 2 to 7 uA | at least 45 deg | 77.9 to 78.4 deg | 77.9 to 78.3 deg | 78.1 to 78.4 deg | ldo_ac |
+| PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.896 to 0.924 V | | | pgood |
+| oscillator frequency | 0.6 to 1.6 MHz | | 0.91 MHz (lowest) | 1.09 MHz (highest) | osc |
+| VOUT over a 2-7-2 uA load step | 0.90 to 1.10 V | 0.970 to 1.035 V | 0.972 to 1.032 V | 0.965 to 1.038 V | ldo_step |
 
 The rows that are not met yet, and the parts not built yet, are listed with their figures and
-reasons in `signoff/pending`, which CI prints.
+reasons in `signoff/pending`, which CI prints. Three rows stand there now: the pump's backward charge
+(which its bench cannot read on the extracted pump), and two re-enable and start-up cases at ss_cold
+and ff_hot where VOUT sags with PGOOD already high. The core's own configuration,
+`signoff/core.toml` (DRC, LVS and a row on the booster and pump alone), is signed off.
+
+`.ci/run` prints its CPU time (user plus system). Corner crossings outside CI are made by
+`make crossings` and recorded in [docs/crossings.md](docs/crossings.md).
 
 ## Use
 
 Two commands do all the set-up and work. Both need the SKY130 kit under `$PDK_ROOT`, xschem,
-ngspice, Python 3 with matplotlib and pytest, and the project's sign-off command `signoff`.
+Magic, KLayout, ngspice, Python 3 with matplotlib and pytest, and the project's sign-off command `signoff`.
 
     make sim     # the whole circuit at the typical corner: EN-to-PGOOD, VOUT, efficiency and VIN
                  # current on the terminal, and the start-up plot in build/plots/wake_tt.png
     make test    # the tests of the project's own measurement code, then the whole sign-off
+                 # (signoff/core.toml, then signoff/sieboost.toml)
 
 `signoff` is a tool this project needs; it is installed on the build machine and is not part of
 the repository. A change is signed off only when the last line of `signoff run
@@ -75,9 +86,10 @@ While designing, run one bench at one corner:
 | folder | contents |
 |---|---|
 | xschem/ | one schematic per leaf cell, each device with the reason for its size |
+| layout/ | Magic scripts that draw the boost and pump core with the kit's device generators |
 | spice/ | the top netlist `sieboost`, which only wires leaves, and `front` (bias to pump) for block benches |
 | benches/ | one ngspice deck per bench, named as the rows name them |
 | scripts/ | the pump's Thevenin fit, the LDO command bench, the PGOOD edge analysis, the datasheet plots |
-| signoff/ | `sieboost.toml`, the locked `sieboost.limits.toml`, `pending` |
+| signoff/ | `sieboost.toml`, the locked `sieboost.limits.toml`, `core.toml` (the drawn core), `pending` |
 | tests/ | tests of the measurement code (`cases/`), planted faults (`faults/`) |
 | docs/ | datasheet, design review table, failure notes, plots |

@@ -38,10 +38,30 @@ schematic runs at the corner named.
 | ldo | at ff_hot VOUT rose to 0.25 V before rdy | the 1 um pull-up on the pass gate could not lift the gate, with its 12.8 pF Miller capacitor, as fast as VPUMP rose, so the pass device conducted | pull-up widened to 4 um at L 1 um; the early rise stays, smaller |
 | boost | 66 % of the load charge flowed back through the pump's NMOS at tt | the c2 driver followed q2, which lags q1 by the latch delay, so c1 and c2 were high together at every other edge | both drivers follow q1 through matched paths: 16.5 % at tt |
 | boost | power-down 234 nA at ff_hot after that change | parked c2 sits low, and its 50 um PMOS stood off the rail | a series PMOS (200/1) gated by na AND nb: 110 nA |
-| pump | pump PMOS leakage at ff_hot, about 0.3 uA each, counted as backward charge | L 0.35 um | 6/0.5 um |
+| pump | pump PMOS leakage at ff_hot, about 0.3 uA each, counted as backward charge | L 0.35 um | 6/0.5 um at first; the specification sets L 0.35 um, so the pump is back at 0.35 um with narrower switches (below) |
 | ldo | start-up into 7 uA takes 86 us at ss_cold and does not finish within 120 us at ff_hot | the start-up clamp limits the pass current to about 10 uA, which leaves little above a 7 uA load | open; the rated load is 2 uA and the 5 uA stretch row starts at every corner |
 | ldo bench | only the last phase margin of a run reached the sign-off | the command bench kept one value per figure name | every value of each name is forwarded, so each unity crossing is judged |
 | ldo bench | VPUMP went negative in the pump fit when the pump collapsed | the fit's load was an ideal current sink | the sink falls to zero at 0 V, as the bench load does |
+| pgood | after EN low for 5 us while regulated (tt), PGOOD rose with VOUT at 0.721 V; after 2 us it rose at 0.905 V and stayed high while VOUT fell to 0.725 V | nothing set the comparator's first stage while rdy was low, so it restarted in its old state, and rdy returned before the bias mirrors had settled | o1 held high and o2 low while rdy is low, so the comparator restarts not good; por releases rdy only once the bias sink current charges a 128 fF node (about 2 us after a re-enable): VOUT at every PGOOD rise 0.956 to 0.957 V at tt (reenable) |
+| ldo | a 2 to 7 uA step dropped VOUT to 0.865 V (tt) and 0.829 V (ss_cold), PGOOD fell, and the step back overshot to 1.14 V | the 12.8 pF Miller capacitor held the pass gate to VOUT while VPUMP, the pass source, sagged under the step, and the 200 nA tail slewed the gate at 16 mV/us | the Miller capacitor (now 3.2 pF) feeds VOUT into a cascode's source, so the gate rides VPUMP through 0.2 pF; pass device 24/1: step 0.966 to 1.038 V at every corner (ldo_step) |
+| ldo | the loop crossed unity again near 1.2 MHz at 7 uA | the cascode's resonance was barely damped | more cascode current, 0.2 pF from the gate to VPUMP and 0.5 pF on the cascode bias |
+| ldo | VOUT sigma 16 mV with the cascode compensation | the mirror and sinks carried five times the pair current | mirror 8/20 and bias units at L 20 um: 8.6 mV (scratch runs, 30 seeds) |
+| ldo | start-up to 0.87 V took 95 us once the comparator no longer gated the boost | the tail alone slewed the Miller capacitor | a VOUT-low sense of its own (fb against VREF, about 15 nA) switches a boost sink until VOUT nears 0.9 V |
+| ldo | re-enable overshoot to 1.3 V | the sense turned the boost on before its own bias was up | the sense's pull-up mirrors its own diode |
+| ldo | a clamp gated by a second sense output never released at ff_hot, and VOUT cycled between 0.9 and 0.97 V | current-ratio thresholds move over the corners | clamp dropped; the start-up ramp is set by the boost sink over the Miller capacitor |
+| ldo | whole-circuit start-up overshoot to 1.26 V | the cascode bias came up about 15 us after the sinks and left the gate floating low | the gate is held at VPUMP until the cascode bias is up: 1.05 V peak |
+| ldo | at ss_cold with VIN 0.60 V, PGOOD rose at 30.2 us, fell at 34.2 us as VOUT sagged to 0.68 V, and rose again at 39.9 us; after re-enables at ss_cold and ff_hot, VOUT sagged to 0.72 V while PGOOD was high | before rdy the Miller capacitor's cascode node sits at 0 V instead of near 0.3 V, so releasing the gate charges it through the gate: a pass-current surge that empties the reservoir, then a stall of a few us | open; pre-charging that node from VREF while rdy is low cured the start-up but slowed the re-enable. Rows reenable_held and pgood_once stand in the pending list |
+| ldo benches | ldo_step failed only under the sign-off's ngspice set-up | the operating point fell back to gmin stepping, which the command bench treats as a failure | node sets and itl1=2000 in ldo_step and ldo_core |
+| pump | PMOS at L 0.35 um gave 15.9 % backward charge at ff_hot at 4 um | off current from VPUMP into the low flying node | PMOS 2 um, NMOS 1 um: 3.2, 4.1 and 10.3 % at tt, ss_cold and ff_hot (extracted pump, scratch runs with the extracted device names) |
+| pump_fit | the one-transient fit printed VPUMP near 0 V at the second load | ngspice's pwl() in a B source extrapolates past its last point, so the load kept ramping | the load step is written as a clamped ramp |
+| wake bench | a PGOOD glitch to 0.6 V after EN fell was not counted | the count needed a rise past 70 % of the run's highest VOUT (0.76 V with VOUT spiking to 1.08 V) | PGOOD counts as high above 0.3 V: every return above it after EN falls counts, and PGOOD still above it 1 us after EN falls counts |
+| wake bench | efficiency was averaged over 18 clock cycles at ss_cold and 22 at ff_hot | a fixed 20 us window | exactly 20 periods of the run's own clock from 80 us |
+| layout (pump) | Magic's device generators failed with 'wrong # args: should be switch' | a Tcl procedure named switch replaced Tcl's own, which the generators use | renamed |
+| layout (pump, boost) | metal1 minimum area on unused gate pads; via.5a under narrow finger stripes; 138 'VIA1: no room for contacts' on writing GDS | pads too small; a 0.23 um stripe under a 0.26 um via1; pad corners snapped to the grid separately | pads enlarged; a 0.26 x 0.32 um metal1 pad under each via1; pad centres snapped, then half sizes added |
+| layout (boost) | LVS found 2 extra NMOS, 2 extra PMOS and 6 extra nets, then d1 and d2 open from the flying capacitors | the source bar of multi-finger devices stopped one stripe short; the metal4 jog sat outside the top-plate bar | bars end at the last stripe; the top-plate bar reaches the jog |
+| layout (both) | the first generated device was missing, and a second gencell with the same parameters was refused | the box was undefined before the first gencell in batch mode; Magic will not place a cell on an exact copy of itself | box set before each gencell; each device created at its own offset, then moved |
+| boost, pump benches | the backward-charge measure found nothing on the extracted pump | it reads the switches' drain currents by device name, and the extracted netlist renumbers devices | the measure moved to its own bench, pump_reverse, which stands in the pending list with the figures of scratch runs on the extracted pump |
+| pump | the flying node f1 fell to -0.51 V at the first clock edge after EN rose (ff_hot, first landing), forward-biasing MN1's drain junction into the substrate | the flying capacitor starts discharged, so c1's first fall pulls f1 below VSS before the NMOS refill acts | open; not rerun on the drawn core. The row core_node_max bounds the highest node only |
 
 ## Attempts on rows still missed
 
@@ -52,13 +72,18 @@ Each attempt below is a schematic run of the bench named, at tt unless a corner 
 | iq_noload | 1 | booster with a latching level shifter and parked drivers | 16.4 uA (noload) |
 | iq_noload | 2 | both clock drivers from one latch output, matched paths; pump PMOS 6/0.5 | 15.0 uA |
 | iq_noload | 3 | rail switches driven to 0 V inside their window, smaller refill switches and buffer pull-ups | 14.9 uA |
+| iq_noload | 4 | boost and pump drawn as MIM arrays with one bottom plate each (0.77 % of each capacitor, not 2 %), pump switches 1/0.35 and 2/0.35, LDO quiescent 0.34 uA | 11.69 uA, met (extracted core) |
 | pump_reverse | 1 | PMOS refill switches, wider buffer and rail switches | 65.4 % (boost bench) |
 | pump_reverse | 2 | both clock drivers from one latch output through matched paths | 16.5 %; 11.8 % at ss_cold, 31.3 % at ff_hot |
 | pump_reverse | 3 | as above with less leakage in the booster | 15.6 %; 8.2 % at ss_cold, 17.6 % at ff_hot |
+| pump_reverse | 4 | pump switches back at L 0.35 um, narrowed to 1 um NMOS and 2 um PMOS; core drawn | 3.2 %; 4.1 % at ss_cold, 10.3 % at ff_hot (scratch runs of the measure on the extracted pump with its extracted device names) |
 
 The floor of pump_reverse was measured with the pump alone driven by ideal complementary clocks
 (scratch runs, not in CI): 2.6 % with 1 ns edges and 8.1 % with 3 ns edges. The PMOS conducts
 backward until its flying node passes VPUMP, which happens only in the slow tail of each clock
 edge, so the row needs edges near 1 ns with under 0.1 ns of skew. That costs driver current,
-which iq_noload cannot spare: about 6 uA of its 14.9 uA already go into the bottom plates of the
-four 53 pF flying capacitors at 1 MHz.
+which iq_noload could not spare while the bottom plates were estimated at 2 %. Drawn, the plates are
+0.77 % of each capacitor, the no-load current is met, and narrower switches brought the backward
+charge under 5 % at tt and ss_cold. At ff_hot the remainder is the PMOS off current at L 0.35 um
+(about 60 nA/um at 70 C) from VPUMP into the low flying node, which no width removes without losing
+VPUMP at 7 uA at ss_cold.
