@@ -2,9 +2,10 @@
 
 sieboost regulates a 1.0 V rail for a sensor tag's sensing domain from the rectified output of an RF
 harvester, and flags the rail as good on PGOOD. You connect VIN to the rectifier, supply VREF and
-IBIAS from the host, and enable the macro with EN. All figures here are from schematic simulations
-(no block is drawn yet) of the run named beside them; none is from an extracted layout or from the
-model, which is not built yet.
+IBIAS from the host, and enable the macro with EN. The boost and pump core is drawn in Magic; every
+figure from a whole-circuit or core bench below simulates its extracted netlist (capacitance only),
+with every other block as a schematic, unless the figure says schematic. None is from the model,
+which is not built yet.
 
 ## Pins
 
@@ -31,62 +32,74 @@ two-phase buffer drives the booster's doubler, whose local rail r2 sits near 2 V
 booster's drivers swing the pump's 53 pF flying capacitors from 0 to 2 VIN. The pump charges its
 30 pF reservoir to VPUMP. The power-on detector releases rdy once VPUMP passes about 1.2 V (1.03 to
 1.34 V over the corners for a slow ramp, scratch runs of por alone) and EN has reached the VPUMP
-domain through the level shifter. The LDO then
-starts: while VOUT is below the PGOOD threshold, a 0.4 uA boost pulls the pass gate down and a clamp
-keeps the gate a diode drop under VPUMP, so VOUT ramps at about 0.05 V/us without emptying the
-reservoir. PGOOD rises when the comparator sees VOUT above 0.91 V.
+domain through the level shifter. After a re-enable, rdy also waits
+until the bias sink current has charged a 128 fF node in por, about 2 us. The LDO then starts: its
+own small comparator of fb against VREF switches a boost sink at the Miller capacitor's cascode node
+until VOUT nears 0.9 V, so the start-up does not depend on the PGOOD comparator, and the pass current
+is limited by that sink over the 3.2 pF Miller capacitor. The comparator restarts in its not-good
+state after every EN-low pulse. PGOOD rises when the comparator sees VOUT above 0.91 V.
 
 With EN low, the mirrors are clamped, the oscillator stops with its clock low, the buffer and booster
 park so that only NMOS devices stand off VIN, the pass device is off and VOUT is discharged.
 
 ## Specification rows
 
-Schematic, `signoff run signoff/sieboost.toml`. The corners are tt (VIN 0.575 V open circuit, 27 C),
-ss_cold (0.55 V, 0 C, low resistors and capacitors) and ff_hot (0.60 V, 70 C, high resistors and
-capacitors).
+`signoff run signoff/sieboost.toml`, extracted boost and pump core, other blocks schematic. The
+corners are tt (VIN 0.575 V open circuit, 27 C), ss_cold (0.55 V, 0 C, low resistors and
+capacitors) and ff_hot (0.60 V, 70 C, high resistors and capacitors).
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 0.999 to 1.002 | 0.993 to 1.009 | 0.986 to 0.993 | wake |
-| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.987 to 1.014 | 0.987 to 1.014 | 0.985 to 1.010 | ldo_dc |
-| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 34.2 to 39.7 | 38.3 to 47.2 | 32.0 to 37.3 | wake |
-| efficiency, VIN 0.55 V | 10 | | % | 18.9 | 21.1 | 11.6 | wake |
+| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 1.000 to 1.002 | 1.000 to 1.001 | 0.999 to 1.002 | wake |
+| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.964 to 1.033 | | | ldo_dc (20 samples, schematic LDO through the pump fitted on the extracted core) |
+| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 29.0 to 30.7 | 25.4 to 37.4 | 25.6 to 26.9 | wake |
+| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.4 | 24.8 | 12.2 | wake |
 | PGOOD rises after EN falls | | 0 | edges | 0 | 0 | 0 | wake |
-| VIN current, no load, VIN 0.575 V | | 12 | uA | 14.9, not met | | | noload |
-| VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 87.6 | pdown |
-| pump open circuit, VIN 0.60 V | | 1.85 | V | 1.74 | 1.74 | 1.68 | pump_oc |
-| oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.03 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
-| PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.896 to 0.923 | 0.897 to 0.924 | 0.895 to 0.922 | pgood |
-| PGOOD hysteresis, 3 sigma | 20 | | mV | 28.5 | 28.4 | 28.4 | pgood |
-| LDO phase margin, 2 to 7 uA | 45 | | deg | 72.9 to 78.1 | 70.0 to 75.0 | 73.7 to 79.2 | ldo_ac |
-| efficiency at tt (stretch) | 20 | | % | 18.9, not met | | | wake |
-| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 0.997 to 1.002 | | | wake |
+| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.7 | | | noload |
+| VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 88.0 | pdown |
+| pump open circuit, VIN 0.60 V | | 1.85 | V | 1.76 | 1.76 | 1.69 | pump_oc |
+| oscillator frequency | 0.6 | 1.6 | MHz | | 0.91 (lowest) | 1.09 (highest) | osc |
+| PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.896 to 0.924 over the corners | | | pgood (schematic) |
+| PGOOD hysteresis, 3 sigma | 20 | | mV | at least 28.3 over the corners | | | pgood (schematic) |
+| LDO phase margin, 2 to 7 uA | 45 | | deg | 77.9 to 78.4 | 77.9 to 78.3 | 78.1 to 78.4 | ldo_ac |
+| efficiency at tt (stretch) | 20 | | % | 22.4 | | | wake |
+| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 0.9999 to 1.001 | | | wake |
+
+The mismatch row above was taken at tt in a separate run after the operating-point hints of the DC
+bench were added (`signoff sim signoff/sieboost.toml ldo_dc --corner tt`); the other corners are
+judged by CI. Without those hints a few mismatch samples settled on an operating point with VOUT
+near 0.6 V that no transient reaches.
 
 The project adds rows of its own for cases the specification implies:
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT steady with the load removed | 0.95 | 1.05 | V | 0.983 to 1.006 | 0.973 to 1.006 | 0.974 to 1.000 | noload |
-| LDO phase margin, divider as the only load | 45 | | deg | 51.2 | 53.4 | 49.7 | ldo_ac |
-| VOUT at the first PGOOD rise, also after a re-enable from 0.3 V | 0.88 | | V | 0.956 | 0.976 | 0.939 | reenable |
-| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.161 | | wake |
-| oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | 1.09 | 0.79 | 1.17 | osc |
-| en_h high from a 0.50 V pin, VPUMP 0.55 and 1.78 V | 90 | | % of VPUMP | 100 | 100 | 100 | lsh |
-| en_h low after EN falls, same conditions | | 10 | % of VPUMP | 0.0 | 0.0 | 0.0 | lsh |
-| backward charge in the pump, share of the load charge | | 5 | % | 15.6, not met | 8.2, not met | 17.6, not met | boost |
-| smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | 1.11 | 1.03 | 1.09 | boost |
-| fb tap noise at 1 kHz | 40 | 180 | nV/rtHz | 87.5 | 75.4 | 102.7 | divider_noise |
+| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.001 to 1.007 over the corners | | | noload |
+| LDO phase margin, divider as the only load | 45 | | deg | 76.5 | 76.6 | 76.9 | ldo_ac |
+| VOUT over a 2-7-2 uA load step | 0.90 | 1.10 | V | 0.970 to 1.035 | 0.972 to 1.032 | 0.965 to 1.038 | ldo_step |
+| comparator falls during that step | | 0 | falls | 0 | 0 | 0 | ldo_step |
+| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 0.909 lowest over the corners | | | reenable |
+| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | met | 0.717, not met | 0.755, not met | reenable |
+| enables with no PGOOD rise | | 0 | enables | 0 | 0 | 0 | reenable |
+| PGOOD edges in a wake run | | 2 | edges | 2 | 4 at VIN 0.60 V, not met | 2 | wake |
+| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.166 | | wake |
+| oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | | 0.79 (lowest) | 1.17 (highest) | osc |
+| smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | | 1.046 (lowest) | 1.133 (highest) | boost |
+| backward charge in the pump | | 5 | % | 3.2 | 4.1 | 10.3, not met | scratch runs on the extracted pump; the CI bench cannot read it there |
+| fb tap noise at 1 kHz | 40 | 180 | nV/rtHz | | 75.4 (lowest) | 102.8 (highest) | divider_noise |
 
-The no-load VIN current and the pump's backward charge are not met yet, and stand in
-`signoff/pending` with their figures. About 6 uA of the no-load current charge the bottom plates of
-the four 53 pF flying capacitors at 1 MHz, an estimate of 2 % of each capacitor that the drawn core
-will replace.
+The rows not met stand in `signoff/pending` with their reasons. The re-enable and start-up sags come
+from the LDO's cascode node, which starts from 0 V when the pass gate is released. The rejection from
+VPUMP to VOUT is -56.2 dB at 1 kHz, -32.3 dB at 100 kHz and -41.9 dB at 1 MHz at tt (-44.9 dB at
+1 kHz at ff_hot, ldo_step). The no-load VIN current at ff_hot, outside the row's corner, is 30.2 uA
+(noload bench), most of it the pump's PMOS off current at L 0.35 um and 70 C.
 
 ## Area
 
-Before layout, the MIM capacitors set the area of the boost and pump core: four 53 pF flying
-capacitors (162.6 um square each), the 30 pF reservoir and the 20 pF booster rail reservoir,
-131,000 um2 in all. The LDO's 12.8 pF Miller capacitor adds 6,400 um2.
+The drawn core is 190,800 um2: the pump 86,700 um2 (two 53 pF flying capacitors as 6 x 5 arrays of
+29.6 um units and the 30 pF reservoir) and the booster 104,100 um2 (two 53 pF doubler capacitors, the
+20 pF rail reservoir and 39 transistors). Each array has one shared bottom plate, extracted at
+0.41 pF to VSS. The LDO's 3.2 pF Miller capacitor adds about 1,600 um2.
 
 ## Single-device currents
 
@@ -111,11 +124,16 @@ parked with EN low so that only LVT NMOS devices stand off VIN.
 
 ![Start-up at tt](plots/wake_tt.png)
 
-Start-up of the whole circuit at tt with 2 uA at VOUT, schematic (wake bench, made by `make plots`).
-VOUT overshoots to about 1.03 V after the start-up boost ends, and jumps to about 1.08 V for under
-1 us as EN falls, when the pass gate is pulled up through the Miller capacitor.
+Start-up of the whole circuit at tt with 2 uA at VOUT (wake bench, made by `make plots`). The plot
+was made before the core was drawn and the LDO's compensation changed, and has not been remade.
 
 ![LDO loop at tt](plots/loop_tt.png)
 
-LDO loop gain and phase at tt for 2, 4.5 and 7 uA and with the divider as the only load, through the
-pump's Thevenin source fitted in the same run, schematic (ldo_ac bench, made by `make plots`).
+LDO loop gain and phase at tt through the pump's Thevenin source fitted in the same run (ldo_ac
+bench, made by `make plots`), from the first LDO with the Miller capacitor on the pass gate; it has
+not been remade for the cascode compensation.
+
+![Drawn core](plots/core_layout.png)
+
+The boost and pump core as drawn by `layout/*.tcl` with the kit's Magic device generators (made by
+`make layout-plot`).
