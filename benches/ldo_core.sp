@@ -9,7 +9,7 @@ ldo loop and DC operating point
 * pump Thevenin source and reservoir
 Vvoc voc 0 {voc}
 Rout voc VPUMP {rout}
-XCres VPUMP 0 sky130_fd_pr__cap_mim_m3_1 W=122.3 L=122.3 MF=1
+XCres VPUMP 0 sky130_fd_pr__cap_mim_m3_1 W=29.6 L=20.85 MF=24 m=24
 
 * host inputs
 Vvref vref_host 0 {vref}

@@ -45,7 +45,7 @@ C {lab_pin.sym} 1440 -170 0 1 {name=l17 lab=VPUMP}
 C {lab_pin.sym} 1400 -140 0 0 {name=l18 lab=f2}
 C {lab_pin.sym} 1440 -110 0 1 {name=l19 lab=f1}
 C {lab_pin.sym} 1440 -140 0 1 {name=l20 lab=VPUMP}
-T {2 um: VPUMP minimum 1.19 V at 8.3 uA, ss, 0 C; the off current at ff, 70 C (about 60 nA/um at L = 0.35) flows back from VPUMP; 10 % at 2 um, 16 % at 4 um} 1480 -200 0 0 0.2 0.2 {}
+T {2 um: VPUMP minimum 1.17 V with 7 uA at VOUT, ss, 0 C (whole circuit); the off current at ff, 70 C (about 60 nA/um at L = 0.35) flows back from VPUMP; 10 % at 2 um, 16 % at 4 um} 1480 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -140 0 0 {name=MP2 L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

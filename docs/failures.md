@@ -42,8 +42,8 @@ schematic runs at the corner named.
 | ldo | start-up into 7 uA takes 86 us at ss_cold and does not finish within 120 us at ff_hot | the start-up clamp limits the pass current to about 10 uA, which leaves little above a 7 uA load | open; the rated load is 2 uA and the 5 uA stretch row starts at every corner |
 | ldo bench | only the last phase margin of a run reached the sign-off | the command bench kept one value per figure name | every value of each name is forwarded, so each unity crossing is judged |
 | ldo bench | VPUMP went negative in the pump fit when the pump collapsed | the fit's load was an ideal current sink | the sink falls to zero at 0 V, as the bench load does |
-| pgood | after EN low for 5 us while regulated (tt), PGOOD rose with VOUT at 0.721 V; after 2 us it rose at 0.905 V and stayed high while VOUT fell to 0.725 V | nothing set the comparator's first stage while rdy was low, so it restarted in its old state, and rdy returned before the bias mirrors had settled | o1 held high and o2 low while rdy is low, so the comparator restarts not good; por releases rdy only once the bias sink current charges a 128 fF node (about 2 us after a re-enable): VOUT at every PGOOD rise 0.956 to 0.957 V at tt (reenable) |
-| ldo | a 2 to 7 uA step dropped VOUT to 0.865 V (tt) and 0.829 V (ss_cold), PGOOD fell, and the step back overshot to 1.14 V | the 12.8 pF Miller capacitor held the pass gate to VOUT while VPUMP, the pass source, sagged under the step, and the 200 nA tail slewed the gate at 16 mV/us | the Miller capacitor (now 3.2 pF) feeds VOUT into a cascode's source, so the gate rides VPUMP through 0.2 pF; pass device 24/1: step 0.966 to 1.038 V at every corner (ldo_step) |
+| pgood | after EN low for 5 us while regulated (tt), PGOOD rose with VOUT at 0.721 V; after 2 us it rose at 0.905 V and stayed high while VOUT fell to 0.725 V | nothing set the comparator's first stage while rdy was low, so it restarted in its old state, and rdy returned before the bias mirrors had settled | o1 held high and o2 low while rdy is low, so the comparator restarts not good; por releases rdy only once the bias sink current charges a 128 fF node (about 2 us after a re-enable): VOUT at every PGOOD rise 0.956 to 0.957 V at tt (reenable, schematic, before the LDO and core changes below) |
+| ldo | a 2 to 7 uA step dropped VOUT to 0.865 V (tt) and 0.829 V (ss_cold), PGOOD fell, and the step back overshot to 1.14 V | the 12.8 pF Miller capacitor held the pass gate to VOUT while VPUMP, the pass source, sagged under the step, and the 200 nA tail slewed the gate at 16 mV/us | the Miller capacitor (now 3.2 pF) feeds VOUT into a cascode's source, so the gate rides VPUMP through 0.2 pF; pass device 24/1: step 0.965 to 1.038 V at every corner (ldo_step, sign-off run with the extracted core) |
 | ldo | the loop crossed unity again near 1.2 MHz at 7 uA | the cascode's resonance was barely damped | more cascode current, 0.2 pF from the gate to VPUMP and 0.5 pF on the cascode bias |
 | ldo | VOUT sigma 16 mV with the cascode compensation | the mirror and sinks carried five times the pair current | mirror 8/20 and bias units at L 20 um: 8.6 mV (scratch runs, 30 seeds) |
 | ldo | start-up to 0.87 V took 95 us once the comparator no longer gated the boost | the tail alone slewed the Miller capacitor | a VOUT-low sense of its own (fb against VREF, about 15 nA) switches a boost sink until VOUT nears 0.9 V |
@@ -62,6 +62,9 @@ schematic runs at the corner named.
 | layout (both) | the first generated device was missing, and a second gencell with the same parameters was refused | the box was undefined before the first gencell in batch mode; Magic will not place a cell on an exact copy of itself | box set before each gencell; each device created at its own offset, then moved |
 | boost, pump benches | the backward-charge measure found nothing on the extracted pump | it reads the switches' drain currents by device name, and the extracted netlist renumbers devices | the measure moved to its own bench, pump_reverse, which stands in the pending list with the figures of scratch runs on the extracted pump |
 | pump | the flying node f1 fell to -0.51 V at the first clock edge after EN rose (ff_hot, first landing), forward-biasing MN1's drain junction into the substrate | the flying capacitor starts discharged, so c1's first fall pulls f1 below VSS before the NMOS refill acts | open; not rerun on the drawn core. The row core_node_max bounds the highest node only |
+| ldo bench | 66 of 120 mismatch runs of ldo_dc gave no value; once that was mended, a few samples at tt settled at VOUT 0.59 to 0.64 V | ngspice's warning that gmin stepping failed was read as fatal, although source stepping then converged; with no hint on the loop's inner nodes the solver could settle on a point that no transient reaches | convergence-aid warnings are not fatal (an aborted analysis still is); node sets on g, d, nc, x1, x2, the tail and s: VOUT 0.964 to 1.033 V at 3 sigma at tt |
+| pump fit | one mismatch sample at ss_cold found no fourth clock edge in the second window | the window ended 5 us after its settling time, too short for three periods of a slowed clock | windows up to 6 us |
+| ldo benches | the benches' reservoir was one 122.3 um square, not the 24 units drawn in pump | left from before the pump was drawn | W 29.6, L 20.85, m 24, as in pump |
 
 ## Attempts on rows still missed
 

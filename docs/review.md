@@ -52,7 +52,7 @@ extracted (capacitance only) and every other block schematic, unless a scratch r
 | L2 | A 2 to 7 uA step dropped VOUT to 0.865 V (tt) and 0.829 V (ss_cold), PGOOD fell, and the step back overshot to 1.14 V | high | the Miller capacitor (3.2 pF) feeds VOUT into a cascode's source instead of the pass gate, so the gate rides VPUMP; pass device 24/1 | ldo_step bench (LDO, divider and pgood through the fitted pump, 2-7-2 uA with 100 ns edges), rows ldo_step_min, ldo_step_max, ldo_step_pgood; every phase-margin row | VOUT 0.965 to 1.038 V, no comparator fall at any corner; rejection from VPUMP to VOUT -56.2, -32.3 and -41.9 dB at 1 kHz, 100 kHz and 1 MHz (tt), -44.9 dB at 1 kHz at ff_hot; phase margin 77.9 to 78.4 deg at 2 to 7 uA and 76.5 deg or more with the divider only | met |
 | L3 | The pump's PMOS were 6/0.5 um; the specification sets L 0.35 um | medium | pfet_01v8_lvt 2/0.35 and nfet_01v8_lvt 1/0.35 switches | the pump netlist; rows vpump_7ua, pump_voc, i_powerdown | VPUMP minimum 1.166 V with 7 uA at ss_cold; open circuit at most 1.761 V; power-down 88.0 nA at ff_hot | met |
 | L4 | The MIM bottom-plate estimate (2 % of each capacitor) was three times the kit's extraction rules | medium | both cells drawn as arrays of 30 um units with one shared bottom plate each; the wire loads were dropped and the extraction decides | row iq_noload on the extracted core | c1 and c2 carry 0.41 pF each to VSS (0.77 % of 53 pF); no-load VIN current 11.69 uA at tt against 12 uA | met |
-| L5 | CI took 180 CPU-minutes, 100 of them in ldo_dc's pump fit | medium | one transient from near the settled point: bias, flying nodes, rail and VPUMP preset, the second load stepped in after the first window, each window three whole clock periods (30 us simulated instead of 60); the re-enable sweep is one deck a corner | .ci/run prints its CPU time | see the figure recorded in the README | done |
+| L5 | CI took 180 CPU-minutes, 100 of them in ldo_dc's pump fit | medium | one transient from near the settled point: bias, flying nodes, rail and VPUMP preset, the second load stepped in after the first window, each window three whole clock periods (30 us simulated instead of 60); the re-enable sweep is one deck a corner | .ci/run prints its CPU time | 73.8 CPU-minutes and 742 s on 8 cores, drawn core included (.ci/run on a clean clone) | done |
 | L6 | The PGOOD glitch count missed a glitch to 0.6 V | high | PGOOD counts as high above 0.3 V; every return above it after EN falls counts, and PGOOD still above it 1 us after EN falls counts | tests/test_wake_post.py (a 50 ns pulse to 0.5 V counts, a clean fall counts nothing, a late fall counts, a garbled file fails) | 0 glitches in every wake run | met |
 | L7 | Efficiency was averaged over 18 clock cycles at ss_cold and 22 at ff_hot | low | exactly 20 periods of the run's own clock from 80 us | wake prints eff_window_us | 17.5 to 22.9 us windows; efficiency 20.7 % tt, 24.8 % ss_cold, 12.2 % ff_hot at VIN 0.55 V | met |
 | L8 | Controller clock through a 25 nA shifter; Liberty below 1.28 V | medium | belongs to the controller | not built | the controller is not built | open, in the pending list |
