@@ -18,9 +18,13 @@ check-tools:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set (the sky130A kit is needed)"; exit 1; }
 	@test -f "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "make: no sky130A kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "make: the kit's xschemrc is missing: $(XSCHEMRC)"; exit 1; }
-	@for tool in xschem ngspice magic klayout signoff; do command -v $$tool >/dev/null || { echo "make: the tool $$tool is not installed"; exit 1; }; done
+	@for tool in xschem ngspice magic klayout yosys iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "make: the tool $$tool is not installed"; exit 1; }; done
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/ctrl/ctrl.spice
+
+# the controller as the kit's standard cells in SPICE, synthesised by Yosys
+build/ctrl/ctrl.spice: rtl/ctrl.sv scripts/ctrl_netlist.py | check-tools
+	$(PYTHON) scripts/ctrl_netlist.py build/ctrl
 
 # netlist one leaf; xschem needs a HOME with .xschem, and memory undo when runs start together
 build/xschem/%.spice: xschem/%.sch | check-tools
