@@ -52,7 +52,7 @@ Cload VOUT 0 50p
 
 .control
 set num_threads=1
-save VOUT VPUMP cmp
+save VOUT VPUMP cmp step
 tran 20n 100u
 
 * comparator high before the step, else the fall count means nothing
@@ -81,6 +81,7 @@ while k < points
   let k = k + 1
 end
 echo "cmp_falls = $&cmp_falls"
+wrdata step_wave.txt v(VOUT) v(VPUMP) v(step)
 
 * VPUMP-to-VOUT transfer around the settled operating point
 ac dec 20 100 10meg
@@ -91,6 +92,7 @@ meas ac rej_1m find rej_db at=1meg
 echo "rej_1k_db = $&rej_1k"
 echo "rej_100k_db = $&rej_100k"
 echo "rej_1m_db = $&rej_1m"
+wrdata rejection.txt rej_db
 quit
 .endc
 
