@@ -22,9 +22,11 @@ check-tools:
 
 netlists: $(NETLISTS) build/ctrl/ctrl.spice
 
-# the controller as the kit's standard cells in SPICE, synthesised by Yosys
-build/ctrl/ctrl.spice: rtl/ctrl.sv scripts/ctrl_netlist.py | check-tools
-	$(PYTHON) scripts/ctrl_netlist.py build/ctrl
+# the controller as the kit's standard cells in SPICE: the final netlist of its OpenROAD flow
+CTRL_FINAL := build/flow/results/sky130hd/ctrl/base/6_final.v
+build/ctrl/ctrl.spice: rtl/ctrl.sv flow/config.mk flow/ctrl.sdc scripts/ctrl_flow.py scripts/ctrl_netlist.py | check-tools
+	$(PYTHON) scripts/ctrl_flow.py
+	$(PYTHON) scripts/ctrl_netlist.py $(CTRL_FINAL) build/ctrl
 
 # netlist one leaf; xschem needs a HOME with .xschem, and memory undo when runs start together
 build/xschem/%.spice: xschem/%.sch | check-tools
@@ -87,3 +89,8 @@ clean:
 layout-plot: layout
 	@mkdir -p docs/plots
 	klayout -zz -r scripts/layout_png.py -rd out=docs/plots/core_layout.png -rd gds="$(wildcard $(DRAWN:%=build/layout/%.gds))"
+
+# ctrl through the kit's ORFS flow: routing violations and derated slack at both Liberty corners
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/ctrl_flow.py
