@@ -94,3 +94,14 @@ layout-plot: layout
 .PHONY: flow
 flow:
 	$(PYTHON) scripts/ctrl_flow.py
+
+# duty-cycled run of the model alone, with its parameters from the block runs at tt: docs/duty.md
+.PHONY: duty
+duty: netlists layout
+	@mkdir -p build/model
+	@cells=$$($(PYTHON) -c 'import json, tomllib; c = tomllib.load(open("$(CONFIG)", "rb")); \
+	    print(json.dumps(list(dict.fromkeys(c["library"]["cells"] + [cell["name"] for cell in c.get("cell", [])]))))') && \
+	    printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "model_params"\ncommand = "$(PYTHON) scripts/model_bench.py params"\ncell = %s\n' \
+	    "$$cells" > build/model/duty.toml
+	signoff sim build/model/duty.toml model_params --corner tt --out build/model/duty_params
+	$(PYTHON) scripts/model_bench.py duty build/model/duty_params/spec/model_params/tt docs/duty.md

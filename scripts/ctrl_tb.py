@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""ctrl_tb: compile and run the controller's self-checking Icarus bench and print its figures.
+"""ctrl_tb: compile and run the controller's self-checking Icarus benches and print their figures.
 
     python3 scripts/ctrl_tb.py
 
-Works in $SIGNOFF_DIR when signoff runs it (else build/ctrl_tb). Prints "failures = N" and
-"unknown_outputs = N" as the bench counted them; exits non-zero when Icarus is missing, the
+Two benches: rtl/ctrl_tb.sv drives the controller alone (reset, four edges, clears, re-enable
+pulses, chatter); rtl/ctrl_model_tb.sv runs it inside the macro's real-number model. Works in
+$SIGNOFF_DIR when signoff runs it (else build/ctrl_tb). Prints "failures = N" and
+"unknown_outputs = N", each the sum over both benches; exits non-zero when Icarus is missing, a
 bench does not compile, does not finish, or prints a figure twice or not at all.
 """
 import os
@@ -15,9 +17,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/ctrl.sv", "rtl/ctrl_tb.sv"]
+# bench -> its sources
+BENCHES = {
+    "ctrl_tb": ["rtl/ctrl.sv", "rtl/ctrl_tb.sv"],
+    "ctrl_model_tb": ["rtl/ctrl.sv", "model/sieboost_model.sv", "model/rectifier.sv", "rtl/ctrl_model_tb.sv"],
+}
 FIGURES = ("failures", "unknown_outputs")
-DONE = "ctrl_tb done"
 TIMEOUT_S = 600
 
 
@@ -25,35 +30,46 @@ class BenchError(RuntimeError):
     pass
 
 
-def parse(log):
+def parse(log, bench="ctrl_tb"):
     """The bench's figures from its log; the log must end the bench and hold each figure once."""
-    if DONE not in log.splitlines():
-        raise BenchError(f"the bench did not finish (no '{DONE}' line)")
+    done = f"{bench} done"
+    if done not in log.splitlines():
+        raise BenchError(f"the bench {bench} did not finish (no '{done}' line)")
     found = {}
     for name in FIGURES:
         values = re.findall(rf"^{name} = (\d+)$", log, re.M)
         if len(values) != 1:
-            raise BenchError(f"the bench printed {name} {len(values)} times, not once")
+            raise BenchError(f"the bench {bench} printed {name} {len(values)} times, not once")
         found[name] = int(values[0])
     return found
+
+
+def run_bench(folder, bench, sources):
+    compiled = folder / f"{bench}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *[str(ROOT / s) for s in sources]],
+                           capture_output=True, text=True, timeout=TIMEOUT_S)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed on {bench}:\n{build.stdout}{build.stderr}")
+    sim = subprocess.run(["vvp", "-n", str(compiled)], cwd=folder, capture_output=True, text=True,
+                         timeout=TIMEOUT_S)
+    log = folder / f"{bench}.log"
+    log.write_text(sim.stdout + sim.stderr)
+    if sim.returncode != 0:
+        raise BenchError(f"vvp exited with {sim.returncode} on {bench}; see {log}")
+    return parse(sim.stdout, bench)
 
 
 def run(folder):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
-    sources = [str(ROOT / s) for s in SOURCES]
-    compiled = folder / "ctrl_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *sources],
-                           capture_output=True, text=True, timeout=TIMEOUT_S)
-    if build.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{build.stdout}{build.stderr}")
-    sim = subprocess.run(["vvp", "-n", str(compiled)], cwd=folder, capture_output=True, text=True,
-                         timeout=TIMEOUT_S)
-    (folder / "ctrl_tb.log").write_text(sim.stdout + sim.stderr)
-    if sim.returncode != 0:
-        raise BenchError(f"vvp exited with {sim.returncode}; see {folder / 'ctrl_tb.log'}")
-    return parse(sim.stdout)
+    total = dict.fromkeys(FIGURES, 0)
+    for bench, sources in BENCHES.items():
+        found = run_bench(folder, bench, sources)
+        print(f"{bench}: " + ", ".join(f"{name} {found[name]}" for name in FIGURES), file=sys.stderr)
+        for name in FIGURES:
+            total[name] += found[name]
+    return total
 
 
 def main():

@@ -37,3 +37,10 @@ def test_figure_printed_twice_fails():
     log = (CASES / "ctrl_tb_two_failures.log").read_text().replace("checks = 1013", "failures = 0")
     with pytest.raises(ctrl_tb.BenchError, match="2 times"):
         ctrl_tb.parse(log)
+
+
+def test_model_bench_needs_its_own_done_line():
+    log = (CASES / "ctrl_tb_two_failures.log").read_text()
+    with pytest.raises(ctrl_tb.BenchError, match="ctrl_model_tb did not finish"):
+        ctrl_tb.parse(log, "ctrl_model_tb")
+    assert ctrl_tb.parse(log.replace("ctrl_tb done", "ctrl_model_tb done"), "ctrl_model_tb")["failures"] == 2

@@ -1,0 +1,337 @@
+"""Tests of the model bench's measurements and fits"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+
+
+def square(time, hertz, start, high=0.5, duty=0.5):
+    """A clock of the given frequency from start, low before it, with 1 ns edges."""
+    phase = np.clip((time - start) * hertz, 0, None) % 1
+    level = np.where((time >= start) & (phase < duty), high, 0.0)
+    return np.convolve(level, np.ones(3) / 3, mode="same")
+
+
+# ---------------------------------------------------------------- crossings, means, clocks
+
+def test_rising_and_falling_are_interpolated_and_not_swapped():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert model_bench.rising(time, values, 0.25) == pytest.approx([0.25])
+    assert model_bench.falling(time, values, 0.25) == pytest.approx([2.75])
+
+
+def test_rising_follows_a_moving_level():
+    time = np.array([0.0, 1.0, 2.0])
+    assert model_bench.rising(time, np.array([0.0, 0.0, 1.0]), np.array([0.5, 0.5, 0.5])) == pytest.approx([1.5])
+
+
+def test_window_mean_of_a_ramp_and_outside_the_run():
+    time = np.linspace(0, 10, 11)
+    assert model_bench.window_mean(time, 2 * time, 2.5, 7.5) == pytest.approx(10.0)
+    with pytest.raises(BenchError, match="outside the run"):
+        model_bench.window_mean(time, time, 5, 11)
+
+
+def test_clock_frequency_known_answer():
+    time = np.arange(0, 20e-6, 1e-9)
+    clock = square(time, 1.0e6, 0.3e-6)
+    hertz, first, last = model_bench.clock_frequency(time, clock, 0.25, 2e-6, 12e-6)
+    assert hertz == pytest.approx(1.0e6, rel=1e-3)
+    hertz, first, last = model_bench.clock_frequency(time, clock, 0.25, 2e-6, 12e-6, periods=3)
+    assert last - first == pytest.approx(3e-6, rel=1e-3)
+    assert model_bench.clock_frequency(time, clock, 0.25, 2e-6, 3.5e-6, periods=3) is None
+
+
+def test_first_clock_skips_the_ring_release_edge():
+    time = np.arange(0, 12e-6, 1e-9)
+    enable = np.where(time >= 1e-6, 0.55, 0.0)
+    vin = np.full_like(time, 0.55)
+    # released high at EN for 1.5 us, low until 5 us, then a 1 MHz clock
+    clock = np.where((time >= 1.03e-6) & (time < 2.5e-6), 0.55, 0.0) + square(time, 1e6, 5e-6, 0.55)
+    en_rise, first = model_bench.first_clock(time, enable, clock, vin)
+    assert en_rise == pytest.approx(1e-6, abs=2e-9)
+    assert first == pytest.approx(5e-6, abs=5e-9)
+    _, model_first = model_bench.first_clock(time, enable, clock, vin, released=False)
+    assert model_first == pytest.approx(1.03e-6, abs=5e-9)
+
+
+def test_first_clock_missing_fails():
+    time = np.linspace(0, 1e-5, 100)
+    with pytest.raises(BenchError, match="never ran"):
+        model_bench.first_clock(time, np.where(time > 1e-6, 0.5, 0.0), np.zeros_like(time), np.full_like(time, 0.5))
+
+
+def test_logic_level_has_a_floor():
+    assert model_bench.logic_level(np.array([0.0, 1.6])) == pytest.approx([0.3, 0.8])
+
+
+# ---------------------------------------------------------------- oscillator fit
+
+class FakeCorner:
+    vdd = 0.575
+    ibias = 100e-9
+    vref = 0.5
+
+
+def osc_measured(k_ibias=0.9, stop=0.45):
+    table = [(0.60, 1.00e6), (0.56, 1.02e6), (0.53, 1.04e6), (0.50, 1.10e6), (0.48, 1.30e6), (0.46, 1.80e6),
+             (0.44, 0.0), (0.42, 0.0)]
+    measured = [(vin, 100e-9, hertz if vin > stop else 0.0) for vin, hertz in table]
+    running = sorted((vin, hertz) for vin, hertz in table if hertz > 0)
+    for vin in (0.575, 0.52):
+        for current in (100e-9, 70e-9, 130e-9):
+            measured.append((vin, current, model_bench.table_value(running, vin) * (current / 100e-9) ** k_ibias))
+    return measured
+
+
+def test_osc_fit_recovers_table_stop_and_ibias_exponent():
+    table, stop, k_ibias, residual = model_bench.osc_fit(FakeCorner, osc_measured())
+    assert [vin for vin, _ in table] == sorted(vin for vin, _ in table)
+    assert table[0] == (0.46, 1.80e6)
+    assert stop == pytest.approx(0.45)
+    assert k_ibias == pytest.approx(0.9, rel=1e-6)
+    assert residual < 1e-6
+    assert model_bench.osc_model(table, stop, k_ibias, 100e-9, 0.44, 100e-9) == 0
+    assert model_bench.osc_model(table, stop, k_ibias, 100e-9, 0.59, 200e-9) == pytest.approx(
+        1.005e6 * 2 ** 0.9, rel=1e-6)
+
+
+def test_osc_fit_fails_when_the_ring_never_ran():
+    measured = [(vin, current, 0.0) for vin, current, _ in osc_measured()]
+    with pytest.raises(BenchError, match="did not run"):
+        model_bench.osc_fit(FakeCorner, measured)
+
+
+# ---------------------------------------------------------------- pump fit
+
+PUMP = {"voc0_v": 0.03, "voc_per_vin": 2.93, "voc_per_mhz_v": -0.02, "r_ssl_ohm_mhz": 17e3,
+        "r_edge_ohm_v_per_mhz": 400.0, "v_knee_v": 0.43}
+
+
+def pump_points(values=PUMP, isw=(1e-6, 12e-6)):
+    points = []
+    for vin, mhz in ((0.60, 0.99), (0.54, 1.03), (0.48, 1.25), (0.465, 1.64), (0.48, 0.80), (0.60, 0.70)):
+        voc, rout = model_bench.pump_model(values, vin, mhz * 1e6)
+        for load in (0.0, 6e-6, 12e-6):
+            vpump = voc - rout * load
+            points.append((vin, mhz * 1e6, load, vpump, 3 * load + isw[0] + isw[1] * vin * mhz))
+    return points
+
+
+def test_pump_fit_recovers_a_known_source():
+    found = model_bench.pump_fit(pump_points())
+    for name in PUMP:
+        assert found[name] == pytest.approx(PUMP[name], rel=1e-4, abs=1e-4), name
+    assert found["isw0_a"] == pytest.approx(1e-6, rel=1e-6)
+    assert found["isw_a_per_v_mhz"] == pytest.approx(12e-6, rel=1e-6)
+    assert found["residual_v"] < 1e-6
+
+
+def test_pump_fit_leaves_out_collapsed_points():
+    points = pump_points()
+    collapsed = [(vin, hertz, load, 0.02, 2e-6) for vin, hertz, load, _, _ in points[:3]]
+    found = model_bench.pump_fit(collapsed + points[3:])
+    assert found["used"] == len(points) - 3
+    assert found["residual_v"] < 1e-6
+
+
+def test_pump_fit_with_too_few_points_fails():
+    with pytest.raises(BenchError, match="usable points"):
+        model_bench.pump_fit(pump_points()[:6])
+
+
+def test_pump_output_resistance_rises_at_lower_frequency_and_lower_vin():
+    _, fast = model_bench.pump_model(PUMP, 0.6, 1.0e6)
+    _, slow = model_bench.pump_model(PUMP, 0.6, 0.7e6)
+    _, sagged = model_bench.pump_model(PUMP, 0.46, 1.0e6)
+    assert slow > fast and sagged > fast
+    assert fast == pytest.approx(17e3 + 400 / 0.17)
+
+
+# ---------------------------------------------------------------- netlists and parameters
+
+TOP = """* top
+.subckt sieboost VIN VSS VOUT EN VREF IBIAS PGOOD
+xbias VIN VSS EN IBIAS en_i enb pbias ib_ldo ib_pg ib_por bias
+xosc VIN VSS en_i enb IBIAS pbias ck osc
+xnov VIN VSS enb ck b1 b2
++ na nb nov
+xboost VIN VSS b1 b2 na nb c1 c2 boost
+xpump VIN VSS c1 c2 VPUMP pump
+xpor VPUMP VSS en_h ib_por rdy rdyb por
+.ends sieboost
+"""
+
+
+def test_vpump_domain_drops_the_pump_cells_and_keeps_the_rest():
+    text = model_bench.vpump_domain(TOP)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt sieboost_vpump VIN VSS VOUT EN VREF IBIAS PGOOD VPUMP"
+    assert lines[-1] == ".ends sieboost_vpump"
+    cells = [line.split()[-1] for line in lines[1:-1] if line.startswith("x")]
+    assert cells == ["bias", "osc", "por"]
+
+
+def test_vpump_domain_missing_top_or_instance_fails():
+    with pytest.raises(BenchError, match="no .subckt sieboost"):
+        model_bench.vpump_domain("* nothing\n")
+    with pytest.raises(BenchError, match="no instance of pump"):
+        model_bench.vpump_domain(TOP.replace("xpump VIN VSS c1 c2 VPUMP pump\n", ""))
+    with pytest.raises(BenchError, match="no .ends"):
+        model_bench.vpump_domain(TOP.replace(".ends sieboost\n", ""))
+
+
+def test_parameter_file_lists_overrides():
+    text = model_bench.parameter_file({"c_res_f": 3.13e-11, "ldo_k_reg": 2.0})
+    assert text == "    .c_res_f(3.13e-11),\n    .ldo_k_reg(2)\n"
+
+
+# ---------------------------------------------------------------- wake intervals
+
+def wake_waves(pgood_at, cmp_at, en_at=5e-6):
+    time = np.arange(0, 60e-6, 5e-9)
+    vin = np.full_like(time, 0.55)
+    vpump = np.clip((time - en_at - 4e-6) / 6e-6, 0, 1) * 1.6
+    enable = np.where(time >= en_at, 0.55, 0.0)
+    clock = square(time, 1e6, en_at + 4e-6, 0.55)
+    ready = np.where(time >= en_at + 8e-6, vpump, 0.0)
+    vout = np.clip((time - en_at - 20e-6) / 11e-6, 0, 1) * 1.0
+    compare = np.where(time >= en_at + cmp_at, vpump, 0.0)
+    pgood = np.where(time >= en_at + pgood_at, vout, 0.0)
+    return time, enable, clock, ready, compare, vout, pgood, vpump, vin
+
+
+def test_wake_intervals_known_answer():
+    en_rise, found = model_bench.wake_intervals(*wake_waves(30e-6, 29e-6), released=False)
+    assert en_rise == pytest.approx(5e-6, abs=5e-9)
+    assert found["first_clock"] == pytest.approx(4e-6, abs=1e-8)
+    assert found["rdy"] == pytest.approx(8e-6, abs=1e-8)
+    assert found["vout91"] == pytest.approx(20e-6 + 0.91 * 11e-6, abs=1e-8)
+    assert found["cmp"] == pytest.approx(29e-6, abs=1e-8)
+    assert found["pgood"] == pytest.approx(30e-6, abs=1e-8)
+
+
+def test_wake_without_pgood_fails():
+    time, enable, clock, ready, compare, vout, pgood, vpump, vin = wake_waves(30e-6, 29e-6)
+    with pytest.raises(BenchError, match="PGOOD never rose"):
+        model_bench.wake_intervals(time, enable, clock, ready, compare, vout, np.zeros_like(pgood), vpump, vin,
+                                   released=False)
+
+
+def test_wake_error_in_both_orders():
+    fast, slow = {"pgood": 30e-6}, {"pgood": 33e-6}
+    assert model_bench.wake_error_pct(fast, slow) == pytest.approx(10.0)
+    assert model_bench.wake_error_pct(slow, fast) == pytest.approx(100 * 3 / 33)
+
+
+def test_model_waves_garbled_or_missing_fail(tmp_path):
+    with pytest.raises(BenchError):
+        model_bench.read_model_waves(CASES / "model_wave_garbled.txt")
+    with pytest.raises(BenchError):
+        model_bench.read_model_waves(tmp_path / "none.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("0 0 0 0 0 0 0 0 0 0 0\n1e-8 0 0 0 0 0 0 0 0 0\n2e-8 0 0 0 0 0 0 0 0 0 0\n")
+    with pytest.raises(BenchError):
+        model_bench.read_model_waves(short)
+
+
+# ---------------------------------------------------------------- duty run
+
+def duty_waves():
+    time = np.arange(0, 200e-6, 0.1e-6)
+    enable = ((time >= 10e-6) & (time < 60e-6)) | ((time >= 110e-6) & (time < 160e-6))
+    pgood = (time >= 40e-6) & (time < 60e-6)
+    vin = 0.6 - 0.05 * ((time >= 10e-6) & (time < 100e-6)) - 0.08 * (time >= 110e-6)
+    ivin = np.where(enable, 20e-6, 0.0)
+    return time, enable.astype(float), pgood.astype(float), vin, ivin
+
+
+def test_duty_pulses_known_answer():
+    pulses = model_bench.duty_pulses(*duty_waves())
+    assert len(pulses) == 2
+    first, second = pulses
+    assert first["en_to_pgood"] == pytest.approx(30e-6, abs=0.15e-6)
+    assert first["wake_charge"] == pytest.approx(20e-6 * 30e-6, rel=0.01)
+    assert first["wake_energy"] == pytest.approx(0.55 * 20e-6 * 30e-6, rel=0.01)
+    assert first["pulse_charge"] == pytest.approx(20e-6 * 50e-6, rel=0.01)
+    assert first["vin_start"] == pytest.approx(0.55)
+    assert first["vin_end"] == pytest.approx(0.6)
+    assert second["en_to_pgood"] is None and second["wake_charge"] is None
+    assert second["vin_start"] - second["vin_min"] == pytest.approx(0.0)
+    report = model_bench.duty_report(pulses, model_bench.DUTY, "make duty", "tt")
+    assert "runs out at pulse 2" in report
+    assert "generated" in report.splitlines()[2]
+
+
+def test_duty_without_en_fails():
+    time, enable, pgood, vin, ivin = duty_waves()
+    with pytest.raises(BenchError, match="never rose"):
+        model_bench.duty_pulses(time, np.zeros_like(enable), pgood, vin, ivin)
+
+
+# ---------------------------------------------------------------- the model's violation report, Icarus
+
+def run_vref_case(tmp_path, **parameters):
+    image = tmp_path / "vref.vvp"
+    sources = [CASES / "model_vref_tb.sv", ROOT / "model" / "sieboost_model.sv", ROOT / "model" / "rectifier.sv",
+               ROOT / "rtl" / "ctrl.sv"]
+    options = [f"-Pmodel_vref_tb.{name}={value}" for name, value in parameters.items()]
+    subprocess.run(["iverilog", "-g2012", *options, "-o", str(image), *map(str, sources)], check=True)
+    done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    found = dict(word.split("=") for word in done.stdout.split("result ", 1)[1].split()[:2])
+    return int(found["flagged"]), float(found["vout_at_pgood"]), done.stdout
+
+
+def test_settled_reference_raises_no_violation(tmp_path):
+    flagged, vout, _ = run_vref_case(tmp_path)
+    assert flagged == 0
+    assert vout > 0.9
+
+
+def test_reference_stepping_just_before_en_is_reported(tmp_path):
+    flagged, _, text = run_vref_case(tmp_path, vref_before_v=0.45, t_step_s=4.5e-6)
+    assert flagged == 1
+    assert "not settled" in text
+    flagged, _, _ = run_vref_case(tmp_path, vref_before_v=0.45, t_step_s=3.9e-6)
+    assert flagged == 0
+
+
+def test_reference_moving_while_en_is_high_is_reported(tmp_path):
+    # the review's case: VREF at 0.35 V until 60 us, so PGOOD rises near VOUT 0.7 V
+    flagged, vout, text = run_vref_case(tmp_path, vref_before_v=0.35, t_step_s=60e-6)
+    assert flagged == 1
+    assert "moved while EN is high" in text
+    assert 0.6 < vout < 0.8
+
+
+def test_osc_fit_leaves_out_a_stopped_check_point():
+    measured = osc_measured()
+    measured[-1] = (measured[-1][0], measured[-1][1], 0.0)
+    table, stop, k_ibias, residual = model_bench.osc_fit(FakeCorner, measured)
+    assert k_ibias == pytest.approx(0.9, rel=1e-6)
+    stopped = [(vin, current, 0.0 if vin != 0.60 else hertz) for vin, current, hertz in osc_measured()]
+    stopped = stopped[:8] + [(vin, current, 0.0) for vin, current, _ in stopped[8:]]
+    with pytest.raises(BenchError, match="no IBIAS check point"):
+        model_bench.osc_fit(FakeCorner, stopped)
+
+
+def test_each_combination_gets_its_own_thevenin_source():
+    points = pump_points()
+    keys = [(round(point[0], 3), round(point[1], -4)) for point in points]
+    found = model_bench.combination_sources(points, keys)
+    assert len(found) == 6
+    vin, hertz, voc, rout = found[0]
+    expected = model_bench.pump_model(PUMP, vin, hertz)
+    assert voc == pytest.approx(expected[0], rel=1e-6)
+    assert rout == pytest.approx(expected[1], rel=1e-6)

@@ -1,0 +1,130 @@
+# sieboost real-number model
+
+`sieboost_model.sv` is a real-number SystemVerilog model of the macro for the tag's chip
+simulations. It is one module with the macro's pins, written as the equations below and integrated
+by forward Euler at a fixed step of 10 ns (`step_ns`). Real-valued ports are SystemVerilog variable
+ports (`input real`, `output real`), which Icarus 13 accepts with `-g2012`. The controller is the
+RTL itself (`rtl/ctrl.sv`), clocked by the model's own clock, so its four edges are the RTL's.
+
+Every parameter is taken from a block run at the corner by `scripts/model_bench.py`, which also
+runs the transistors' and the model's wake-up and compares them (row model_wake). The defaults in
+the module are the typical corner's.
+
+## Ports
+
+| port | direction | type | unit | meaning |
+|---|---|---|---|---|
+| vin | in | real | V | VIN pin voltage, from the chip's harvester model |
+| en | in | logic | | EN |
+| vref | in | real | V | VREF |
+| ibias | in | real | A | current into the IBIAS pin |
+| iload | in | real | A | current the chip draws from VOUT |
+| vout | out | real | V | VOUT |
+| pgood | out | logic | | PGOOD |
+| ivin | out | real | A | current the macro draws from VIN |
+| violation | out | logic | | VREF or IBIAS not settled when EN rose, or moved while EN is high |
+| vpump | out | real | V | VPUMP (observation) |
+| clk | out | logic | | the ring's clock, also the controller's (observation) |
+| clk_first | out | logic | | high from the first clock after EN rises (observation) |
+| rdy | out | logic | | por released and EN high (observation) |
+| cmp | out | logic | | the PGOOD comparator (observation) |
+
+## Use in a chip simulation
+
+Compile the model with the controller and, for the VIN source, `rectifier.sv`:
+
+    iverilog -g2012 -I PARAMS_DIR -o chip.vvp chip_tb.sv model/sieboost_model.sv model/rectifier.sv rtl/ctrl.sv
+
+The model does not hold VIN itself. Feed `vin` from the harvester model and load that model with
+`ivin`. `rectifier.sv` is the specification's source: `voc_v` behind `r_source_ohm` (1 kOhm) with
+`c_pin_f` (200 pF) on the pin, integrated at the same step. VOUT's capacitance is the parameter
+`c_out_f` (the specification's 50 pF); the chip supplies `iload` as a function of `vout`. Run the
+chip's time step at the model's, or slower blocks will see the model's one-step lag.
+
+To use the parameters of one corner, instantiate the model inside `#(` `` `include "model_params.svh" `` `)`,
+as `wake_tb.sv` does. The model bench writes that file into its run folder, for example
+`build/model/tt/spec/model/tt/model_params.svh` after
+
+    make netlists layout
+    signoff sim build/model/try.toml model --corner tt --out build/model/tt
+
+## Equations
+
+Times are measured from EN's rise. f is in MHz where a coefficient says so.
+
+| block | equation |
+|---|---|
+| oscillator | f = table(VIN) (IBIAS / osc_ibias_ref_a)^osc_k_ibias, linear between the table's points and flat beyond them; no clock while VIN < osc_vin_stop_v |
+| start | the pump moves charge from pump_t_start_s (the ring's release edges), the clock output runs from t_first_clock_s; both scale as osc_ibias_ref_a / IBIAS |
+| pump charge state | dx/dt = (1 - x) / pump_tau_fill_s while the pump runs, x decays at the same rate while EN is low |
+| pump source | Voc = x (pump_voc0_v + pump_voc_per_vin VIN + pump_voc_per_mhz_v f), Rout = pump_r_ssl_ohm_mhz / f + pump_r_edge_ohm_v_per_mhz f / (VIN - pump_v_knee_v), Ipump = max(0, (Voc - VPUMP) / Rout) |
+| VIN current | ivin = pump_gain Ipump + pump_isw0_a + pump_isw_a_per_v_mhz VIN f + pump_c_fill_f dVPUMP/dt (rising only), while the pump runs, else 0 |
+| VPUMP | c_res_f dVPUMP/dt = Ipump - Ipass - ldo_iq_a (EN high) or - VPUMP / vpump_r_off_ohm (EN low) |
+| por | released when VPUMP reaches por_rise_v, held until VPUMP falls below por_fall_v or EN falls; if VPUMP was already above por_rise_v when EN rose, rdy also waits t_rdy_bias_s |
+| LDO | from t_ldo_delay_s after rdy the target ramps at ldo_slew_v_per_s to ldo_k_reg VREF, and stays below VPUMP - (iload + VOUT / div_r_ohm) ldo_r_dropout_ohm; Ipass = c_out_f (target - VOUT) / ldo_tau_s + iload + VOUT / div_r_ohm, limited to 0 to ldo_i_limit_a |
+| VOUT | c_out_f dVOUT/dt = Ipass - iload - VOUT / div_r_ohm - VOUT / ldo_r_discharge_ohm (EN low) |
+| comparator | rises t_cmp_s after VOUT reaches pg_k_rise VREF, falls at once below pg_k_fall VREF; held low while rdy is low |
+| controller | rtl/ctrl.sv on clk, rdy and cmp; PGOOD = pg and EN |
+
+Where a phenomenon has no block run behind it, the model says so here. `ldo_tau_s` (0.5 us) is a
+numerical follower time constant, not a fitted figure, because the LDO's loop dynamics belong to
+ldo_ac and ldo_step. The model's VIN current is zero with EN low (the power-down current is at most
+200 nA, row i_powerdown). The LDO's second start after a short EN-low pulse (the cascode-node surge
+of the reenable bench) is not modelled.
+
+## Parameters and their block runs
+
+Every run below is a transistor run through the corner's models and the project's netlists, in
+the model bench's run folder.
+
+| parameters | block run (deck) | how |
+|---|---|---|
+| osc_vin0_v .. osc_vin7_v, osc_f0_hz .. osc_f7_hz, osc_vin_stop_v | osc_run: bias, osc loaded by nov, VIN from the rectifier model stepped down from 0.60 to 0.42 V | mean frequency over whole periods of each window; the stop level is midway between the lowest running and the highest stopped point |
+| osc_k_ibias | osc_run: IBIAS at 0.7 and 1.3 times at the corner's VIN and at 0.52 V | least squares of log frequency against log IBIAS. The fit moves the pump's clock frequency through IBIAS as well, because the ring's frequency follows IBIAS and hardly VIN |
+| t_first_clock_s | osc_run | EN's rise to the first rising edge after the ring's first fall |
+| pump_voc*, pump_r_*, pump_v_knee_v, pump_isw* | pump_run: bias, osc, nov, boost and pump with the reservoir; VIN held at 0.60, 0.54, 0.48 V and the lowest running level (0.42 V or above), IBIAS at 1 and 0.7 times, loads 0 to 12 uA | mean VPUMP and VIN current over whole clock periods after settling; least squares over the points with VPUMP of 0.95 V or more, v_knee on a grid |
+| pump_t_start_s, pump_tau_fill_s, pump_c_fill_f | pump_run's cold start from the rectifier model | start at 5 % of the settled VPUMP; time constant so that the model's VPUMP crosses por's release level when the run's does; the extra VIN charge over the rise of VPUMP |
+| c_res_f | vpump_run | source current over VPUMP's slope between 0.3 and 0.9 V |
+| por_rise_v, por_fall_v, t_rdy_bias_s | vpump_run: the top without nov, boost and pump, VPUMP from the fitted Thevenin source and the reservoir, ramped up, EN off for 10 us and on again, then ramped down to 0.2 V | VPUMP at rdy's rise and fall (the run's lowest VPUMP if rdy holds); EN to rdy with VPUMP high |
+| t_ldo_delay_s, ldo_slew_v_per_s, ldo_i_limit_a, ldo_k_reg, ldo_iq_a, ldo_r_dropout_ohm, ldo_r_discharge_ohm, vpump_r_off_ohm, t_cmp_s | vpump_run | rdy to VOUT at 0.05 V; mean slope from 0.05 to 0.91 V; largest pass current over 0.5 us of the start; VOUT over VREF and the source current less the load and divider at regulation; VOUT 20 mV low on the way down; VOUT's discharge between 0.7 and 0.5 V with EN low; VPUMP over the source current with EN low; VOUT's crossing of the rising threshold to the comparator's rise |
+| pg_k_rise, pg_k_fall, div_r_ohm | pgood_run: bias, divider and pgood, VOUT ramped 0.85 to 0.97 V and back over 80 us each way | VOUT at the comparator's crossings, over VREF; VOUT over the ramp source's current |
+
+## Violation check
+
+While EN is low the model keeps the last `settle_window_s` (1 us) of VREF and IBIAS. When EN rises
+it sets `violation` and prints a message if either spread over more than `settle_share` (2 %) of
+its value, and again if either moves by more than 2 % while EN is high. The flag holds until the
+next rise of EN. Because VOUT and both PGOOD thresholds scale with VREF, a VREF still at 0.35 V
+when EN rises lets PGOOD rise near VOUT 0.7 V: tests/test_model_bench.py runs that case
+(tests/cases/model_vref_tb.sv) and finds the rise at VOUT 0.705 V and the report when VREF moves.
+
+## Figures of the last runs
+
+The figures below come from `signoff sim build/model/try.toml model --corner CORNER --out
+build/model/CORNER` at each corner (one run each, with the controller's netlist and the level
+shifter in the top, every analog block a schematic except the extracted boost and pump core).
+"Transistors" is the whole-circuit run of the same bench, "model" the model's run in Icarus with
+that corner's fitted parameters, the same rectifier, load and EN at 5 us. Times are from EN's rise.
+
+| interval (us) | tt transistors | tt model | ss_cold transistors | ss_cold model | ff_hot transistors | ff_hot model |
+|---|---|---|---|---|---|---|
+| first clock | 4.04 | 3.93 | 5.36 | 5.72 | 2.67 | 2.64 |
+| rdy | 7.72 | 7.17 | 14.05 | 15.84 | 5.20 | 5.03 |
+| VOUT at 0.91 V | 35.14 | 35.70 | 41.76 | 44.49 | 31.43 | 32.14 |
+| comparator | 36.58 | 37.12 | 43.58 | 46.25 | 32.67 | 33.37 |
+| PGOOD | 40.16 | 40.11 | 47.11 | 50.15 | 35.22 | 36.24 |
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| wake_err_pct (row model_wake, at most 15 %) | 0.12 | 6.46 | 2.89 |
+| osc_fit_resid_pct | 0.71 | 2.40 | 1.44 |
+| pump_fit_resid_mv (points used) | 7.3 (18) | 16.1 (10) | 7.4 (18) |
+| pump_isw_resid_ua | 1.77 | 0.84 | 2.59 |
+| CPU time of the bench (model_cpu_s) | 353 s | 336 s | 380 s |
+
+At ss_cold the pump is weak at VIN 0.48 V: of its 15 windows, 3 are left out because VPUMP was
+still moving and 2 because VPUMP fell below 0.95 V, so the fit rests on 10 points, and at 0.48 V
+only on the unloaded ones. The model
+reaches rdy 1.8 us late there, and that lag carries through to PGOOD.
+
+`make duty` writes [the duty-cycled record](../docs/duty.md) from the model alone at tt.
