@@ -6,7 +6,7 @@ S {}
 E {}
 T {ldo: OTA and PMOS pass device, Miller-compensated through a current buffer} -400 -460 0 0 0.4 0.4 {}
 T {The error amplifier is one OTA stage and the pass device is the second; the Miller capacitor CC returns VOUT through the cascode source x2, not onto the pass gate, so the gate rides VPUMP when the pump sags under a load step.} -400 -410 0 0 0.2 0.2 {}
-T {A VOUT-low sense (MST to MSO) adds a boost sink at x2 until VOUT nears 0.9 V; the ramp is limited to the sink current over CC, so the pass current stays small while starting. MK1 to MGH keep the pass device off until the cascode bias is up.} -400 -380 0 0 0.2 0.2 {}
+T {A VOUT-low sense (MST to MSO) adds a boost sink at x2 until VOUT nears 0.9 V; the ramp is limited to the sink current over CC, so the pass current stays small while starting. MK1 to MGH keep the pass device off until the cascode bias and the unit sinks are up, and CK delays the release until nc and x2 have settled: a gate released while nc still moves drags x2 through CC, empties g into it and surges the pass current.} -400 -380 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VPUMP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=VREF}
@@ -184,9 +184,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l73 lab=k}
 C {lab_pin.sym} -20 960 0 0 {name=l74 lab=nc}
-C {lab_pin.sym} 20 990 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 20 990 0 1 {name=l75 lab=kb}
 C {lab_pin.sym} 20 960 0 1 {name=l76 lab=VSS}
-T {bias-ready sense: standard Vt, so k falls only once the cascode bias nc is near 0.6 V} 60 950 0 0 0.15 0.15 {}
+T {bias-ready sense: standard Vt, so k falls only once the cascode bias nc is near 0.6 V; in series with MKB} 60 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 960 0 0 {name=MK2 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -344,3 +344,33 @@ C {capa.sym} 1400 2080 0 0 {name=Cw7 value=3f}
 C {lab_pin.sym} 1400 2050 0 1 {name=l147 lab=VPUMP}
 C {lab_pin.sym} 1400 2110 0 1 {name=l148 lab=VSS}
 T {bottom plate of CG} 1420 2080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2240 0 0 {name=MKB L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2210 0 1 {name=l200 lab=kb}
+C {lab_pin.sym} -20 2240 0 0 {name=l201 lab=nb}
+C {lab_pin.sym} 20 2270 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 20 2240 0 1 {name=l203 lab=VSS}
+T {a unit sink under MK1: k falls only once the units carry 5 nA of their 27 nA, nb within about 60 mV of its level} 60 2230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2240 0 0 {name=MKR L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 2210 0 1 {name=l204 lab=ok}
+C {lab_pin.sym} 680 2240 0 0 {name=l205 lab=rdyb}
+C {lab_pin.sym} 720 2270 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 720 2240 0 1 {name=l207 lab=VSS}
+T {rdy low: ok reset, so every enable restarts the release delay; standard Vt for a VPUMP-level gate, no leakage into CK} 760 2230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2240 0 0 {name=CK W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2210 0 1 {name=l208 lab=ok}
+C {lab_pin.sym} 1400 2270 0 1 {name=l209 lab=VSS}
+T {18 fF: MK4's 5 nA takes ok to MGH's turn-off in about 4 us, so the gate is released after nc and x2 have settled; bottom plate on VSS} 1440 2230 0 0 0.15 0.15 {}
+C {capa.sym} 0 2400 0 0 {name=Cw8 value=2f}
+C {lab_pin.sym} 0 2370 0 1 {name=l210 lab=ok}
+C {lab_pin.sym} 0 2430 0 1 {name=l211 lab=VSS}
+T {wire load estimate} 20 2400 0 0 0.15 0.15 {}
+C {capa.sym} 700 2400 0 0 {name=Cw9 value=1f}
+C {lab_pin.sym} 700 2370 0 1 {name=l212 lab=kb}
+C {lab_pin.sym} 700 2430 0 1 {name=l213 lab=VSS}
+T {wire load estimate} 720 2400 0 0 0.15 0.15 {}
