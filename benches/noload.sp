@@ -27,6 +27,9 @@ xdut vin_pin 0 vout en vref ibias pgood sieboost
 cload vout 0 50p
 cpgood pgood 0 0.5p
 
+* the controller's flip-flops (the kit's cells, no junction areas) lost their state between clock
+* edges under the default truncation-error tolerance (trtol 7, reltol 1e-3): trtol 1 holds them
+.options trtol=1
 .tran 5n {t_stop}
 .save v(vin_pin) i(vpin) v(vout) v(pgood) v(xdut.vpump)
 

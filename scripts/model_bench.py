@@ -604,6 +604,8 @@ xcres vpump 0 sky130_fd_pr__cap_mim_m3_1 W=29.6 L=20.85 MF=24 m=24
 xdut vin 0 vout en vref ibias pgood vpump sieboost_vpump
 
 {load_lines()}
+* trtol 1: the controller's flip-flops lost their state between clock edges under the default
+.options trtol=1
 .tran 5n {times["stop"]:.6g}
 .control
 set num_threads=1
@@ -833,6 +835,8 @@ rref vref_host vref 10k
 xdut vin_pin 0 vout en vref ibias pgood sieboost
 
 {load_lines()}
+* trtol 1: the controller's flip-flops lost their state between clock edges under the default
+.options trtol=1
 .tran 5n {WAKE_EN + WAKE_SPAN:.6g}
 .control
 set num_threads=1
