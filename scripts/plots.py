@@ -25,7 +25,7 @@ from wake_post import read_columns  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/sieboost.toml"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.M)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 NETLIST = "schematic, boost and pump extracted"
 
 # benches only the plots use: they go into OUT/plots.toml, which includes the sign-off configuration
@@ -160,19 +160,25 @@ def load_curves(runs):
 
 
 def vin_curves(runs):
-    eff, ivin, tpg = [], [], []
+    eff, ivin, tpg, vins = [], [], [], []
     for vdd in VINS:
         name = f"vin_{vdd:g}"
+        if not (runs / name).is_dir():
+            print(f"plots: vin.png: no run {name}, drawn without it", file=sys.stderr)
+            continue
+        vins.append(vdd)
         values = figures(runs, name)
         eff.append(one(values, "eff_pct", name)[0])
         ivin.append(one(values, "ivin_ua", name)[0])
         tpg.append(one(values, "t_pgood_us", name)[0])
+    if len(vins) < 3:
+        raise PlotError(f"vin.png needs three VIN points, {len(vins)} found")
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.0), dpi=100, sharex=True)
-    top.plot(VINS, eff, "o-")
+    top.plot(vins, eff, "o-")
     top.set_ylabel("efficiency (%)")
-    middle.plot(VINS, ivin, "o-")
+    middle.plot(vins, ivin, "o-")
     middle.set_ylabel("VIN current (uA)")
-    bottom.plot(VINS, tpg, "o-")
+    bottom.plot(vins, tpg, "o-")
     bottom.set_ylabel("EN to PGOOD (us)")
     bottom.set_xlabel("rectifier open-circuit voltage (V)")
     top.set_title(f"against the rectifier's voltage at tt, 2 uA (wake bench, {NETLIST})", fontsize=9)

@@ -23,12 +23,17 @@ are the ones its own buffer makes into its own flying capacitors.
  VREF 0.5 V -----> ldo (OTA, cascode Miller 3.2 pF, PMOS pass) -- VOUT (50 pF, 2 uA)
              |        ^ fb = VOUT/2           |
              |      divider (60 x res_high_po) +-- pg, pgl taps
-             +-----> pgood (comparator, hysteresis) -- cmp --> outbuf -- PGOOD  [VOUT domain]
- en_i, enb -> lsh -> en_h --> por (VPUMP above about 1.2 V) -> rdy: ldo, pgood, outbuf enable
+             +-----> pgood (comparator, hysteresis) -- cmp --> ctrl (4 edges) -- pgq --> outbuf -- PGOOD
+ ck -----------> lshck (clock shifter, ns edges) -- ckh ------^            [VOUT domain: outbuf]
+ en_i, enb -> lsh -> en_h --> por (VPUMP above about 1.3 V) -> rdy: ldo, pgood, ctrl clear, outbuf enable
 ```
 
-The controller that will hold PGOOD for four clock edges is not built yet. Until it is, the
-comparator drives outbuf directly, gated by rdy (en_h, por and the return of the bias current).
+The controller ctrl (rtl/ctrl.sv, SystemVerilog on sky130_fd_sc_hd) raises PGOOD once the
+comparator has been high for four clock edges and clears it at once when the comparator or rdy
+falls; its clock is the ring's, shifted into the VPUMP domain by lshck. It goes through the kit's
+OpenROAD flow (`flow/`), and every whole-circuit run simulates the flow's routed netlist as the kit's
+cell SPICE. A real-number SystemVerilog model of the macro (`model/`) takes its parameters from block
+runs at each corner and is compared with the transistors' wake-up.
 The booster and the pump with its capacitors form the drawn core (`layout/`, Magic scripts run by
 `make layout`), 190,800 um2 in two cells.
 

@@ -50,7 +50,7 @@ schematic runs at the corner named.
 | ldo | re-enable overshoot to 1.3 V | the sense turned the boost on before its own bias was up | the sense's pull-up mirrors its own diode |
 | ldo | a clamp gated by a second sense output never released at ff_hot, and VOUT cycled between 0.9 and 0.97 V | current-ratio thresholds move over the corners | clamp dropped; the start-up ramp is set by the boost sink over the Miller capacitor |
 | ldo | whole-circuit start-up overshoot to 1.26 V | the cascode bias came up about 15 us after the sinks and left the gate floating low | the gate is held at VPUMP until the cascode bias is up: 1.05 V peak |
-| ldo | at ss_cold with VIN 0.60 V, PGOOD rose at 30.2 us, fell at 34.2 us as VOUT sagged to 0.68 V, and rose again at 39.9 us; after re-enables at ss_cold and ff_hot, VOUT sagged to 0.72 V while PGOOD was high | before rdy the Miller capacitor's cascode node sits at 0 V instead of near 0.3 V, so releasing the gate charges it through the gate: a pass-current surge that empties the reservoir, then a stall of a few us | open; pre-charging that node from VREF while rdy is low cured the start-up but slowed the re-enable. Rows reenable_held and pgood_once stand in the pending list |
+| ldo | at ss_cold with VIN 0.60 V, PGOOD rose at 30.2 us, fell at 34.2 us as VOUT sagged to 0.68 V, and rose again at 39.9 us; after re-enables at ss_cold and ff_hot, VOUT overshot to 1.1 to 1.2 V and then sagged to 0.72 V while PGOOD was high | the gate was released while the cascode bias nc was still moving: after a re-enable its source is up at once but nb takes about 5 us, so nc overshoots to 0.89 V, x2 follows it through MC2 and takes CC's charge from the gate, and the pass current surges; at first start the hold tripped while nc was still charging | the bias-ready hold also waits for a unit sink (MKB), is reset while rdy is low (MKR) and releases the gate after an 18 fF delay on ok (CK): reenable_held 0.987 to 1.001 V, pgood_once 2 edges at every corner (schematic LDO, extracted core, scratch runs of reenable and wake without the controller) |
 | ldo benches | ldo_step failed only under the sign-off's ngspice set-up | the operating point fell back to gmin stepping, which the command bench treats as a failure | node sets and itl1=2000 in ldo_step and ldo_core |
 | pump | PMOS at L 0.35 um gave 15.9 % backward charge at ff_hot at 4 um | off current from VPUMP into the low flying node | PMOS 2 um, NMOS 1 um: 3.2, 4.1 and 10.3 % at tt, ss_cold and ff_hot (extracted pump, scratch runs with the extracted device names) |
 | pump_fit | the one-transient fit printed VPUMP near 0 V at the second load | ngspice's pwl() in a B source extrapolates past its last point, so the load kept ramping | the load step is written as a clamped ramp |
@@ -65,6 +65,19 @@ schematic runs at the corner named.
 | ldo bench | 66 of 120 mismatch runs of ldo_dc gave no value; once that was mended, a few samples at tt settled at VOUT 0.59 to 0.64 V | ngspice's warning that gmin stepping failed was read as fatal, although source stepping then converged; with no hint on the loop's inner nodes the solver could settle on a point that no transient reaches | convergence-aid warnings are not fatal (an aborted analysis still is); node sets on g, d, nc, x1, x2, the tail and s: VOUT 0.964 to 1.033 V at 3 sigma at tt |
 | pump fit | one mismatch sample at ss_cold found no fourth clock edge in the second window | the window ended 5 us after its settling time, too short for three periods of a slowed clock | windows up to 6 us |
 | ldo benches | the benches' reservoir was one 122.3 um square, not the 24 units drawn in pump | left from before the pump was drawn | W 29.6, L 20.85, m 24, as in pump |
+| ctrl, whole-circuit decks | in the wake bench at tt, PGOOD fell six times with VOUT at 1.0 V; cmp, rdy and the controller's clear never left VPUMP | the controller's flip-flops (the kit's cell SPICE, which carries no junction areas) lost their stored state between clock edges under ngspice's default truncation-error tolerance (trtol 7, reltol 1e-3); with reltol 1e-4 or trtol 1 the same run holds PGOOD | .options trtol=1 in every deck that holds the controller (wake, noload, pdown, reenable, line_step and the model bench's transistor decks), about 45 % more CPU time for those runs; method=gear alone still lost one state |
+| ctrl netlist | the kit's cell SPICE with its special_nfet_01v8 renamed to nfet_01v8 gave 'could not find a valid modelname' | the latch devices are 0.36 um wide, under the nfet_01v8 bins; the special device is defined by the combined models' corner files | the kit's device names are kept |
+| ctrl flow | the routed netlist had three clkbuf_8 and a clkdlybuf4s50_1 on each port, none of which the simulated netlist had | the flow's defaults buffer ports and build the clock tree of large buffers | port buffers off and a clock tree of clkbuf_1 only, and every whole-circuit run simulates the flow's final netlist |
+| ctrl flow | the flow stopped at synthesis with STA-0110 | OpenSTA's set_timing_derate takes one of -early and -late a call | two commands |
+| lshck | a ratioed latch (pull-downs against weak pull-ups) could not serve both ends: a pull-up weak enough to lose to a 0.50 V LVT gate at ff_hot and 1.78 V took about 770 ns to rise at ss_cold and 1.15 V | LVT NMOS give about 100 nA per um at 0.50 V, ss, 0 C | two dynamic nodes, each armed only in the state its edge ends and pulled down with its pull-up off, set and reset a NAND latch |
+| lshck | the first shifter chattered at ff_hot and 1.78 V, drawing 550 nA | a node was re-armed while both input phases were high, and released before the latch had flipped | non-overlapping phases from cross-coupled NOR gates, and each node released through the latch's own output |
+| lshck bench | 3 rising edges counted to pg at ff_hot instead of 4 | a fast flip-flop's pg crossed mid-supply before ckh did | edges are counted at their 10 % point |
+| model | the pump fit with Rout a function of the clock frequency alone left about 50 mV of residual | the switches' on resistance follows VIN as much as the frequency | Rout = r_ssl / f + r_edge f / (VIN - v_knee): residual 7 to 16 mV |
+| model | the model's rdy came 2.6 us late at ff_hot | the re-enable bias delay was applied to cold starts too, and the pump started only at the first clock | the delay applies only when VPUMP is already high at EN, and the pump starts at the ring's release edges |
+| model | the model's VOUT rose slowly at ff_hot | the 140 kOhm dropout resistance was applied as a current limit | it caps the LDO's target voltage instead |
+| model | the violation for a VREF not settled before EN never fired | the history of VREF and IBIAS was cleared in the step that read it | read first, then cleared |
+| model | the controller bench around the model counted PGOOD unknown for the first 10 ns | PGOOD was assigned only in the model's step loop | it starts low |
+| model bench | the rdy interval read 0.17 us at tt | the threshold was half of a VPUMP still near 0 V | a 0.3 V floor |
 
 ## Attempts on rows still missed
 
@@ -80,6 +93,11 @@ Each attempt below is a schematic run of the bench named, at tt unless a corner 
 | pump_reverse | 2 | both clock drivers from one latch output through matched paths | 16.5 %; 11.8 % at ss_cold, 31.3 % at ff_hot |
 | pump_reverse | 3 | as above with less leakage in the booster | 15.6 %; 8.2 % at ss_cold, 17.6 % at ff_hot |
 | pump_reverse | 4 | pump switches back at L 0.35 um, narrowed to 1 um NMOS and 2 um PMOS; core drawn | 3.2 %; 4.1 % at ss_cold, 10.3 % at ff_hot (scratch runs of the measure on the extracted pump with its extracted device names) |
+| reenable_held, pgood_once | 1 | x2 pre-charged from VREF while rdy is low | start-up cured, re-enable slowed past other rows |
+| reenable_held, pgood_once | 2 | the hold's pull-up MK2 at L 1 um instead of 8 | not met |
+| reenable_held, pgood_once | 3 | the hold waits for a unit sink, restarts with every enable and releases after an 18 fF delay | 0.987 to 1.001 V, 2 edges at every corner: met (scratch runs before the controller joined the top) |
+| lshck_ivpump | 1 | shifter logic in pfet_01v8 | the shifter alone 126 nA at ff_hot, 1.78 V (lshck bench) |
+| lshck_ivpump | 2 | hvt PMOS throughout, smaller output driver | 175.2 nA with ctrl at ff_hot, 1.78 V (shifter 88.8 nA), 145.4 nA at tt, 1.78 V; 57.6 to 96.3 nA at ss_cold |
 
 The floor of pump_reverse was measured with the pump alone driven by ideal complementary clocks
 (scratch runs, not in CI): 2.6 % with 1 ns edges and 8.1 % with 3 ns edges. The PMOS conducts
@@ -90,3 +108,11 @@ which iq_noload could not spare while the bottom plates were estimated at 2 %. D
 charge under 5 % at tt and ss_cold. At ff_hot the remainder is the PMOS off current at L 0.35 um
 (about 60 nA/um at 70 C) from VPUMP into the low flying node, which no width removes without losing
 VPUMP at 7 uA at ss_cold.
+
+The clock shifter's row (lshck_ivpump, 100 nA, the plan's VPUMP budget for ctrl, lsh and por) is
+missed at 1.78 V at tt and ff_hot. The controller alone draws 76 nA at tt and 86 nA at ff_hot there:
+about 39 fF switched a cycle by four dfrtp_1 and three clkbuf_1, at 1 MHz and 1.78 V. The shifter's
+eight minimum nodes and its wire estimates switch another 30 to 42 fF. No sizing brings the sum under
+100 nA at 1.78 V; halving the controller's clock would, at the price of doubling its four-edge delay,
+which the plan does not allow.
+
