@@ -32,7 +32,7 @@ xnov vin 0 enb ck b1 b2 na nb nov
 
 * device under test, with its own ammeter on VPUMP
 vlshck vpump vpump_lshck 0
-xlshck vin vpump_lshck 0 ck ckh lshck
+xlshck vin vpump_lshck 0 ck enb ckh lshck
 
 * load: ctrl's clock pins and the wire to them; rdy and cmp held low, then released
 .include ../build/ctrl/ctrl.spice

@@ -15,7 +15,7 @@ xpor VPUMP VSS en_h ib_por rdy rdyb por
 xldo VPUMP VSS VREF fb rdy rdyb enb ib_ldo VOUT ldo
 xdivider VOUT VSS fb pg pgl divider
 xpgood VPUMP VSS VREF pg rdy ib_pg cmp pgl pgood
-xlshck VIN VPUMP VSS ck ckh lshck
+xlshck VIN VPUMP VSS ck enb ckh lshck
 xctrl VPUMP VSS ckh rdy cmp pgq ctrl
 
 * VOUT domain

@@ -41,39 +41,43 @@ The booster and the pump with its capacitors form the drawn core (`layout/`, Mag
 
 Every figure below is from `signoff run signoff/sieboost.toml` at the specification's corners: tt
 (0.575 V, 27 C), ss_cold (0.55 V, 0 C, low passives) and ff_hot (0.60 V, 70 C, high passives). The
-boost and pump core is drawn in Magic and simulated as its extracted netlist (capacitance only); every
-other block is a schematic. The datasheet, [docs/datasheet.md](docs/datasheet.md), has every row.
+boost and pump core is drawn in Magic and simulated as its extracted netlist (capacitance only); the
+controller is its routed netlist of the kit's cells; every other block is a schematic. The model's
+row compares the real-number model with a transistor run. The datasheet,
+[docs/datasheet.md](docs/datasheet.md), has every row.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.000 to 1.002 V | 1.000 to 1.001 V | 0.999 to 1.002 V | wake |
-| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 29.0 to 30.7 us | 25.4 to 37.4 us | 25.6 to 26.9 us | wake |
-| efficiency at VIN 0.55 V | at least 10 % | 22.4 % | 24.8 % | 12.2 % | wake |
-| VIN current, no load | at most 12 uA | 11.7 uA | | | noload |
-| VIN current, EN low | at most 200 nA | | | 88.0 nA | pdown |
+| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.001 to 1.002 V | 1.000 to 1.001 V | 0.999 to 1.003 V | wake |
+| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 39.8 to 40.5 us | 43.4 to 49.3 us | 35.3 to 36.7 us | wake |
+| efficiency at VIN 0.55 V | at least 10 % | 22.3 % | 24.4 % | 12.2 % | wake |
+| VIN current, no load | at most 12 uA | 11.79 uA | | | noload |
+| VIN current, EN low | at most 200 nA | | | 90.3 nA | pdown |
 | pump open circuit, VIN 0.60 V | at most 1.85 V | 1.76 V | 1.76 V | 1.69 V | pump_oc |
-| LDO phase margin, 2 to 7 uA | at least 45 deg | 77.9 to 78.4 deg | 77.9 to 78.3 deg | 78.1 to 78.4 deg | ldo_ac |
-| PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.896 to 0.924 V | | | pgood |
-| oscillator frequency | 0.6 to 1.6 MHz | | 0.91 MHz (lowest) | 1.09 MHz (highest) | osc |
+| LDO phase margin, 2 to 7 uA | at least 45 deg | 78.0 to 78.3 deg | 77.9 to 78.3 deg | 78.1 to 78.4 deg | ldo_ac |
+| PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.896 to 0.924 V over the corners | | | pgood |
+| oscillator frequency | 0.6 to 1.6 MHz | 0.99 to 1.03 MHz | 0.91 MHz | 1.00 to 1.09 MHz | osc |
+| model's wake-up against the transistors | at most 15 % | 2.2 % | 6.5 % | 0.2 % | model |
+| controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | ctrl_tb (Icarus) |
+| controller routed: violations; slack slow, fast | 0; at least 0 ns | 0; 1.876, 0.202 ns | | | ctrl_flow (OpenROAD) |
 | VOUT over a 2-7-2 uA load step | 0.90 to 1.10 V | 0.970 to 1.035 V | 0.972 to 1.032 V | 0.965 to 1.038 V | ldo_step |
 
-The rows that are not met yet, and the parts not built yet, are listed with their figures and
-reasons in `signoff/pending`, which CI prints. Three rows stand there now: the pump's backward charge
-(which its bench cannot read on the extracted pump), and two re-enable and start-up cases at ss_cold
-and ff_hot where VOUT sags with PGOOD already high. The core's own configuration,
+The rows that are not met, and what is not done, are listed with their figures and reasons in
+`signoff/pending`, which CI prints: one PGOOD drop at ss_cold from a controller flip-flop that loses its state in ngspice, the
+clock shifter's and controller's VPUMP current at 1.78 V, the pump's backward charge (which its
+bench cannot read on the extracted pump), the VIN pin's start-up sag, the corner crossings (not
+run), CI's CPU time (197 CPU-minutes and 34 minutes on 8 cores for the whole sign-off, above the
+target of about 120 and 30), and the plots not yet made. The core's own configuration,
 `signoff/core.toml` (DRC, LVS and a row on the booster and pump alone), is signed off.
-
-`.ci/run` prints its CPU time (user plus system): 73.8 CPU-minutes and 742 s of wall time on 8 cores for the last clean-clone run, drawn core included. `make crossings` runs each block's bench at the
-corner crossings outside CI and writes docs/crossings.md; it has not been run on this design yet,
-so the corners are not closed.
 
 ## Use
 
 Two commands do all the set-up and work. Both need the SKY130 kit under `$PDK_ROOT`, xschem,
-Magic, KLayout, ngspice, Python 3 with matplotlib and pytest, and the project's sign-off command `signoff`.
+Magic, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD with the kit's OpenROAD flow under
+`$FLOW_HOME`, Python 3 with matplotlib and pytest, and the project's sign-off command `signoff`.
 
     make sim     # the whole circuit at the typical corner: EN-to-PGOOD, VOUT, efficiency and VIN
-                 # current on the terminal, and the start-up plot in build/plots/wake_tt.png
+                 # current on the terminal, run folder in build/signoff/sim
     make test    # the tests of the project's own measurement code, then the whole sign-off
                  # (signoff/core.toml, then signoff/sieboost.toml)
 
@@ -95,7 +99,10 @@ While designing, run one bench at one corner:
 | layout/ | Magic scripts that draw the boost and pump core with the kit's device generators |
 | spice/ | the top netlist `sieboost`, which only wires leaves, and `front` (bias to pump) for block benches |
 | benches/ | one ngspice deck per bench, named as the rows name them |
-| scripts/ | the pump's Thevenin fit, the LDO command bench, the PGOOD edge analysis, the datasheet plots |
+| rtl/ | the controller ctrl and its two Icarus benches (alone, and inside the model) |
+| flow/ | the controller's OpenROAD flow configuration and constraints |
+| model/ | the real-number SystemVerilog model, the rectifier model, the wake and duty benches |
+| scripts/ | the pump's Thevenin fit, the LDO and model command benches, the controller's bench and flow scripts and its SPICE netlist writer, the PGOOD edge analysis, the datasheet plots |
 | signoff/ | `sieboost.toml`, the locked `sieboost.limits.toml`, `core.toml` (the drawn core), `pending` |
 | tests/ | tests of the measurement code (`cases/`), planted faults (`faults/`) |
 | docs/ | datasheet, design review table, failure notes, plots |

@@ -4,8 +4,11 @@ sieboost regulates a 1.0 V rail for a sensor tag's sensing domain from the recti
 harvester, and flags the rail as good on PGOOD. You connect VIN to the rectifier, supply VREF and
 IBIAS from the host, and enable the macro with EN. The boost and pump core is drawn in Magic; every
 figure from a whole-circuit or core bench below simulates its extracted netlist (capacitance only),
-with every other block as a schematic, unless the figure says schematic. None is from the model,
-which is not built yet.
+with every other block as a schematic, unless the figure says schematic. The controller ctrl is
+simulated as the routed netlist of its OpenROAD flow, in the kit's cell SPICE. Figures from the
+real-number model say so. Unless a row says otherwise, figures are from the whole sign-off run of
+this design (`signoff run signoff/sieboost.toml`, CI's command), after the controller, the clock
+shifter and the LDO's re-enable hold were added.
 
 ## Pins
 
@@ -17,9 +20,14 @@ which is not built yet.
 | EN | in | 0 or VIN | host logic from the harvester rail, threshold near VIN/2 |
 | VREF | in | 0.5 V | gate loads only. VREF must be settled at 0.5 V before EN rises, and held until EN falls |
 | IBIAS | in | 100 nA into the pin | four diode-connected LVT NMOS hold the pin at 0.36 V (ff, 70 C) to 0.45 V (ss, 0 C), 0.41 V at tt (operating point of bias alone, scratch run), so the host source needs at least 0.5 V of compliance. IBIAS must be present before EN rises, and held until EN falls |
-| PGOOD | out | 0 or VOUT | push-pull from VOUT; pulled low at once when EN falls |
+| PGOOD | out | 0 or VOUT | push-pull from VOUT; rises four ring-clock edges (about 4 us) after the comparator; pulled low at once when EN falls or the comparator falls |
 
-The macro cannot detect a late VREF. Both PGOOD thresholds and the regulated voltage scale with
+Host timing rules: VREF and IBIAS settled (within 2 %) for at least 1 us before EN rises, and held
+while EN is high; EN may be pulsed low for any time, and PGOOD then rises again only once VOUT is
+back (row reenable_pgood); EN chatter faster than four clock periods keeps PGOOD low (controller
+bench). The model flags a violation of the first rule (`violation` output).
+
+The macro itself cannot detect a late VREF; its model can. Both PGOOD thresholds and the regulated voltage scale with
 VREF, so with VREF at 0.35 V the LDO regulates to 0.70 V and PGOOD still rises. A whole-circuit run
 at tt with VREF held at 0.35 V until 60 us raised PGOOD at 26 us with VOUT at 0.69 V (scratch run of
 the wake bench with a late VREF, not part of CI). This is why the two host inputs must be settled
@@ -30,69 +38,127 @@ first.
 With EN high, the bias block mirrors IBIAS into the ring oscillator, which runs near 1 MHz. The
 two-phase buffer drives the booster's doubler, whose local rail r2 sits near 2 VIN, and the
 booster's drivers swing the pump's 53 pF flying capacitors from 0 to 2 VIN. The pump charges its
-30 pF reservoir to VPUMP. The power-on detector releases rdy once VPUMP passes about 1.2 V (1.03 to
-1.34 V over the corners for a slow ramp, scratch runs of por alone) and EN has reached the VPUMP
+30 pF reservoir to VPUMP. The power-on detector releases rdy once VPUMP passes its release level
+(1.41 V at tt, 1.51 V at ss_cold and 1.26 V at ff_hot in the model bench's VPUMP-domain block run,
+on the pump's own rising VPUMP; the plan's 1.1 V is not what was built) and EN has reached the VPUMP
 domain through the level shifter. After a re-enable, rdy also waits
 until the bias sink current has charged a 128 fF node in por, about 2 us. The LDO then starts: its
 own small comparator of fb against VREF switches a boost sink at the Miller capacitor's cascode node
 until VOUT nears 0.9 V, so the start-up does not depend on the PGOOD comparator, and the pass current
 is limited by that sink over the 3.2 pF Miller capacitor. The comparator restarts in its not-good
-state after every EN-low pulse. PGOOD rises when the comparator sees VOUT above 0.91 V.
+state after every EN-low pulse. It sees VOUT above 0.91 V; the controller ctrl then raises PGOOD
+after four rising edges of the ring's clock, which the clock shifter lshck brings into the VPUMP
+domain with edges of 0.2 to 1.4 ns (lshck bench). A fall of the comparator or of rdy clears PGOOD
+at once, without waiting for the clock. rdy (en_h, por and the bias) holds the controller cleared
+and outbuf low, so the controller's state while VPUMP rises cannot reach PGOOD.
+
+After a re-enable the LDO's bias-ready hold keeps the pass gate at VPUMP until a unit sink of the
+bias mirror carries current and an 18 fF node has charged (about 4.5 us at ss_cold), so the cascode
+bias has settled before the loop takes the gate.
+
+### The LDO's structure
+
+The error amplifier's first stage is the NMOS pair M1/M2 (20/4 um, LVT) on the tail MT, with NMOS
+sinks MS1/MS2 at its drains x1/x2 and the cascodes MC1/MC2 (gate nc) into the PMOS mirror M3/M4
+(8/20 um); its output is the pass gate g. The second stage is the pass device MP itself (PMOS LVT
+24/1 um, common source from VPUMP into VOUT). The Miller capacitor CC (3.2 pF MIM) runs from VOUT to
+x2, the source of the cascode MC2, so the compensating current enters g through MC2 (cascode, or
+indirect, compensation) and the gate is not tied to VOUT. CG (0.2 pF) from g to VPUMP and CN
+(0.5 pF) on nc damp the cascode. A small comparator of fb against VREF (MSF, MSR) switches a boost
+sink (MBS, MBK) at x2 while VOUT is low, which sets the start-up slew.
 
 With EN low, the mirrors are clamped, the oscillator stops with its clock low, the buffer and booster
 park so that only NMOS devices stand off VIN, the pass device is off and VOUT is discharged.
 
 ## Specification rows
 
-`signoff run signoff/sieboost.toml`, extracted boost and pump core, other blocks schematic. The
-corners are tt (VIN 0.575 V open circuit, 27 C), ss_cold (0.55 V, 0 C, low resistors and
-capacitors) and ff_hot (0.60 V, 70 C, high resistors and capacitors).
+`signoff run signoff/sieboost.toml`, extracted boost and pump core, controller as its routed netlist,
+other blocks schematic. The corners are tt (VIN 0.575 V open circuit, 27 C), ss_cold (0.55 V, 0 C,
+low resistors and capacitors) and ff_hot (0.60 V, 70 C, high resistors and capacitors).
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 1.000 to 1.002 | 1.000 to 1.001 | 0.999 to 1.002 | wake |
-| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.964 to 1.033 | | | ldo_dc (20 samples, schematic LDO through the pump fitted on the extracted core) |
-| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 29.0 to 30.7 | 25.4 to 37.4 | 25.6 to 26.9 | wake |
-| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.4 | 24.8 | 12.2 | wake |
+| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 1.001 to 1.002 | 1.000 to 1.001 | 0.999 to 1.003 | wake |
+| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.965 to 1.031 | 0.964 to 1.031 | 0.964 to 1.032 | ldo_dc (20 samples, schematic LDO through the pump fitted on the extracted core) |
+| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 39.8 to 40.5 | 43.4 to 49.3 | 35.3 to 36.7 | wake |
+| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.3 | 24.4 | 12.2 | wake |
 | PGOOD rises after EN falls | | 0 | edges | 0 | 0 | 0 | wake |
-| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.7 | | | noload |
-| VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 88.0 | pdown |
+| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.79 | | | noload |
+| VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 90.3 | pdown (a run of its own after the clock shifter's header was added) |
 | pump open circuit, VIN 0.60 V | | 1.85 | V | 1.76 | 1.76 | 1.69 | pump_oc |
-| oscillator frequency | 0.6 | 1.6 | MHz | | 0.91 (lowest) | 1.09 (highest) | osc |
+| oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.03 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
 | PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.896 to 0.924 over the corners | | | pgood (schematic) |
 | PGOOD hysteresis, 3 sigma | 20 | | mV | at least 28.3 over the corners | | | pgood (schematic) |
-| LDO phase margin, 2 to 7 uA | 45 | | deg | 77.9 to 78.4 | 77.9 to 78.3 | 78.1 to 78.4 | ldo_ac |
-| efficiency at tt (stretch) | 20 | | % | 22.4 | | | wake |
-| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 0.9999 to 1.001 | | | wake |
+| LDO phase margin, 2 to 7 uA | 45 | | deg | 78.0 to 78.3 | 77.9 to 78.3 | 78.1 to 78.4 | ldo_ac |
+| model's wake-up against the transistors' | | 15 | % | 2.2 | 6.5 | 0.2 | model (model and whole circuit) |
+| controller bench: failed checks | | 0 | checks | 0 | | | ctrl_tb (Icarus, RTL) |
+| controller: unknown outputs after reset | | 0 | outputs | 0 | | | ctrl_tb (Icarus, RTL) |
+| controller routed: violations | | 0 | violations | 0 | | | ctrl_flow (OpenROAD) |
+| controller slack, slow Liberty, 5 % derate | 0 | | ns | 1.876 (hold) | | | ctrl_flow |
+| controller slack, fast Liberty, 5 % derate | 0 | | ns | 0.202 (hold) | | | ctrl_flow |
+| efficiency at tt (stretch) | 20 | | % | 22.3 | | | wake |
+| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 1.000 to 1.002 | | | wake |
 
-The mismatch row above was taken at tt in a separate run after the operating-point hints of the DC
-bench were added (`signoff sim signoff/sieboost.toml ldo_dc --corner tt`); the other corners are
-judged by CI. Without those hints a few mismatch samples settled on an operating point with VOUT
-near 0.6 V that no transient reaches.
+The controller's rows are judged at the flow's Liberty corners (ss_n40C_1v28 and ff_n40C_1v95) and
+in Icarus, which no analog corner bears on. The kit's Liberty stops at 1.28 V while VPUMP falls to
+1.16 V at ss_cold with 7 uA drawn (row vpump_7ua): below 1.28 V the cells are judged only by the
+transistor runs of the whole circuit, which simulate the routed netlist at VPUMP.
 
 The project adds rows of its own for cases the specification implies:
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.001 to 1.007 over the corners | | | noload |
+| VOUT steady with the load removed | 0.95 | 1.05 | V | 0.992 to 1.006 | 1.001 to 1.002 | 1.005 to 1.008 | noload |
 | LDO phase margin, divider as the only load | 45 | | deg | 76.5 | 76.6 | 76.9 | ldo_ac |
 | VOUT over a 2-7-2 uA load step | 0.90 | 1.10 | V | 0.970 to 1.035 | 0.972 to 1.032 | 0.965 to 1.038 | ldo_step |
 | comparator falls during that step | | 0 | falls | 0 | 0 | 0 | ldo_step |
-| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 0.909 lowest over the corners | | | reenable |
-| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | met | 0.717, not met | 0.755, not met | reenable |
+| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 1.024 to 1.032 | 0.997 to 1.003 | 1.041 to 1.048 | reenable |
+| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | 1.001 | 0.991 | 1.001 | reenable |
 | enables with no PGOOD rise | | 0 | enables | 0 | 0 | 0 | reenable |
-| PGOOD edges in a wake run | | 2 | edges | 2 | 4 at VIN 0.60 V, not met | 2 | wake |
-| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.166 | | wake |
-| oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | | 0.79 (lowest) | 1.17 (highest) | osc |
-| smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | | 1.046 (lowest) | 1.133 (highest) | boost |
+| PGOOD edges in a wake run | | 2 | edges | 2 | 4 at VIN 0.55 V, not met | 2 | wake |
+| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.160 | | wake |
+| oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | 1.09 | 0.79 | 1.17 | osc |
+| the model's oscillator frequency | 0.6 | 1.6 | MHz | 1.007 | 0.908 | 1.018 | model_osc (block run of the model's fit) |
+| smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | 1.133 | 1.046 | 1.130 | boost |
+| clock shifter edge, 10-90 %, VPUMP 1.15 and 1.78 V | | 10 | ns | 0.34 to 0.64 | 0.73 to 1.42 | 0.22 to 0.38 | lshck |
+| clock shifter duty | 40 | 60 | % | 54.8 to 54.9 | 57.8 to 58.0 | 47.6 | lshck |
+| VPUMP current of shifter and controller | | 100 | nA | 83.3 to 145.4, not met at 1.78 V | 57.6 to 96.3 | 95.5 to 175.2, not met at 1.78 V | lshck |
+| clock edges from release to pg | 4 | 4 | edges | 4 | 4 | 4 | lshck (transistors of the routed netlist) |
 | backward charge in the pump | | 5 | % | 3.2 | 4.1 | 10.3, not met | scratch runs on the extracted pump; the CI bench cannot read it there |
-| fb tap noise at 1 kHz | 40 | 180 | nV/rtHz | | 75.4 (lowest) | 102.8 (highest) | divider_noise |
+| fb tap noise at 1 kHz | 40 | 180 | nV/rtHz | 87.5 | 75.4 | 102.7 | divider_noise |
 
-The rows not met stand in `signoff/pending` with their reasons. The re-enable and start-up sags come
-from the LDO's cascode node, which starts from 0 V when the pass gate is released. The rejection from
-VPUMP to VOUT is -56.2 dB at 1 kHz, -32.3 dB at 100 kHz and -41.9 dB at 1 MHz at tt (-44.9 dB at
-1 kHz at ff_hot, ldo_step). The no-load VIN current at ff_hot, outside the row's corner, is 30.2 uA
-(noload bench), most of it the pump's PMOS off current at L 0.35 um and 70 C.
+The rows not met stand in `signoff/pending` with their reasons:
+- pgood_once at ss_cold, VIN 0.55 V: PGOOD fell for about 0.5 us with VOUT at 1.0 V. One of the
+  controller's flip-flops lost its state between clock edges in ngspice; the comparator and rdy
+  stayed high. This is read as a numerical loss (a tighter tolerance cured the same loss at tt), not
+  shown to be one.
+- The shifter's and controller's VPUMP current at 1.78 V: the controller's own clock load is most of it.
+
+The rejection from VPUMP to VOUT is plotted below (ldo_step bench). The no-load VIN current at
+ff_hot, outside the row's corner, is 30.0 uA (noload bench), most of it the pump's PMOS off current
+at L 0.35 um and 70 C.
+
+## Using the model in a chip simulation
+
+`model/sieboost_model.sv` is one module with the macro's pins: `vin` (V, the pin voltage from the
+chip's harvester model), `en`, `vref` (V), `ibias` (A), `iload` (A drawn from VOUT), and the outputs
+`vout` (V), `pgood`, `ivin` (A drawn from VIN, to load the harvester model), `violation` (VREF or
+IBIAS not settled when EN rose, or moved while EN is high) and observation outputs. Real ports are
+SystemVerilog variable ports; it runs in Icarus (`iverilog -g2012`) at a fixed 10 ns step and
+instantiates rtl/ctrl.sv, so the four clock edges are the RTL's. Its parameters come from block
+runs at each corner (the model bench writes `model_params.svh` in its run folder); the module's
+defaults are the typical corner's. model/README.md has the equations, each parameter's block run and
+the fit's residuals. Wake-up against the transistors, EN to each event (us, model bench):
+
+| corner | first clock | rdy | VOUT at 0.91 V | PGOOD | error |
+|---|---|---|---|---|---|
+| tt, transistors / model | 4.04 / 3.93 | 7.72 / 7.24 | 35.13 / 35.76 | 40.17 / 41.07 | 2.2 % |
+| ss_cold | 5.36 / 5.72 | 14.04 / 15.83 | 41.75 / 44.48 | 47.11 / 50.15 | 6.5 % |
+| ff_hot | 2.67 / 2.64 | 5.20 / 5.03 | 31.43 / 32.14 | 36.18 / 36.24 | 0.2 % |
+
+`make duty` records a duty-cycled run of the model against a finite harvest (docs/duty.md): with a
+0.6 V source behind 100 kOhm into 47 nF and EN high for 100 us each 1 ms, four wakes succeed (EN to
+PGOOD 39.1 to 42.7 us, about 0.95 nC and 0.5 nJ each) and the fifth fails with VIN at 0.499 V.
 
 ## Area
 
@@ -122,16 +188,42 @@ parked with EN low so that only LVT NMOS devices stand off VIN.
 
 ## Plots
 
-![Start-up at tt](plots/wake_tt.png)
+Each plot is made by `make plots` (scripts/plots.py), which runs its own simulations; the ones
+below were drawn by `scripts/plots.py draw` from the run folders of the whole sign-off run, except
+the line step, which has a run of its own (`signoff sim` of benches/line_step.sp at tt). The load
+curves (efficiency, VIN current and VOUT against load) were not made in this state of the design.
 
-Start-up of the whole circuit at tt with 2 uA at VOUT (wake bench, made by `make plots`). The plot
-was made before the core was drawn and the LDO's compensation changed, and has not been remade.
+![Start-up at three corners](plots/startup.png)
 
-![LDO loop at tt](plots/loop_tt.png)
+Start-up with 2 uA at VOUT at tt, ss_cold (VIN 0.55 V) and ff_hot (VIN 0.60 V): wake bench,
+extracted core. The PGOOD dip at about 60 us at ss_cold is the flip-flop state loss listed above.
 
-LDO loop gain and phase at tt through the pump's Thevenin source fitted in the same run (ldo_ac
-bench, made by `make plots`), from the first LDO with the Miller capacitor on the pass gate; it has
-not been remade for the cascode compensation.
+![Against the rectifier voltage](plots/vin.png)
+
+Efficiency, VIN current and EN-to-PGOOD against the rectifier's open-circuit voltage at tt, 2 uA
+(wake bench at 0.55, 0.575 and 0.60 V; the 0.50 V point was not run).
+
+![LDO loop](plots/loop.png)
+
+LDO loop gain and phase at tt through the pump's Thevenin source fitted in the same run (ldo_ac,
+schematic LDO, pump fitted on the extracted core), at 2, 4.5 and 7 uA and with the divider only.
+
+![Rejection](plots/rejection.png)
+
+Rejection from VPUMP to VOUT at tt, 2 uA (ldo_step bench, AC around the settled point).
+
+![Load step](plots/load_step.png)
+
+VOUT over a 2-7-2 uA load step with 100 ns edges at tt (ldo_step bench).
+
+![Line step](plots/line_step.png)
+
+The rectifier's open-circuit voltage stepped from 0.55 to 0.60 V and back at tt, 2 uA (line_step,
+whole circuit, extracted core).
+
+![PGOOD thresholds](plots/pgood_thresholds.png)
+
+PGOOD rising and falling thresholds over 20 mismatch samples at tt (pgood bench, schematic).
 
 ![Drawn core](plots/core_layout.png)
 

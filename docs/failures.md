@@ -71,6 +71,7 @@ schematic runs at the corner named.
 | ctrl flow | the flow stopped at synthesis with STA-0110 | OpenSTA's set_timing_derate takes one of -early and -late a call | two commands |
 | lshck | a ratioed latch (pull-downs against weak pull-ups) could not serve both ends: a pull-up weak enough to lose to a 0.50 V LVT gate at ff_hot and 1.78 V took about 770 ns to rise at ss_cold and 1.15 V | LVT NMOS give about 100 nA per um at 0.50 V, ss, 0 C | two dynamic nodes, each armed only in the state its edge ends and pulled down with its pull-up off, set and reset a NAND latch |
 | lshck | the first shifter chattered at ff_hot and 1.78 V, drawing 550 nA | a node was re-armed while both input phases were high, and released before the latch had flipped | non-overlapping phases from cross-coupled NOR gates, and each node released through the latch's own output |
+| lshck | power-down VIN current at ff_hot rose from 88.0 to 222.2 nA when the shifter joined the top, 134 nA of it into the shifter's VIN pin (pdown with a 0 V source in that pin, scratch run) | its VIN-side gates park with ck low, so LVT PMOS at L 0.35 um stand off VIN | the VIN-side gates run from a local rail behind a 4/1 LVT PMOS header that enb turns off, with 0.5 pF of MIM on that rail: 90.3 nA (pdown, ff_hot); edges, duty and edge count unchanged at ss_cold 1.15 V and ff_hot 1.78 V |
 | lshck bench | 3 rising edges counted to pg at ff_hot instead of 4 | a fast flip-flop's pg crossed mid-supply before ckh did | edges are counted at their 10 % point |
 | model | the pump fit with Rout a function of the clock frequency alone left about 50 mV of residual | the switches' on resistance follows VIN as much as the frequency | Rout = r_ssl / f + r_edge f / (VIN - v_knee): residual 7 to 16 mV |
 | model | the model's rdy came 2.6 us late at ff_hot | the re-enable bias delay was applied to cold starts too, and the pump started only at the first clock | the delay applies only when VPUMP is already high at EN, and the pump starts at the ring's release edges |

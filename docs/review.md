@@ -48,13 +48,13 @@ extracted (capacitance only) and every other block schematic, unless a scratch r
 
 | id | failing case | severity | fix | shown by | figure and run | status |
 |---|---|---|---|---|---|---|
-| L1 | After EN low for 5 us while regulated (tt), PGOOD rose with VOUT at 0.721 V; after 2 us it rose at 0.905 V and stayed high while VOUT fell to 0.725 V | high | the comparator's first stage is held not good while rdy is low (o1 high, o2 low); por releases rdy only once the bias sink current charges a 128 fF node; the LDO's start-up boost has a VOUT-low sense of its own and no longer follows the comparator | reenable bench (EN low for 0.5, 2, 5, 10 and 20 us in one deck a corner), rows reenable_pgood, reenable_held, reenable_recovers | before the mend (tt, scratch run): VOUT 0.742 V at a PGOOD rise and 0.630 V while PGOOD was high. After: VOUT at every rise 0.909 to 1.115 V at every corner; every enable ends with PGOOD high; lowest VOUT while PGOOD is high 0.717 V at ss_cold and 0.755 V at ff_hot against 0.85 V | reenable_pgood and reenable_recovers met; reenable_held open (pending), see the failure notes on the LDO's cascode node |
+| L1 | After EN low for 5 us while regulated (tt), PGOOD rose with VOUT at 0.721 V; after 2 us it rose at 0.905 V and stayed high while VOUT fell to 0.725 V | high | the comparator's first stage is held not good while rdy is low; por releases rdy only once the bias sink current charges a 128 fF node; the LDO has a start-up sense of its own; its bias-ready hold waits for a unit sink, restarts with every enable and releases the gate after an 18 fF delay; the controller clears PGOOD at once and raises it four clock edges after the comparator | reenable bench (EN low for 0.5, 2, 5, 10 and 20 us in one deck a corner), rows reenable_pgood, reenable_held, reenable_recovers; ctrl_tb's re-enable cases | VOUT at every PGOOD rise 0.997 to 1.048 V; lowest VOUT while PGOOD is high 0.991 V (ss_cold) to 1.001 V; every enable ends with PGOOD high (sign-off run) | met |
 | L2 | A 2 to 7 uA step dropped VOUT to 0.865 V (tt) and 0.829 V (ss_cold), PGOOD fell, and the step back overshot to 1.14 V | high | the Miller capacitor (3.2 pF) feeds VOUT into a cascode's source instead of the pass gate, so the gate rides VPUMP; pass device 24/1 | ldo_step bench (LDO, divider and pgood through the fitted pump, 2-7-2 uA with 100 ns edges), rows ldo_step_min, ldo_step_max, ldo_step_pgood; every phase-margin row | VOUT 0.965 to 1.038 V, no comparator fall at any corner; rejection from VPUMP to VOUT -56.2, -32.3 and -41.9 dB at 1 kHz, 100 kHz and 1 MHz (tt), -44.9 dB at 1 kHz at ff_hot; phase margin 77.9 to 78.4 deg at 2 to 7 uA and 76.5 deg or more with the divider only | met |
 | L3 | The pump's PMOS were 6/0.5 um; the specification sets L 0.35 um | medium | pfet_01v8_lvt 2/0.35 and nfet_01v8_lvt 1/0.35 switches | the pump netlist; rows vpump_7ua, pump_voc, i_powerdown | VPUMP minimum 1.166 V with 7 uA at ss_cold; open circuit at most 1.761 V; power-down 88.0 nA at ff_hot | met |
 | L4 | The MIM bottom-plate estimate (2 % of each capacitor) was three times the kit's extraction rules | medium | both cells drawn as arrays of 30 um units with one shared bottom plate each; the wire loads were dropped and the extraction decides | row iq_noload on the extracted core | c1 and c2 carry 0.41 pF each to VSS (0.77 % of 53 pF); no-load VIN current 11.69 uA at tt against 12 uA | met |
 | L5 | CI took 180 CPU-minutes, 100 of them in ldo_dc's pump fit | medium | one transient from near the settled point: bias, flying nodes, rail and VPUMP preset, the second load stepped in after the first window, each window three whole clock periods (30 us simulated instead of 60); the re-enable sweep is one deck a corner | .ci/run prints its CPU time | 73.8 CPU-minutes and 742 s on 8 cores, drawn core included (.ci/run on a clean clone) | done |
 | L6 | The PGOOD glitch count missed a glitch to 0.6 V | high | PGOOD counts as high above 0.3 V; every return above it after EN falls counts, and PGOOD still above it 1 us after EN falls counts | tests/test_wake_post.py (a 50 ns pulse to 0.5 V counts, a clean fall counts nothing, a late fall counts, a garbled file fails) | 0 glitches in every wake run | met |
 | L7 | Efficiency was averaged over 18 clock cycles at ss_cold and 22 at ff_hot | low | exactly 20 periods of the run's own clock from 80 us | wake prints eff_window_us | 17.5 to 22.9 us windows; efficiency 20.7 % tt, 24.8 % ss_cold, 12.2 % ff_hot at VIN 0.55 V | met |
-| L8 | Controller clock through a 25 nA shifter; Liberty below 1.28 V | medium | belongs to the controller | not built | the controller is not built | open, in the pending list |
-| L9 | The model's pump fit covered only 3.3 and 8.3 uA | medium | belongs to the model | not built | the model is not built | open, in the pending list |
+| L8 | Controller clock through a 25 nA shifter; Liberty below 1.28 V; the controller's current counts three times in iq_noload | medium | a clock shifter lshck of its own (dynamic set and reset nodes into a NAND latch, no static current); ctrl is four flip-flops cleared by the comparator and rdy; the whole-circuit runs simulate its routed netlist at VPUMP | lshck bench loaded by the routed netlist at VIN 0.50 V and VPUMP 1.15 and 1.78 V, rows lshck_edge, lshck_duty, lshck_ivpump, lshck_edges_to_pg; iq_noload and i_powerdown with both in | edges 0.22 to 1.42 ns, duty 47.6 to 58.0 %, 4 edges at every corner; VPUMP current 57.6 to 175.2 nA against 100 nA; iq_noload 11.79 uA at tt; power-down 90.3 nA at ff_hot once the shifter's VIN-side gates sit behind a header that EN turns off (222.2 nA before, sign-off run) | edges and power-down met; VPUMP current open, in the pending list |
+| L9 | The model's pump fit covered only 3.3 and 8.3 uA | medium | the fit takes VIN at 0.60, 0.54, 0.48 V and the sagged level, IBIAS at 1 and 0.7 times, loads 0 to 12 uA, VPUMP down to 0.95 V; Rout carries a VIN term; the oscillator is a table against VIN; por, the LDO's dropout and start-up from a VPUMP-domain block run | the model bench prints the fit's residual and both runs' intervals (first clock, rdy, VOUT at 0.91 V, comparator, PGOOD) | pump residual 7 to 16 mV; wake_err_pct 2.2 % tt, 6.5 % ss_cold, 0.2 % ff_hot (sign-off run) | met |
 | L10 | VOUT at 0.25 V before rdy (ff_hot); 1.08 V as EN falls; -0.09 V as rdy rises (ss_cold); f1 at -0.51 V at the first clock edge (ff_hot) | low | the new compensation no longer couples the gate's pull-up into VOUT | scratch start-up runs of the whole circuit | as EN falls VOUT stays at 1.001 V; the dip as rdy rises is -0.008 V at ss_cold and -0.05 V at ff_hot; VOUT stayed at 0 V before rdy at tt (ff_hot not rerun); f1's undershoot was not rerun | partly mended; the rest is listed in the failure notes |
