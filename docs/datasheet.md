@@ -7,8 +7,9 @@ figure from a whole-circuit or core bench below simulates its extracted netlist 
 with every other block as a schematic, unless the figure says schematic. The controller ctrl is
 simulated as the routed netlist of its OpenROAD flow, in the kit's cell SPICE. Figures from the
 real-number model say so. Unless a row says otherwise, figures are from the whole sign-off run of
-this design (`signoff run signoff/sieboost.toml`, CI's command), after the controller, the clock
-shifter and the LDO's re-enable hold were added.
+this design (`signoff run signoff/sieboost.toml`, CI's command, in the work tree), after the
+controller, the clock shifter and the LDO's re-enable hold were added and before the clock shifter's
+VIN-side header was: the power-down row comes from a pdown run of its own after that change.
 
 ## Pins
 
@@ -190,7 +191,8 @@ parked with EN low so that only LVT NMOS devices stand off VIN.
 
 Each plot is made by `make plots` (scripts/plots.py), which runs its own simulations; the ones
 below were drawn by `scripts/plots.py draw` from the run folders of the whole sign-off run, except
-the line step, which has a run of its own (`signoff sim` of benches/line_step.sp at tt). The load
+the line step, which has a run of its own (`signoff sim` of benches/line_step.sp at tt, made before
+the clock shifter's VIN-side header). The load
 curves (efficiency, VIN current and VOUT against load) were not made in this state of the design.
 
 ![Start-up at three corners](plots/startup.png)
