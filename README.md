@@ -39,7 +39,7 @@ The booster and the pump with its capacitors form the drawn core (`layout/`, Mag
 
 ## Results
 
-Every figure below is from `signoff run signoff/sieboost.toml` at the specification's corners: tt
+Every figure below is from `signoff run signoff/sieboost.toml` as CI's `.ci/run` ran it on a clean clone, at the specification's corners: tt
 (0.575 V, 27 C), ss_cold (0.55 V, 0 C, low passives) and ff_hot (0.60 V, 70 C, high passives). The
 boost and pump core is drawn in Magic and simulated as its extracted netlist (capacitance only); the
 controller is its routed netlist of the kit's cells; every other block is a schematic. The model's
@@ -48,26 +48,26 @@ row compares the real-number model with a transistor run. The datasheet,
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.001 to 1.002 V | 1.000 to 1.001 V | 0.999 to 1.003 V | wake |
-| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 39.8 to 40.5 us | 43.4 to 49.3 us | 35.3 to 36.7 us | wake |
+| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 0.991 to 1.007 V | 1.000 to 1.001 V | 0.999 to 1.003 V | wake |
+| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 38.8 to 40.5 us | 43.5 to 47.1 us | 36.2 to 36.7 us | wake |
 | efficiency at VIN 0.55 V | at least 10 % | 22.3 % | 24.4 % | 12.2 % | wake |
-| VIN current, no load | at most 12 uA | 11.79 uA | | | noload |
+| VIN current, no load | at most 12 uA | 11.74 uA | | | noload |
 | VIN current, EN low | at most 200 nA | | | 90.3 nA | pdown |
 | pump open circuit, VIN 0.60 V | at most 1.85 V | 1.76 V | 1.76 V | 1.69 V | pump_oc |
 | LDO phase margin, 2 to 7 uA | at least 45 deg | 78.0 to 78.3 deg | 77.9 to 78.3 deg | 78.1 to 78.4 deg | ldo_ac |
 | PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.896 to 0.924 V over the corners | | | pgood |
 | oscillator frequency | 0.6 to 1.6 MHz | 0.99 to 1.03 MHz | 0.91 MHz | 1.00 to 1.09 MHz | osc |
-| model's wake-up against the transistors | at most 15 % | 2.2 % | 6.5 % | 0.2 % | model |
+| model's wake-up against the transistors | at most 15 % | 0.1 % | 4.0 % | 5.6 % | model |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | ctrl_tb (Icarus) |
 | controller routed: violations; slack slow, fast | 0; at least 0 ns | 0; 1.876, 0.202 ns | | | ctrl_flow (OpenROAD) |
 | VOUT over a 2-7-2 uA load step | 0.90 to 1.10 V | 0.970 to 1.035 V | 0.972 to 1.032 V | 0.965 to 1.038 V | ldo_step |
 
 The rows that are not met, and what is not done, are listed with their figures and reasons in
-`signoff/pending`, which CI prints: one PGOOD drop at ss_cold from a controller flip-flop that loses its state in ngspice, the
+`signoff/pending`, which CI prints: a PGOOD drop (at tt in CI's run) from a controller flip-flop that loses its state in ngspice, the
 clock shifter's and controller's VPUMP current at 1.78 V, the pump's backward charge (which its
 bench cannot read on the extracted pump), the VIN pin's start-up sag, the corner crossings (not
-run), CI's CPU time (197 CPU-minutes and 34 minutes on 8 cores for the whole sign-off, above the
-target of about 120 and 30), and the plots not yet made. The core's own configuration,
+run), CI's CPU time (181 CPU-minutes and 33 minutes of wall time for `.ci/run` on 8 cores, above
+the target of about 120 and 30), and the plots not yet made. The core's own configuration,
 `signoff/core.toml` (DRC, LVS and a row on the booster and pump alone), is signed off.
 
 ## Use

@@ -6,10 +6,10 @@ IBIAS from the host, and enable the macro with EN. The boost and pump core is dr
 figure from a whole-circuit or core bench below simulates its extracted netlist (capacitance only),
 with every other block as a schematic, unless the figure says schematic. The controller ctrl is
 simulated as the routed netlist of its OpenROAD flow, in the kit's cell SPICE. Figures from the
-real-number model say so. Unless a row says otherwise, figures are from the whole sign-off run of
-this design (`signoff run signoff/sieboost.toml`, CI's command, in the work tree), after the
-controller, the clock shifter and the LDO's re-enable hold were added and before the clock shifter's
-VIN-side header was: the power-down row comes from a pdown run of its own after that change.
+real-number model say so. Unless a row says otherwise, figures are from CI's run of the whole
+sign-off (`signoff run signoff/sieboost.toml` by `.ci/run` on a clean clone with an empty HOME, at
+the commit that added the clock shifter's VIN-side header). The plots were drawn from the sign-off
+run just before that change.
 
 ## Pins
 
@@ -79,19 +79,19 @@ low resistors and capacitors) and ff_hot (0.60 V, 70 C, high resistors and capac
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 1.001 to 1.002 | 1.000 to 1.001 | 0.999 to 1.003 | wake |
+| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 0.991 to 1.007 | 1.000 to 1.001 | 0.999 to 1.003 | wake |
 | VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.965 to 1.031 | 0.964 to 1.031 | 0.964 to 1.032 | ldo_dc (20 samples, schematic LDO through the pump fitted on the extracted core) |
-| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 39.8 to 40.5 | 43.4 to 49.3 | 35.3 to 36.7 | wake |
+| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 38.8 to 40.5 | 43.5 to 47.1 | 36.2 to 36.7 | wake |
 | efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.3 | 24.4 | 12.2 | wake |
 | PGOOD rises after EN falls | | 0 | edges | 0 | 0 | 0 | wake |
-| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.79 | | | noload |
-| VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 90.3 | pdown (a run of its own after the clock shifter's header was added) |
+| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.74 | | | noload |
+| VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 90.3 | pdown |
 | pump open circuit, VIN 0.60 V | | 1.85 | V | 1.76 | 1.76 | 1.69 | pump_oc |
 | oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.03 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
 | PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.896 to 0.924 over the corners | | | pgood (schematic) |
 | PGOOD hysteresis, 3 sigma | 20 | | mV | at least 28.3 over the corners | | | pgood (schematic) |
 | LDO phase margin, 2 to 7 uA | 45 | | deg | 78.0 to 78.3 | 77.9 to 78.3 | 78.1 to 78.4 | ldo_ac |
-| model's wake-up against the transistors' | | 15 | % | 2.2 | 6.5 | 0.2 | model (model and whole circuit) |
+| model's wake-up against the transistors' | | 15 | % | 0.1 | 4.0 | 5.6 | model (model and whole circuit) |
 | controller bench: failed checks | | 0 | checks | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller: unknown outputs after reset | | 0 | outputs | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller routed: violations | | 0 | violations | 0 | | | ctrl_flow (OpenROAD) |
@@ -109,30 +109,30 @@ The project adds rows of its own for cases the specification implies:
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT steady with the load removed | 0.95 | 1.05 | V | 0.992 to 1.006 | 1.001 to 1.002 | 1.005 to 1.008 | noload |
+| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.002 to 1.004 | 0.992 to 1.006 | 1.005 to 1.008 | noload |
 | LDO phase margin, divider as the only load | 45 | | deg | 76.5 | 76.6 | 76.9 | ldo_ac |
 | VOUT over a 2-7-2 uA load step | 0.90 | 1.10 | V | 0.970 to 1.035 | 0.972 to 1.032 | 0.965 to 1.038 | ldo_step |
 | comparator falls during that step | | 0 | falls | 0 | 0 | 0 | ldo_step |
-| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 1.024 to 1.032 | 0.997 to 1.003 | 1.041 to 1.048 | reenable |
+| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 1.022 to 1.037 | 0.997 to 1.004 | 1.039 to 1.048 | reenable |
 | lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | 1.001 | 0.991 | 1.001 | reenable |
 | enables with no PGOOD rise | | 0 | enables | 0 | 0 | 0 | reenable |
-| PGOOD edges in a wake run | | 2 | edges | 2 | 4 at VIN 0.55 V, not met | 2 | wake |
-| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.160 | | wake |
+| PGOOD edges in a wake run | | 2 | edges | 6 at VIN 0.55 V, not met | 2 | 2 | wake |
+| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.161 | | wake |
 | oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | 1.09 | 0.79 | 1.17 | osc |
 | the model's oscillator frequency | 0.6 | 1.6 | MHz | 1.007 | 0.908 | 1.018 | model_osc (block run of the model's fit) |
 | smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | 1.133 | 1.046 | 1.130 | boost |
-| clock shifter edge, 10-90 %, VPUMP 1.15 and 1.78 V | | 10 | ns | 0.34 to 0.64 | 0.73 to 1.42 | 0.22 to 0.38 | lshck |
-| clock shifter duty | 40 | 60 | % | 54.8 to 54.9 | 57.8 to 58.0 | 47.6 | lshck |
-| VPUMP current of shifter and controller | | 100 | nA | 83.3 to 145.4, not met at 1.78 V | 57.6 to 96.3 | 95.5 to 175.2, not met at 1.78 V | lshck |
+| clock shifter edge, 10-90 %, VPUMP 1.15 and 1.78 V | | 10 | ns | 0.37 to 0.64 | 0.84 to 1.46 | 0.24 to 0.38 | lshck |
+| clock shifter duty | 40 | 60 | % | 54.9 | 57.8 to 58.1 | 47.6 | lshck |
+| VPUMP current of shifter and controller | | 100 | nA | 83.2 to 147.1, not met at 1.78 V | 57.2 to 97.3 | 94.1 to 179.3, not met at 1.78 V | lshck |
 | clock edges from release to pg | 4 | 4 | edges | 4 | 4 | 4 | lshck (transistors of the routed netlist) |
 | backward charge in the pump | | 5 | % | 3.2 | 4.1 | 10.3, not met | scratch runs on the extracted pump; the CI bench cannot read it there |
 | fb tap noise at 1 kHz | 40 | 180 | nV/rtHz | 87.5 | 75.4 | 102.7 | divider_noise |
 
 The rows not met stand in `signoff/pending` with their reasons:
-- pgood_once at ss_cold, VIN 0.55 V: PGOOD fell for about 0.5 us with VOUT at 1.0 V. One of the
-  controller's flip-flops lost its state between clock edges in ngspice; the comparator and rdy
-  stayed high. This is read as a numerical loss (a tighter tolerance cured the same loss at tt), not
-  shown to be one.
+- pgood_once: PGOOD fell and rose again with VOUT at 1.0 V, at tt with VIN 0.55 V in CI's run (6
+  edges) and at ss_cold with VIN 0.55 V in the run before (4 edges). One of the controller's
+  flip-flops lost its state between clock edges in ngspice while the comparator and rdy stayed high.
+  This is read as a numerical loss (a tighter tolerance cured it in one run), not shown to be one.
 - The shifter's and controller's VPUMP current at 1.78 V: the controller's own clock load is most of it.
 
 The rejection from VPUMP to VOUT is plotted below (ldo_step bench). The no-load VIN current at
@@ -153,9 +153,9 @@ the fit's residuals. Wake-up against the transistors, EN to each event (us, mode
 
 | corner | first clock | rdy | VOUT at 0.91 V | PGOOD | error |
 |---|---|---|---|---|---|
-| tt, transistors / model | 4.04 / 3.93 | 7.72 / 7.24 | 35.13 / 35.76 | 40.17 / 41.07 | 2.2 % |
-| ss_cold | 5.36 / 5.72 | 14.04 / 15.83 | 41.75 / 44.48 | 47.11 / 50.15 | 6.5 % |
-| ff_hot | 2.67 / 2.64 | 5.20 / 5.03 | 31.43 / 32.14 | 36.18 / 36.24 | 0.2 % |
+| tt, transistors / model | 4.05 / 3.93 | 7.72 / 7.14 | 35.14 / 35.65 | 40.17 / 40.12 | 0.1 % |
+| ss_cold | 5.36 / 5.72 | 14.03 / 15.83 | 41.75 / 44.49 | 48.24 / 50.15 | 4.0 % |
+| ff_hot | 2.67 / 2.64 | 5.20 / 5.03 | 31.43 / 32.14 | 34.32 / 36.24 | 5.6 % |
 
 `make duty` records a duty-cycled run of the model against a finite harvest (docs/duty.md): with a
 0.6 V source behind 100 kOhm into 47 nF and EN high for 100 us each 1 ms, four wakes succeed (EN to
@@ -198,7 +198,7 @@ curves (efficiency, VIN current and VOUT against load) were not made in this sta
 ![Start-up at three corners](plots/startup.png)
 
 Start-up with 2 uA at VOUT at tt, ss_cold (VIN 0.55 V) and ff_hot (VIN 0.60 V): wake bench,
-extracted core. The PGOOD dip at about 60 us at ss_cold is the flip-flop state loss listed above.
+extracted core. The PGOOD dip at about 60 us at ss_cold is the flip-flop state loss listed above; the transistor runs' PGOOD times move by up to 2 us between runs of the same design (34.3 and 36.2 us at ff_hot), which the model rows show.
 
 ![Against the rectifier voltage](plots/vin.png)
 

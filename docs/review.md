@@ -55,6 +55,6 @@ extracted (capacitance only) and every other block schematic, unless a scratch r
 | L5 | CI took 180 CPU-minutes, 100 of them in ldo_dc's pump fit | medium | one transient from near the settled point: bias, flying nodes, rail and VPUMP preset, the second load stepped in after the first window, each window three whole clock periods (30 us simulated instead of 60); the re-enable sweep is one deck a corner | .ci/run prints its CPU time | 73.8 CPU-minutes and 742 s on 8 cores, drawn core included (.ci/run on a clean clone) | done |
 | L6 | The PGOOD glitch count missed a glitch to 0.6 V | high | PGOOD counts as high above 0.3 V; every return above it after EN falls counts, and PGOOD still above it 1 us after EN falls counts | tests/test_wake_post.py (a 50 ns pulse to 0.5 V counts, a clean fall counts nothing, a late fall counts, a garbled file fails) | 0 glitches in every wake run | met |
 | L7 | Efficiency was averaged over 18 clock cycles at ss_cold and 22 at ff_hot | low | exactly 20 periods of the run's own clock from 80 us | wake prints eff_window_us | 17.5 to 22.9 us windows; efficiency 20.7 % tt, 24.8 % ss_cold, 12.2 % ff_hot at VIN 0.55 V | met |
-| L8 | Controller clock through a 25 nA shifter; Liberty below 1.28 V; the controller's current counts three times in iq_noload | medium | a clock shifter lshck of its own (dynamic set and reset nodes into a NAND latch, no static current); ctrl is four flip-flops cleared by the comparator and rdy; the whole-circuit runs simulate its routed netlist at VPUMP | lshck bench loaded by the routed netlist at VIN 0.50 V and VPUMP 1.15 and 1.78 V, rows lshck_edge, lshck_duty, lshck_ivpump, lshck_edges_to_pg; iq_noload and i_powerdown with both in | edges 0.22 to 1.42 ns, duty 47.6 to 58.0 %, 4 edges at every corner; VPUMP current 57.6 to 175.2 nA against 100 nA; iq_noload 11.79 uA at tt; power-down 90.3 nA at ff_hot once the shifter's VIN-side gates sit behind a header that EN turns off (222.2 nA before, sign-off run) | edges and power-down met; VPUMP current open, in the pending list |
-| L9 | The model's pump fit covered only 3.3 and 8.3 uA | medium | the fit takes VIN at 0.60, 0.54, 0.48 V and the sagged level, IBIAS at 1 and 0.7 times, loads 0 to 12 uA, VPUMP down to 0.95 V; Rout carries a VIN term; the oscillator is a table against VIN; por, the LDO's dropout and start-up from a VPUMP-domain block run | the model bench prints the fit's residual and both runs' intervals (first clock, rdy, VOUT at 0.91 V, comparator, PGOOD) | pump residual 7 to 16 mV; wake_err_pct 2.2 % tt, 6.5 % ss_cold, 0.2 % ff_hot (sign-off run) | met |
+| L8 | Controller clock through a 25 nA shifter; Liberty below 1.28 V; the controller's current counts three times in iq_noload | medium | a clock shifter lshck of its own (dynamic set and reset nodes into a NAND latch, no static current); ctrl is four flip-flops cleared by the comparator and rdy; the whole-circuit runs simulate its routed netlist at VPUMP | lshck bench loaded by the routed netlist at VIN 0.50 V and VPUMP 1.15 and 1.78 V, rows lshck_edge, lshck_duty, lshck_ivpump, lshck_edges_to_pg; iq_noload and i_powerdown with both in | edges 0.22 to 1.42 ns, duty 47.6 to 58.0 %, 4 edges at every corner; VPUMP current 57.2 to 179.3 nA against 100 nA; iq_noload 11.74 uA at tt (CI run); power-down 90.3 nA at ff_hot once the shifter's VIN-side gates sit behind a header that EN turns off (222.2 nA before, sign-off run) | edges and power-down met; VPUMP current open, in the pending list |
+| L9 | The model's pump fit covered only 3.3 and 8.3 uA | medium | the fit takes VIN at 0.60, 0.54, 0.48 V and the sagged level, IBIAS at 1 and 0.7 times, loads 0 to 12 uA, VPUMP down to 0.95 V; Rout carries a VIN term; the oscillator is a table against VIN; por, the LDO's dropout and start-up from a VPUMP-domain block run | the model bench prints the fit's residual and both runs' intervals (first clock, rdy, VOUT at 0.91 V, comparator, PGOOD) | pump residual 7 to 16 mV; wake_err_pct 0.1 % tt, 4.0 % ss_cold, 5.6 % ff_hot (CI run) | met |
 | L10 | VOUT at 0.25 V before rdy (ff_hot); 1.08 V as EN falls; -0.09 V as rdy rises (ss_cold); f1 at -0.51 V at the first clock edge (ff_hot) | low | the new compensation no longer couples the gate's pull-up into VOUT | scratch start-up runs of the whole circuit | as EN falls VOUT stays at 1.001 V; the dip as rdy rises is -0.008 V at ss_cold and -0.05 V at ff_hot; VOUT stayed at 0 V before rdy at tt (ff_hot not rerun); f1's undershoot was not rerun | partly mended; the rest is listed in the failure notes |
