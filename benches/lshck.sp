@@ -38,8 +38,11 @@ xlshck vin vpump_lshck 0 ck enb ckh lshck
 .include ../build/ctrl/ctrl.spice
 xctrl vpump 0 ckh rdy cmp pg ctrl
 cwire ckh 0 5f
-vrdy rdy 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vpump})
-vcmp cmp 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vpump})
+* rdy and cmp come from VPUMP-domain gates in the top: here from sources behind 10 kOhm, 20 ns edges
+vrdy rdy_src 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vpump})
+rrdy rdy_src rdy 10k
+vcmp cmp_src 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vpump})
+rcmp cmp_src cmp 10k
 
 * Gear, since trap rings in the VPUMP current between edges. Tight reltol and trtol, because at
 * the project's reltol of 1e-3 a flop of ctrl flipped its master latch while its clock was steady.

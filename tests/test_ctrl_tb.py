@@ -11,36 +11,36 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_counts_read_as_printed():
-    found = ctrl_tb.parse((CASES / "ctrl_tb_two_failures.log").read_text())
+    found = ctrl_tb.parse((CASES / "ctrl_tb_two_failures.txt").read_text())
     assert found == {"failures": 2, "unknown_outputs": 1}
 
 
 def test_unfinished_bench_fails():
-    log = (CASES / "ctrl_tb_two_failures.log").read_text().replace("ctrl_tb done\n", "")
+    log = (CASES / "ctrl_tb_two_failures.txt").read_text().replace("ctrl_tb done\n", "")
     with pytest.raises(ctrl_tb.BenchError, match="did not finish"):
         ctrl_tb.parse(log)
 
 
 def test_missing_figure_fails():
-    log = (CASES / "ctrl_tb_two_failures.log").read_text().replace("unknown_outputs = 1\n", "")
+    log = (CASES / "ctrl_tb_two_failures.txt").read_text().replace("unknown_outputs = 1\n", "")
     with pytest.raises(ctrl_tb.BenchError, match="unknown_outputs"):
         ctrl_tb.parse(log)
 
 
 def test_garbled_figure_fails():
-    log = (CASES / "ctrl_tb_two_failures.log").read_text().replace("failures = 2", "failures = two")
+    log = (CASES / "ctrl_tb_two_failures.txt").read_text().replace("failures = 2", "failures = two")
     with pytest.raises(ctrl_tb.BenchError, match="failures"):
         ctrl_tb.parse(log)
 
 
 def test_figure_printed_twice_fails():
-    log = (CASES / "ctrl_tb_two_failures.log").read_text().replace("checks = 1013", "failures = 0")
+    log = (CASES / "ctrl_tb_two_failures.txt").read_text().replace("checks = 1013", "failures = 0")
     with pytest.raises(ctrl_tb.BenchError, match="2 times"):
         ctrl_tb.parse(log)
 
 
 def test_model_bench_needs_its_own_done_line():
-    log = (CASES / "ctrl_tb_two_failures.log").read_text()
+    log = (CASES / "ctrl_tb_two_failures.txt").read_text()
     with pytest.raises(ctrl_tb.BenchError, match="ctrl_model_tb did not finish"):
         ctrl_tb.parse(log, "ctrl_model_tb")
     assert ctrl_tb.parse(log.replace("ctrl_tb done", "ctrl_model_tb done"), "ctrl_model_tb")["failures"] == 2

@@ -69,6 +69,10 @@ schematic runs at the corner named.
 | ctrl netlist | the kit's cell SPICE with its special_nfet_01v8 renamed to nfet_01v8 gave 'could not find a valid modelname' | the latch devices are 0.36 um wide, under the nfet_01v8 bins; the special device is defined by the combined models' corner files | the kit's device names are kept |
 | ctrl flow | the routed netlist had three clkbuf_8 and a clkdlybuf4s50_1 on each port, none of which the simulated netlist had | the flow's defaults buffer ports and build the clock tree of large buffers | port buffers off and a clock tree of clkbuf_1 only, and every whole-circuit run simulates the flow's final netlist |
 | ctrl flow | the flow stopped at synthesis with STA-0110 | OpenSTA's set_timing_derate takes one of -early and -late a call | two commands |
+| sign-off configuration | every deck that instantiated the controller stopped with 'schematic of ctrl: there is no file build/xschem/ctrl.spice', while command benches ran | the [[cell]] entry for ctrl gave only a netlist key, and the library's schematic pattern then named a file that does not exist | the entry gives the routed netlist as its schematic too |
+| ldo_step bench | the step waveform for the datasheet was not written: 'no such vector step' | the deck saves only the vectors it measures | the step source is saved as well |
+| plots | the PGOOD-threshold plot found no threshold in the pgood runs | ngspice's measure output pads the name with spaces, which the plot script's pattern did not allow | the pattern allows spaces around '=' |
+| lshck bench | rdy and cmp were driven straight from ideal sources | the bench had no source impedance on the controller's inputs | 10 kOhm behind each source, 20 ns edges: edge, duty, current and edge count unchanged at ss_cold 1.15 V, tt 1.78 V and ff_hot 1.78 V (scratch runs of the bench) |
 | lshck | a ratioed latch (pull-downs against weak pull-ups) could not serve both ends: a pull-up weak enough to lose to a 0.50 V LVT gate at ff_hot and 1.78 V took about 770 ns to rise at ss_cold and 1.15 V | LVT NMOS give about 100 nA per um at 0.50 V, ss, 0 C | two dynamic nodes, each armed only in the state its edge ends and pulled down with its pull-up off, set and reset a NAND latch |
 | lshck | the first shifter chattered at ff_hot and 1.78 V, drawing 550 nA | a node was re-armed while both input phases were high, and released before the latch had flipped | non-overlapping phases from cross-coupled NOR gates, and each node released through the latch's own output |
 | lshck | power-down VIN current at ff_hot rose from 88.0 to 222.2 nA when the shifter joined the top, 134 nA of it into the shifter's VIN pin (pdown with a 0 V source in that pin, scratch run) | its VIN-side gates park with ck low, so LVT PMOS at L 0.35 um stand off VIN | the VIN-side gates run from a local rail behind a 4/1 LVT PMOS header that enb turns off, with 0.5 pF of MIM on that rail: 90.3 nA (pdown, ff_hot); edges, duty and edge count unchanged at ss_cold 1.15 V and ff_hot 1.78 V |
