@@ -58,7 +58,7 @@ sim: netlists layout
 PLOT_JOBS ?= 4
 plots: netlists layout layout-plot
 	$(PYTHON) scripts/plots.py run build/plots --jobs $(PLOT_JOBS)
-	$(PYTHON) scripts/plots.py draw build/plots docs/plots
+	$(PYTHON) scripts/plots.py draw build/plots doc/plots
 
 test: netlists layout pytest signoff
 
@@ -69,9 +69,15 @@ pytest:
 signoff: netlists layout
 	@status=0; signoff run signoff/core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
-# each block's bench at the corner crossings, outside CI: docs/crossings.md
+# each block's bench at the corner crossings, outside CI: doc/crossings.md
 crossings: netlists layout
 	$(PYTHON) scripts/crossings.py
+
+# the controller's decks under four solver settings and wake tightened once more, outside CI: doc/solver.md
+.PHONY: solver-check
+SOLVER_CORNERS ?= tt
+solver-check: netlists layout
+	$(PYTHON) scripts/solver_check.py --corners $(SOLVER_CORNERS)
 
 # single-device on and off currents at the two ends of the corners
 devices: | check-tools
@@ -87,15 +93,15 @@ clean:
 # plot of the drawn core, from its GDS
 .PHONY: layout-plot
 layout-plot: layout
-	@mkdir -p docs/plots
-	klayout -zz -r scripts/layout_png.py -rd out=docs/plots/core_layout.png -rd gds="$(wildcard $(DRAWN:%=build/layout/%.gds))"
+	@mkdir -p doc/plots
+	klayout -zz -r scripts/layout_png.py -rd out=doc/plots/core_layout.png -rd gds="$(wildcard $(DRAWN:%=build/layout/%.gds))"
 
 # ctrl through the kit's ORFS flow: routing violations and derated slack at both Liberty corners
 .PHONY: flow
 flow:
 	$(PYTHON) scripts/ctrl_flow.py
 
-# duty-cycled run of the model alone, with its parameters from the block runs at tt: docs/duty.md
+# duty-cycled run of the model alone, with its parameters from the block runs at tt: doc/duty.md
 .PHONY: duty
 duty: netlists layout
 	@mkdir -p build/model
@@ -104,4 +110,18 @@ duty: netlists layout
 	    printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "model_params"\ncommand = "$(PYTHON) scripts/model_bench.py params"\ncell = %s\n' \
 	    "$$cells" > build/model/duty.toml
 	signoff sim build/model/duty.toml model_params --corner tt --out build/model/duty_params
-	$(PYTHON) scripts/model_bench.py duty build/model/duty_params/spec/model_params/tt docs/duty.md
+	$(PYTHON) scripts/model_bench.py duty build/model/duty_params/spec/model_params/tt doc/duty.md
+
+# the model's parameter files at each corner and its defaults (tt's), from the block runs:
+# model/params_CORNER.svh and the defaults block of model/sieboost_model.sv; run folders in PARAMS_OUT
+.PHONY: model-params
+model-params: PARAMS_OUT := build/model
+model-params: netlists layout
+	@mkdir -p $(PARAMS_OUT)
+	@cells=$$($(PYTHON) -c 'import json, tomllib; c = tomllib.load(open("$(CONFIG)", "rb")); \
+	    print(json.dumps(list(dict.fromkeys(c["library"]["cells"] + [cell["name"] for cell in c.get("cell", [])]))))') && \
+	    printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "model_params"\ncommand = "$(PYTHON) scripts/model_bench.py params"\ncell = %s\n' \
+	    "$$cells" > $(PARAMS_OUT)/params.toml
+	@for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(PARAMS_OUT)/params.toml model_params --corner $$corner --out $(PARAMS_OUT)/params_$$corner || exit 1; done
+	$(PYTHON) scripts/model_bench.py publish $(foreach corner,tt ss_cold ff_hot,$(PARAMS_OUT)/params_$(corner)/spec/model_params/$(corner))

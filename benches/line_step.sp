@@ -28,9 +28,7 @@ rload vout 0 1meg
 bsink vout 0 i = ({iload - 1u}) * (1 - exp(-max(v(vout), 0) / 0.05))
 cpgood pgood 0 0.5p
 
-* the controller's flip-flops (the kit's cells, no junction areas) lost their state between clock
-* edges under the default truncation-error tolerance (trtol 7, reltol 1e-3): trtol 1 holds them
-.options trtol=1
+.include ../spice/solver.spice
 .tran 5n {t_stop}
 .save v(rect) v(vin) v(vout) v(pgood) v(xdut.vpump)
 

@@ -44,9 +44,9 @@ rrdy rdy_src rdy 10k
 vcmp cmp_src 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vpump})
 rcmp cmp_src cmp 10k
 
-* Gear, since trap rings in the VPUMP current between edges. Tight reltol and trtol, because at
-* the project's reltol of 1e-3 a flop of ctrl flipped its master latch while its clock was steady.
-.options method=gear trtol=1 reltol=1e-4
+.include ../spice/solver.spice
+* a tighter reltol and trtol for the VPUMP current, which is averaged over only five cycles
+.options trtol=1 reltol=1e-4
 .tran 1n 32u
 .save v(vin) v(ck) v(ckh) v(pg) v(rdy) v(vpump) i(vpump) i(vlshck)
 

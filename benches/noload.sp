@@ -1,6 +1,6 @@
 * sieboost no-load supply current, whole circuit
 * EN high from 5 us, VOUT carries only its 50 pF; VIN fed from the rectifier model; window 80 to 115 us
-* prints ivin_ua (uA, mean VIN pin current), vout_v (V, min and max over the window)
+* prints ivin_ua (uA, mean VIN pin current), vout_v (V, min and max over the window); the post script prints pgood_edges, pgood_edges_extra (edges) and vout_pgood_v (V)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
 .param t_en=5u t_stop=115u
@@ -27,11 +27,9 @@ xdut vin_pin 0 vout en vref ibias pgood sieboost
 cload vout 0 50p
 cpgood pgood 0 0.5p
 
-* the controller's flip-flops (the kit's cells, no junction areas) lost their state between clock
-* edges under the default truncation-error tolerance (trtol 7, reltol 1e-3): trtol 1 holds them
-.options trtol=1
+.include ../spice/solver.spice
 .tran 5n {t_stop}
-.save v(vin_pin) i(vpin) v(vout) v(pgood) v(xdut.vpump)
+.save v(vin_pin) i(vpin) v(vout) v(pgood) v(en) v(xdut.vpump)
 
 .control
 set num_threads=1
@@ -47,5 +45,7 @@ echo "vout_v = $&vout_lo"
 echo "vout_v = $&vout_hi"
 meas tran vpump_mean avg v(xdut.vpump) from=80u to=115u
 echo "vpump_mean_v = $&vpump_mean"
+
+wrdata wake_wave.txt v(en) v(pgood) v(vout)
 .endc
 .end

@@ -29,9 +29,7 @@ rload vout_l 0 1meg
 bsink vout_l 0 i = ({iload - 1u}) * (1 - exp(-max(v(vout_l), 0) / 0.05))
 cpgood pgood 0 0.5p
 
-* the controller's flip-flops (the kit's cells, no junction areas) lost their state between clock
-* edges under the default truncation-error tolerance (trtol 7, reltol 1e-3): trtol 1 holds them
-.options trtol=1
+.include ../spice/solver.spice
 .tran 20n {t_stop}
 .save v(vin_pin) i(vpin) v(vout) v(xdut.vpump)
 

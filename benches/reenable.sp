@@ -1,10 +1,10 @@
 * sieboost re-enable after short and long EN-low pulses, whole circuit
 * EN high at 5 us; once regulated, EN low for 0.5, 2, 5, 10 (VOUT near 0.3 V at 2 uA) and 20 us in turn, each followed by time to settle again
-* prints vpump_min_v (V, after the first pulse) and vout_lowest_v (V, over the pulses); the post script prints vout_pgood_rise_v (V, every PGOOD rise), vout_min_pgood_v (V), enables_without_pgood (count)
+* prints vpump_min_v (V, after the first pulse) and vout_lowest_v (V, over the pulses); the post script prints vout_pgood_rise_v (V, every PGOOD rise), vout_min_pgood_v (V), enables_without_pgood (count), pgood_edges and pgood_edges_extra (edges), vout_pgood_v (V, lowest and highest while PGOOD is high)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
-.param t_en=5u t_stop=380u
-.param p1=90u w1=0.5u p2=130u w2=2u p3=170u w3=5u p4=215u w4=10u p5=285u w5=20u
+.param t_en=5u t_stop=330u
+.param p1=75u w1=0.5u p2=117u w2=2u p3=160u w3=5u p4=207u w4=10u p5=264u w5=20u
 
 * rectifier model
 vrect rect 0 {vdd}
@@ -34,9 +34,7 @@ rload vout 0 1meg
 bsink vout 0 i = ({iload - 1u}) * (1 - exp(-max(v(vout), 0) / 0.05))
 cpgood pgood 0 0.5p
 
-* the controller's flip-flops (the kit's cells, no junction areas) lost their state between clock
-* edges under the default truncation-error tolerance (trtol 7, reltol 1e-3): trtol 1 holds them
-.options trtol=1
+.include ../spice/solver.spice
 .tran 5n {t_stop}
 .save v(vout) v(pgood) v(en) v(xdut.vpump)
 
@@ -45,9 +43,9 @@ set num_threads=1
 run
 
 * VOUT and VPUMP over the pulses
-meas tran vout_low min v(vout) from=90u to=380u
+meas tran vout_low min v(vout) from=75u to=330u
 echo "vout_lowest_v = $&vout_low"
-meas tran vpump_low min v(xdut.vpump) from=90u to=380u
+meas tran vpump_low min v(xdut.vpump) from=75u to=330u
 echo "vpump_min_v = $&vpump_low"
 
 wrdata wake_wave.txt v(en) v(pgood) v(vout)

@@ -1,9 +1,9 @@
 * sieboost wake-up, whole circuit
-* EN rises at 5 us with VIN fed from the rectifier model; settled window 80 to 115 us; EN falls at 120 us, run ends at 140 us
-* prints t_pgood_us (us), vout_v (V, min and max over the window), eff_pct (%), pgood_glitches (edges), vin_min_v (V), vpump_min_v (V)
+* EN rises at 5 us with VIN fed from the rectifier model; settled window 80 to 105 us; EN falls at 110 us, run ends at 120 us
+* prints t_pgood_us (us), vout_v (V, min and max over the window), eff_pct (%), vin_min_v (V), vpump_min_v (V); the post script prints pgood_edges, pgood_glitches (edges) and vout_pgood_v (V, min and max while PGOOD is high)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
-.param t_en=5u t_off=120u t_stop=140u
+.param t_en=5u t_off=110u t_stop=120u
 
 * rectifier model
 vrect rect 0 {vdd}
@@ -30,9 +30,7 @@ rload vout_l 0 1meg
 bsink vout_l 0 i = ({iload - 1u}) * (1 - exp(-max(v(vout_l), 0) / 0.05))
 cpgood pgood 0 0.5p
 
-* the controller's flip-flops (the kit's cells, no junction areas) lost their state between clock
-* edges under the default truncation-error tolerance (trtol 7, reltol 1e-3): trtol 1 holds them
-.options trtol=1
+.include ../spice/solver.spice
 .tran 5n {t_stop}
 .save v(vin) v(vin_pin) i(vpin) v(vout) i(vload) v(pgood) v(en) v(xdut.vpump) v(xdut.ck)
 
@@ -45,9 +43,9 @@ meas tran t_pgood when v(pgood)=0.5 rise=1
 let t_pgood_us = (t_pgood - 5u) / 1u
 echo "t_pgood_us = $&t_pgood_us"
 
-* settled window, 80 to 115 us
-meas tran vout_lo min v(vout) from=80u to=115u
-meas tran vout_hi max v(vout) from=80u to=115u
+* settled window, 80 to 105 us
+meas tran vout_lo min v(vout) from=80u to=105u
+meas tran vout_hi max v(vout) from=80u to=105u
 echo "vout_v = $&vout_lo"
 echo "vout_v = $&vout_hi"
 
@@ -64,20 +62,20 @@ meas tran pin avg pin_w from=$&cycle_from to=$&cycle_to
 meas tran pout avg pout_w from=$&cycle_from to=$&cycle_to
 let eff_pct = 100 * pout / pin
 echo "eff_pct = $&eff_pct"
-meas tran ivin avg i(vpin) from=80u to=115u
+meas tran ivin avg i(vpin) from=80u to=105u
 let ivin_ua = ivin / 1u
 echo "ivin_ua = $&ivin_ua"
 
 * settling shown by the VPUMP drift across the window
-meas tran vpump_early avg v(xdut.vpump) from=80u to=97.5u
-meas tran vpump_late avg v(xdut.vpump) from=97.5u to=115u
+meas tran vpump_early avg v(xdut.vpump) from=80u to=92.5u
+meas tran vpump_late avg v(xdut.vpump) from=92.5u to=105u
 let vpump_drift_mv = 1000 * (vpump_late - vpump_early)
 echo "vpump_drift_mv = $&vpump_drift_mv"
-meas tran vpump_low min v(xdut.vpump) from=80u to=115u
+meas tran vpump_low min v(xdut.vpump) from=80u to=105u
 echo "vpump_min_v = $&vpump_low"
 
 * VIN pin sag during the start-up inrush
-meas tran vin_lo min v(vin_pin) from=5u to=120u
+meas tran vin_lo min v(vin_pin) from=5u to=110u
 echo "vin_min_v = $&vin_lo"
 
 wrdata wake_wave.txt v(en) v(pgood) v(vout) v(vin_pin) v(xdut.vpump)

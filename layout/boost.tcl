@@ -167,7 +167,7 @@ set left {
     {MNG1 n 20 0.35 2 na q1 VSS VSS}
     {MPS1 p 4 1 1 na q1 x1 r2}
     {MPL1 p 4 0.35 1 q2 x1 r2 r2}
-    {MPC1 p 60 0.5 6 q1bb c1 r2 r2}
+    {MPC1 p 60 0.5 6 q1bb c1 s2 r2}
     {MNC1 n 30 0.35 3 q1bb c1 VSS VSS}
 }
 set right {
@@ -186,6 +186,7 @@ set right {
     {MNC2 n 30 0.35 3 q1bd c2 VSS VSS}
 }
 set centre_left {
+    {MNP1 n 2 0.35 1 pk c1 VSS VSS}
     {MPA1 p 0.42 1 1 na pkb VIN VIN}
     {MPA2 p 0.42 1 1 nb pkb VIN VIN}
     {MNA1 n 1 0.35 1 na pkb xa VSS}

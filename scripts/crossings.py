@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "crossings"
-HOST = "params = {vref = 0.5, ibias = 100e-9, iload = 2e-6}"
+HOST = "params = {vref = 0.5, ibias = 100e-9, iload = 2e-6, vcold = 0.20}"
 
 # name, process, temperature, passives, what the crossing stresses
 CROSSINGS = [
@@ -19,7 +19,8 @@ CROSSINGS = [
     ("ff_low_rc", "ff", 70, "low", "fast devices with low resistors and capacitors"),
 ]
 VIN = "0.55,0.6"
-BENCHES = ["osc", "lsh", "boost", "pump_oc", "pgood", "ldo_dc", "ldo_ac", "ldo_step", "noload", "pdown", "wake"]
+BENCHES = ["osc", "lsh", "lshck", "boost", "pump_oc", "pump_reverse", "pgood", "ldo_dc", "ldo_ac", "ldo_step",
+           "ctrl_hold", "noload", "pdown", "wake"]
 FIGURES = re.compile(r"^(\w+) (\w+) ([^:]*): (.*)$")
 
 
@@ -87,9 +88,9 @@ def main():
         print(done.stdout[-2000:] + done.stderr[-2000:], file=sys.stderr)
         print("crossings: signoff printed no figures", file=sys.stderr)
         return 1
-    (ROOT / "docs" / "crossings.md").write_text(report(figures, rows, table, done.returncode))
+    (ROOT / "doc" / "crossings.md").write_text(report(figures, rows, table, done.returncode))
     missed = [row for row in rows if "not met" in row or "missed" in row or "fail" in row.lower()]
-    print(f"crossings: {sum(len(v) for v in figures.values())} bench runs, {len(rows)} rows, {len(missed)} not met; docs/crossings.md written")
+    print(f"crossings: {sum(len(v) for v in figures.values())} bench runs, {len(rows)} rows, {len(missed)} not met; doc/crossings.md written")
     return 0
 
 

@@ -24,7 +24,7 @@ LAYERS = [
 
 # Called as: klayout -zz -r scripts/layout_png.py -rd out=PNG -rd gds="A.gds B.gds"
 def main():
-    out = globals().get("out", "docs/plots/core_layout.png")
+    out = globals().get("out", "doc/plots/core_layout.png")
     sources = [path for path in globals().get("gds", "build/layout/pump.gds").split() if os.path.exists(path)]
     if not sources:
         sys.exit("layout_png: no GDS to plot")

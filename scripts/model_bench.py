@@ -62,9 +62,18 @@ LOAD_C = 50e-12
 PGOOD_RISE_V = 0.5
 LDO_TAU = 0.5e-6
 
-# wake-up: EN rises at WAKE_EN, the run lasts WAKE_SPAN after it
+# wake-up: EN rises at WAKE_EN, the run lasts WAKE_SPAN after it at most; the transistor run stops
+# WAKE_AFTER_PGOOD after PGOOD passes PGOOD_RISE_V, since only the intervals up to PGOOD are compared
 WAKE_EN = 5e-6
 WAKE_SPAN = 70e-6
+WAKE_AFTER_PGOOD = 3e-6
+
+# the module's parameter defaults are this corner's fit (make model-params)
+DEFAULTS_CORNER = "tt"
+PARAMS_MAKE = "make model-params"
+
+# solver setting of every run that holds the controller: the project's one file
+CTRL_SOLVER = f'.include "{ROOT / "spice" / "solver.spice"}"'
 
 # the model's oscillator table has this many points
 OSC_SLOTS = 8
@@ -604,8 +613,7 @@ xcres vpump 0 sky130_fd_pr__cap_mim_m3_1 W=29.6 L=20.85 MF=24 m=24
 xdut vin 0 vout en vref ibias pgood vpump sieboost_vpump
 
 {load_lines()}
-* trtol 1: the controller's flip-flops lost their state between clock edges under the default
-.options trtol=1
+{CTRL_SOLVER}
 .tran 5n {times["stop"]:.6g}
 .control
 set num_threads=1
@@ -835,12 +843,17 @@ rref vref_host vref 10k
 xdut vin_pin 0 vout en vref ibias pgood sieboost
 
 {load_lines()}
-* trtol 1: the controller's flip-flops lost their state between clock edges under the default
-.options trtol=1
+{CTRL_SOLVER}
 .tran 5n {WAKE_EN + WAKE_SPAN:.6g}
 .control
 set num_threads=1
+* halt once PGOOD has risen, then go on for {WAKE_AFTER_PGOOD * 1e6:g} us
+stop when v(pgood) > {PGOOD_RISE_V:g}
 run
+let t_halt = time[length(time) - 1] + {WAKE_AFTER_PGOOD:g}
+delete all
+stop when time > $&t_halt
+resume
 wrdata wake_wave.txt v(en) v(xdut.ck) v(xdut.rdy) v(xdut.cmp) v(vout) v(pgood) v(xdut.vpump) v(vin_pin)
 .endc
 .end
@@ -874,11 +887,11 @@ def read_model_waves(path):
     return rows.T
 
 
-def run_model(folder, testbench, parameters, out, extra=()):
+def run_model(folder, testbench, parameters, out, extra=(), model=ROOT / "model" / "sieboost_model.sv"):
     """Compile and run a model testbench with Icarus; the model's parameters come from folder."""
     folder = Path(folder).resolve()
     image = folder / f"{testbench}.vvp"
-    sources = [ROOT / "model" / f"{testbench}.sv", ROOT / "model" / "sieboost_model.sv",
+    sources = [ROOT / "model" / f"{testbench}.sv", Path(model).resolve(),
                ROOT / "model" / "rectifier.sv", ROOT / "rtl" / "ctrl.sv"]
     command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(image)]
     command += [f"-P{testbench}.{name}={value:.9g}" for name, value in parameters.items()]
@@ -894,24 +907,45 @@ def run_model(folder, testbench, parameters, out, extra=()):
     return done.stdout
 
 
-def compare_wakes(corner):
-    """The transistors' and the model's wake-up at the corner, and their intervals."""
-    simulate(wake_deck(corner), corner.folder, "wake_run")
-    time, (enable, clock, ready, compare, vout, pgood, vpump, vin) = read_waves(corner.folder / "wake_wave.txt", 8)
-    _, transistors = wake_intervals(time, enable, clock, ready, compare, vout, pgood, vpump, vin)
+def wake_settings(corner):
+    """The wake testbench's host settings at the corner."""
+    return {"voc_v": corner.vdd, "vref_v": corner.vref, "ibias_a": corner.ibias, "iload_a": corner.iload,
+            "t_en_s": WAKE_EN, "t_stop_s": WAKE_EN + WAKE_SPAN}
 
-    settings = {"voc_v": corner.vdd, "vref_v": corner.vref, "ibias_a": corner.ibias, "iload_a": corner.iload,
-                "t_en_s": WAKE_EN, "t_stop_s": WAKE_EN + WAKE_SPAN}
-    run_model(corner.folder, "wake_tb", settings, corner.folder / "model_wave.txt")
-    rows = read_model_waves(corner.folder / "model_wave.txt")
+
+def model_wake(folder, settings, model=ROOT / "model" / "sieboost_model.sv"):
+    """The model's wake-up intervals, its parameters from folder's model_params.svh."""
+    run_model(folder, "wake_tb", settings, Path(folder) / "model_wave.txt", model=model)
+    rows = read_model_waves(Path(folder) / "model_wave.txt")
     time, enable, clock, ready, compare, vout, pgood, vpump, vin, _, violation = rows
     if np.any(violation > 0.5):
         raise BenchError("the model reported a violation in its wake-up")
-    _, model = wake_intervals(time, enable, clock, ready, compare, vout, pgood, vpump, vin, released=False)
-    return transistors, model
+    _, found = wake_intervals(time, enable, clock, ready, compare, vout, pgood, vpump, vin, released=False)
+    return found
+
+
+def defaults_wake(folder, settings, model=ROOT / "model" / "sieboost_model.sv"):
+    """The model's wake-up with the module's own parameter defaults: no overrides, in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_params.svh").write_text("// no overrides: the module's own defaults\n")
+    return model_wake(folder, settings, model)
+
+
+def compare_wakes(corner):
+    """The transistors' and the model's wake-up at the corner, their intervals, and the transistor run's
+    CPU seconds."""
+    used = cpu_seconds()
+    simulate(wake_deck(corner), corner.folder, "wake_run")
+    used = cpu_seconds() - used
+    time, (enable, clock, ready, compare, vout, pgood, vpump, vin) = read_waves(corner.folder / "wake_wave.txt", 8)
+    _, transistors = wake_intervals(time, enable, clock, ready, compare, vout, pgood, vpump, vin)
+    return transistors, model_wake(corner.folder, wake_settings(corner)), used
 
 
 def wake_error_pct(transistors, model):
+    if not transistors["pgood"] > 0:
+        raise BenchError(f"the transistors' EN to PGOOD is {transistors['pgood']}")
     return 100 * abs(model["pgood"] - transistors["pgood"]) / transistors["pgood"]
 
 
@@ -928,14 +962,125 @@ def cpu_seconds():
                (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
+# ---------------------------------------------------------------- committed parameter files and defaults
+
+PARAM_LINE = re.compile(r"^\s*\.([A-Za-z_]\w*)\(\s*([^()\s]+)\s*\),?\s*$")
+DEFAULT_LINE = re.compile(r"^\s*parameter\s+real\s+([A-Za-z_]\w*)\s*=")
+DEFAULTS_BEGIN = "// begin defaults"
+DEFAULTS_END = "// end defaults"
+PARAM_GROUPS = (
+    ("oscillator: frequency against VIN at osc_ibias_ref_a, lowest VIN first", ("osc_", "t_first_clock")),
+    ("pump: Thevenin source of the charged pump, charge state, VIN current", ("pump_", "c_res_f")),
+    ("por and the VPUMP domain", ("por_", "t_rdy_bias", "vpump_")),
+    ("LDO, divider and the load's capacitance", ("ldo_", "t_ldo_", "div_", "c_out_")),
+    ("PGOOD comparator: thresholds as multiples of VREF, rising delay", ("pg_", "t_cmp")))
+
+
+def read_parameter_file(path):
+    """A parameter file's overrides by name, in order: every line is blank, a comment or .name(value)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.strip().startswith("//"):
+            continue
+        found = PARAM_LINE.match(line)
+        value = None
+        if found:
+            try:
+                value = float(found.group(2))
+            except ValueError:
+                pass
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: not a parameter override: {line.strip()!r}")
+        if found.group(1) in values:
+            raise BenchError(f"{path}:{number}: {found.group(1)} is given twice")
+        values[found.group(1)] = value
+    if not values:
+        raise BenchError(f"{path} holds no parameter")
+    return values
+
+
+def parameter_group(name):
+    for index, (_, prefixes) in enumerate(PARAM_GROUPS):
+        if name.startswith(prefixes):
+            return index
+    raise BenchError(f"the model parameter {name} belongs to no group")
+
+
+def defaults_block(values, corner, indent="    "):
+    """The module's generated parameter defaults, grouped, between their marker lines."""
+    lines = [f"{indent}{DEFAULTS_BEGIN}: generated by {PARAMS_MAKE} from the block runs at {corner}; do not edit"]
+    for index, (label, _) in enumerate(PARAM_GROUPS):
+        names = [name for name in values if parameter_group(name) == index]
+        if names:
+            lines += [""] * (len(lines) > 1) + [f"{indent}// {label}"]
+            lines += [f"{indent}parameter real {name} = {values[name]:.9g}," for name in names]
+    return lines + [f"{indent}{DEFAULTS_END}"]
+
+
+def replace_defaults(text, values, corner):
+    """The model's source with its defaults block rewritten from values, which must name exactly the
+    parameters the block holds."""
+    lines = text.splitlines()
+    begin = [index for index, line in enumerate(lines) if line.strip().startswith(DEFAULTS_BEGIN)]
+    end = [index for index, line in enumerate(lines) if line.strip().startswith(DEFAULTS_END)]
+    if len(begin) != 1 or len(end) != 1 or not begin[0] < end[0]:
+        raise BenchError(f"the model has no single defaults block between '{DEFAULTS_BEGIN}' and '{DEFAULTS_END}'")
+    held = [found.group(1) for found in map(DEFAULT_LINE.match, lines[begin[0] + 1:end[0]]) if found]
+    if set(held) != set(values) or len(held) != len(values):
+        missing, extra = sorted(set(held) - set(values)), sorted(set(values) - set(held))
+        raise BenchError(f"the parameters do not match the model's defaults block: missing {missing}, not in the model {extra}")
+    indent = lines[begin[0]][:len(lines[begin[0]]) - len(lines[begin[0]].lstrip())]
+    lines[begin[0]:end[0] + 1] = defaults_block(values, corner, indent)
+    return "\n".join(lines) + "\n"
+
+
+def corner_file(values, corner):
+    """A committed parameter file: its header, then the overrides for the instance's #( ... )."""
+    return (f"// sieboost model parameters at {corner}\n"
+            f"// Generated by {PARAMS_MAKE} (scripts/model_bench.py publish) from the block runs at {corner}; do not edit.\n"
+            f"// Include it inside the instance's parameters: sieboost_model #(`include \"params_{corner}.svh\") dut (...);\n"
+            + parameter_file(values))
+
+
+def publish(folders, target=ROOT / "model"):
+    """From each corner's params run folder (named after its corner): target/params_CORNER.svh, and the
+    defaults block of target/sieboost_model.sv from DEFAULTS_CORNER's."""
+    found = {}
+    for folder in map(Path, folders):
+        if folder.name in found:
+            raise BenchError(f"the corner {folder.name} is given twice")
+        found[folder.name] = read_parameter_file(folder / "model_params.svh")
+    if DEFAULTS_CORNER not in found:
+        raise BenchError(f"no run folder of the {DEFAULTS_CORNER} corner, whose values are the model's defaults")
+    names = list(found[DEFAULTS_CORNER])
+    for corner, values in found.items():
+        if list(values) != names:
+            raise BenchError(f"the {corner} parameters are not the {DEFAULTS_CORNER} parameters' names in order")
+    model = Path(target) / "sieboost_model.sv"
+    text = replace_defaults(model.read_text(), found[DEFAULTS_CORNER], DEFAULTS_CORNER)
+    for corner, values in found.items():
+        (Path(target) / f"params_{corner}.svh").write_text(corner_file(values, corner))
+        print(f"wrote {Path(target) / f'params_{corner}.svh'}")
+    model.write_text(text)
+    print(f"wrote the defaults of {model} from {DEFAULTS_CORNER}")
+    return 0
+
+
 # ---------------------------------------------------------------- modes
 
 def main(argv):
     mode = argv[1] if len(argv) > 1 else "wake"
     if mode == "duty":
         return duty_main(argv[2:])
+    if mode == "publish" and len(argv) > 2:
+        return publish(argv[2:])
     if mode not in ("wake", "osc", "params") or len(argv) > 2:
-        raise BenchError("usage: model_bench.py [osc|params] | model_bench.py duty PARAMS_DIR DUTY_MD")
+        raise BenchError("usage: model_bench.py [osc|params] | model_bench.py duty PARAMS_DIR DUTY_MD | "
+                         "model_bench.py publish PARAMS_DIR...")
     corner = Corner()
     if mode == "osc":
         osc = run_osc(corner)
@@ -947,8 +1092,13 @@ def main(argv):
         return 0
     block_runs(corner)
     if mode == "wake":
-        transistors, model = compare_wakes(corner)
+        transistors, model, used = compare_wakes(corner)
         print_wakes(transistors, model)
+        print(f"wake_cpu_s = {used:.4g}")
+        # the shipped defaults are DEFAULTS_CORNER's; at another corner this shows what they cost there
+        defaults = defaults_wake(corner.folder / "defaults", wake_settings(corner))
+        print(f"defaults_pgood_us = {defaults['pgood'] * 1e6:.4g}")
+        print(f"defaults_wake_err_pct = {wake_error_pct(transistors, defaults):.4g}")
     print(f"model_cpu_s = {cpu_seconds():.4g}")
     return 0
 
@@ -1003,7 +1153,7 @@ def duty_pulses(time, enable, pgood, vin, ivin):
 
 
 def duty_report(pulses, settings, command, corner):
-    """docs/duty.md: a generated record."""
+    """doc/duty.md: a generated record."""
     failed = next((number for number, pulse in enumerate(pulses, 1) if pulse["en_to_pgood"] is None), None)
     lines = [
         "# Duty-cycled run of the model",

@@ -44,6 +44,10 @@ RUNS.update({f"loop_{key}_{value:g}": ("ldo_ac", "tt", {key: value}, 0) for key,
 RUNS["step"] = ("ldo_step", "tt", {}, 0)
 RUNS["line"] = ("line_step", "tt", {}, 0)
 RUNS["pgood"] = ("pgood", "tt", {}, 20)
+RUNS["model"] = ("model", "tt", {}, 0)
+
+POINT = re.compile(r"^pump_point = (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+SOURCE = re.compile(r"^pump_source = (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
 
 class PlotError(RuntimeError):
@@ -278,6 +282,31 @@ def pgood_spread(runs):
     return figure
 
 
+def pump_fit(runs):
+    """The model bench's pump points (VIN, clock, load, VPUMP) and its fitted source at each VIN and clock."""
+    text = (run_folder(runs, "model") / "command.log").read_text()
+    points = [tuple(float(value) for value in match) for match in POINT.findall(text)]
+    sources = [tuple(float(value) for value in match) for match in SOURCE.findall(text)]
+    if len(points) < 6 or len(sources) < 2:
+        raise PlotError(f"model: {len(points)} pump points and {len(sources)} fitted sources, expected at least 6 and 2")
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for vin, mhz, voc, rout_kohm in sources:
+        near = [point for point in points if abs(point[0] - vin) < 0.01 and abs(point[1] - mhz) < 0.05 * mhz]
+        if not near:
+            raise PlotError(f"model: no pump point near VIN {vin} V, {mhz} MHz")
+        loads = [point[2] for point in near]
+        line = axis.plot(loads, [point[3] for point in near], "o")[0]
+        span = [0.0, max(loads)]
+        axis.plot(span, [voc - rout_kohm * 1e3 * ua * 1e-6 for ua in span], color=line.get_color(),
+                  label=f"VIN {vin:.3f} V, {mhz:.2f} MHz: {voc:.3f} V, {rout_kohm:.1f} kOhm")
+    axis.set_xlabel("load from VPUMP (uA)")
+    axis.set_ylabel("VPUMP mean (V)")
+    axis.set_title("pump points and the fitted source at tt (model bench; boost and pump extracted)", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    return figure
+
+
 DRAWINGS = {
     "startup.png": startup,
     "load.png": load_curves,
@@ -287,6 +316,7 @@ DRAWINGS = {
     "load_step.png": load_step,
     "line_step.png": line_step,
     "pgood_thresholds.png": pgood_spread,
+    "pump_fit.png": pump_fit,
 }
 
 

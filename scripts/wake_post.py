@@ -87,6 +87,34 @@ def enable_edges(time, enable):
     return rises, falls
 
 
+def expected_edges(time, enable):
+    """PGOOD edges that EN's sequence should give: a rise in every enable, a fall at every EN fall after one."""
+    found = edges(time, enable, max(enable))
+    rises = [moment for moment, sign in found if sign > 0]
+    if not rises:
+        raise WaveError("EN never rose in the run")
+    falls = [moment for moment, sign in found if sign < 0 and moment > rises[0]]
+    return len(rises) + len(falls)
+
+
+def vout_while_good(time, pgood, vout):
+    """Lowest and highest VOUT over the samples where PGOOD is above its level."""
+    held = [volts for volts, good in zip(vout, pgood) if good > PGOOD_LEVEL]
+    if not held:
+        raise WaveError("PGOOD never rose in the run")
+    return min(held), max(held)
+
+
+def print_edges(time, enable, pgood, vout):
+    """Every PGOOD edge against EN's sequence, and VOUT while PGOOD is high."""
+    count = len(crossings(time, pgood, PGOOD_LEVEL))
+    lowest, highest = vout_while_good(time, pgood, vout)
+    print(f"pgood_edges = {count}")
+    print(f"pgood_edges_extra = {count - expected_edges(time, enable)}")
+    print(f"vout_pgood_v = {lowest:.4g}")
+    print(f"vout_pgood_v = {highest:.4g}")
+
+
 def analyse(time, enable, pgood, vout):
     """Every PGOOD edge, VOUT at the first rise, and the glitches after EN's last fall."""
     _, falls = enable_edges(time, enable)
@@ -116,12 +144,15 @@ def analyse_enables(time, enable, pgood, vout):
 
 def main(argv):
     args = list(argv[1:])
-    mode = args.pop(0) if args and args[0] in ("wake", "reenable") else "wake"
+    mode = args.pop(0) if args and args[0] in ("wake", "reenable", "noload") else "wake"
     folder = Path(args[0] if args else os.environ.get("SIGNOFF_DIR", "."))
     time, columns = read_columns(folder / "wake_wave.txt")
     if len(columns) < 3:
         raise WaveError("wake_wave.txt needs EN, PGOOD and VOUT")
     enable, pgood, vout = columns[:3]
+    if mode == "noload":
+        print_edges(time, enable, pgood, vout)
+        return 0
     if mode == "reenable":
         vout_at_rises, lowest, missing = analyse_enables(time, enable, pgood, vout)
         if not vout_at_rises or math.isnan(lowest):
@@ -130,6 +161,7 @@ def main(argv):
             print(f"vout_pgood_rise_v = {volts:.4g}")
         print(f"vout_min_pgood_v = {lowest:.4g}")
         print(f"enables_without_pgood = {missing}")
+        print_edges(time, enable, pgood, vout)
         return 0
     pgood_edges, vout_first, glitches = analyse(time, enable, pgood, vout)
     print(f"pgood_edges = {len(pgood_edges)}")
@@ -138,6 +170,9 @@ def main(argv):
     if not math.isnan(vout_first):
         print(f"vout_first_pgood_v = {vout_first:.4g}")
     print(f"pgood_glitches = {glitches}")
+    lowest, highest = vout_while_good(time, pgood, vout)
+    print(f"vout_pgood_v = {lowest:.4g}")
+    print(f"vout_pgood_v = {highest:.4g}")
     return 0
 
 

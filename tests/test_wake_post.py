@@ -166,3 +166,55 @@ def test_reenable_mode_needs_a_pgood_rise(tmp_path):
     (tmp_path / "wake_wave.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(WaveError, match="never rose"):
         wake_post.main(["wake_post", "reenable", str(tmp_path)])
+
+
+def test_expected_edges_follow_the_enable_sequence():
+    time, enable, _, _ = enables_case(0.95, 0.95)
+    assert wake_post.expected_edges(time, enable) == 4
+    still_high = [0.575 if moment >= 45e-6 else value for moment, value in zip(time, enable)]
+    assert wake_post.expected_edges(time, still_high) == 3
+
+
+def test_false_fall_and_rise_are_two_extra_edges(capsys):
+    time, enable, pgood, vout = enables_case(0.95, 0.95)
+    pgood = [0.0 if 30e-6 <= moment < 31e-6 else value for moment, value in zip(time, pgood)]
+    wake_post.print_edges(time, enable, pgood, vout)
+    printed = capsys.readouterr().out
+    assert "pgood_edges = 6" in printed
+    assert "pgood_edges_extra = 2" in printed
+
+
+def test_missing_rise_gives_fewer_edges_than_expected(capsys):
+    time, enable, pgood, vout = enables_case(0.95, 0.95)
+    pgood = [0.0 if moment >= 45e-6 else value for moment, value in zip(time, pgood)]
+    wake_post.print_edges(time, enable, pgood, vout)
+    assert "pgood_edges_extra = -2" in capsys.readouterr().out
+
+
+def test_vout_while_good_takes_both_ends_in_either_order():
+    time, _, pgood, vout = enables_case(0.84, 1.07)
+    assert wake_post.vout_while_good(time, pgood, vout) == pytest.approx((0.84, 1.07))
+    time, _, pgood, vout = enables_case(1.07, 0.84)
+    assert wake_post.vout_while_good(time, pgood, vout) == pytest.approx((0.84, 1.07))
+
+
+def test_overshoot_while_pgood_is_low_is_not_counted():
+    time, _, pgood, vout = enables_case(0.95, 0.95)
+    vout = [1.2 if 50e-6 <= moment < 55e-6 else value for moment, value in zip(time, vout)]
+    assert wake_post.vout_while_good(time, pgood, vout) == pytest.approx((0.91, 1.0), abs=0.005)
+
+
+def test_noload_mode_counts_one_rise(tmp_path, capsys):
+    rows = ["0 0 0 0 0 0"] + [f"{t:e} 0.575 {t:e} {1.0 * (t > 3e-6)} {t:e} 1.0" for t in (1e-6, 2e-6, 4e-6, 5e-6)]
+    (tmp_path / "wake_wave.txt").write_text("\n".join(rows) + "\n")
+    assert wake_post.main(["wake_post", "noload", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "pgood_edges = 1" in printed
+    assert "pgood_edges_extra = 0" in printed
+
+
+def test_noload_mode_without_a_rise_fails(tmp_path):
+    rows = ["0 0 0 0 0 0"] + [f"{t:e} 0.575 {t:e} 0 {t:e} 1.0" for t in (1e-6, 2e-6, 4e-6)]
+    (tmp_path / "wake_wave.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(WaveError, match="never rose"):
+        wake_post.main(["wake_post", "noload", str(tmp_path)])

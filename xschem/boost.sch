@@ -24,7 +24,7 @@ T {A level shifter on r2 turns the VIN-level pulses na, nb into q1, q2 (0 to r2)
 T {Both drivers follow q1 alone: c2 through one inverter and an always-on pass gate, c1 through two inverters,} -600 0 0 0 0.25 0.25 {}
 T {so the two paths differ by about 0.2 ns at tt and c1, c2 cross near mid-swing on both edges (q2 lags q1 by the latch, a} -600 40 0 0 0.25 0.25 {}
 T {skew the pump turns into backward charge). Pump edges about 2 ns at tt.} -600 80 0 0 0.25 0.25 {}
-T {Parked, c1 is high and c2 low; MPE2 (gate pk = na AND nb) cuts the c2 pull-up, so no wide PMOS stands off r2.} -600 120 0 0 0.25 0.25 {}
+T {Parked, c1 and c2 are both low: MPE2 (gate pk = na AND nb) cuts both pull-ups and MNP1 holds c1 at 0, so the first edge after EN lifts a flying node.} -600 120 0 0 0.25 0.25 {}
 T {Parked (na, nb, b1, b2 at VIN): q1 = q2 = 0 opens the g stacks; r2, d1, d2 settle near VIN; only NMOS and the two 0.42/1 um NAND PMOS stand off VIN.} -600 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=CB1 model=cap_mim_m3_1 W=29.7 L=29.7 MF=30 spiceprefix=X}
 C {lab_pin.sym} 300 -430 0 1 {name=l1 lab=d1}
@@ -182,7 +182,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1160 0 0 {name=MPC1 L=0.5 W=60 nf=6 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 880 1130 0 1 {name=l85 lab=r2}
+C {lab_pin.sym} 880 1130 0 1 {name=l85 lab=s2}
 C {lab_pin.sym} 840 1160 0 0 {name=l86 lab=q1bb}
 C {lab_pin.sym} 880 1190 0 1 {name=l87 lab=c1}
 C {lab_pin.sym} 880 1160 0 1 {name=l88 lab=r2}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 320 1390 0 1 {name=l97 lab=r2}
 C {lab_pin.sym} 280 1420 0 0 {name=l98 lab=pk}
 C {lab_pin.sym} 320 1450 0 1 {name=l99 lab=s2}
 C {lab_pin.sym} 320 1420 0 1 {name=l100 lab=r2}
-T {200/1 um: on while running (pk = 0); parked, c2 is low and this cuts the stack (pk = VIN = r2)} 360 1360 0 0 0.2 0.2 {}
+T {200/1 um: feeds both pull-ups while running (pk = 0); parked, it cuts them (pk = VIN = r2)} 360 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1420 0 0 {name=MPQ1 L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -317,6 +317,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 860 2460 0 0 {name=CR2 model=cap_mim_m3_1 W=28
 C {lab_pin.sym} 860 2430 0 1 {name=l157 lab=r2}
 C {lab_pin.sym} 860 2490 0 1 {name=l158 lab=VSS}
 T {12 units of 28.9 um, 20 pF rail reservoir; bottom plate on VSS} 920 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 2460 0 0 {name=MNP1 L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 2430 0 1 {name=l189 lab=c1}
+C {lab_pin.sym} 1400 2460 0 0 {name=l190 lab=pk}
+C {lab_pin.sym} 1440 2490 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 1440 2460 0 1 {name=l192 lab=VSS}
+T {2 um: parked, holds c1 at 0, so a flying node starts at VSS with its plate low (f1 fell to -0.55 V at the first edge with c1 parked high)} 1480 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 2720 0 0 {name=MPF1 L=0.5 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -7,8 +7,9 @@ ports (`input real`, `output real`), which Icarus 13 accepts with `-g2012`. The 
 RTL itself (`rtl/ctrl.sv`), clocked by the model's own clock, so its four edges are the RTL's.
 
 Every parameter is taken from a block run at the corner by `scripts/model_bench.py`, which also
-runs the transistors' and the model's wake-up and compares them (row model_wake). The defaults in
-the module are the typical corner's.
+runs the transistors' and the model's wake-up and compares them (row model_wake). The module's
+parameter defaults are the typical corner's fit, and each corner's fit is a committed parameter
+file beside the model (see "Parameters at each corner").
 
 ## Ports
 
@@ -33,7 +34,7 @@ the module are the typical corner's.
 
 Compile the model with the controller and, for the VIN source, `rectifier.sv`:
 
-    iverilog -g2012 -I PARAMS_DIR -o chip.vvp chip_tb.sv model/sieboost_model.sv model/rectifier.sv rtl/ctrl.sv
+    iverilog -g2012 -I model -o chip.vvp chip_tb.sv model/sieboost_model.sv model/rectifier.sv rtl/ctrl.sv
 
 The model does not hold VIN itself. Feed `vin` from the harvester model and load that model with
 `ivin`. `rectifier.sv` is the specification's source: `voc_v` behind `r_source_ohm` (1 kOhm) with
@@ -41,12 +42,41 @@ The model does not hold VIN itself. Feed `vin` from the harvester model and load
 `c_out_f` (the specification's 50 pF); the chip supplies `iload` as a function of `vout`. Run the
 chip's time step at the model's, or slower blocks will see the model's one-step lag.
 
-To use the parameters of one corner, instantiate the model inside `#(` `` `include "model_params.svh" `` `)`,
-as `wake_tb.sv` does. The model bench writes that file into its run folder, for example
-`build/model/tt/spec/model/tt/model_params.svh` after
+## Parameters at each corner
 
-    make netlists layout
-    signoff sim build/model/try.toml model --corner tt --out build/model/tt
+Pick the parameter file of the corner you simulate, and include it inside the instance's
+parameters (`-I model` puts it on the include path):
+
+    sieboost_model #(
+    `include "params_ss_cold.svh"
+    ) macro (.vin(vin), .en(en), ...);
+
+| corner | file | without a file |
+|---|---|---|
+| tt (0.575 V, 27 C) | `params_tt.svh` | the module's defaults are the same values |
+| ss_cold (0.55 V, 0 C, low passives) | `params_ss_cold.svh` | tt's values: PGOOD 16 % early (41.2 against 49.3 us) |
+| ff_hot (0.60 V, 70 C, high passives) | `params_ff_hot.svh` | tt's values: PGOOD 16 % late (39.8 against 34.3 us) |
+
+An instance with no file, `sieboost_model macro (...)`, is the tt corner. The errors in the last
+column are the defaults' wake-up against the transistors' at that corner (see the figures below).
+A file sets every fitted parameter; set one of your own (`step_ns`, `settle_share`,
+`settle_window_s`) after the include, behind a comma: `` `include "params_tt.svh" `` then
+`, .settle_share(0.05)`.
+
+The files and the module's defaults block are generated: do not edit them. After a change to a
+circuit, remake them from the block runs at the three corners (about 15 minutes, one corner after
+the other, run folders in `build/model/params_CORNER`, or under `PARAMS_OUT=DIR`) and commit what
+changed:
+
+    make model-params
+
+It runs `scripts/model_bench.py params` at each corner through `signoff sim`, then `scripts/model_bench.py
+publish`, which writes `params_CORNER.svh` and rewrites the defaults between the `// begin defaults` and
+`// end defaults` lines of `sieboost_model.sv` from tt's values. Row model_defaults_wake keeps them
+honest: at tt the model bench also runs the model with its own defaults, no parameter file, against
+the same transistor wake-up, and the error (`defaults_wake_err_pct`) must stay within 15 %. The model
+bench's own comparison (row model_wake, every corner) uses the parameters it has just fitted, which
+it writes to `model_params.svh` in its run folder, the file `wake_tb.sv` and `duty_tb.sv` include.
 
 ## Equations
 
@@ -100,31 +130,42 @@ when EN rises lets PGOOD rise near VOUT 0.7 V: tests/test_model_bench.py runs th
 
 ## Figures of the last runs
 
-The figures below come from `signoff sim build/model/try.toml model --corner CORNER --out
-build/model/CORNER` at each corner (one run each, with the controller's netlist and the level
-shifter in the top, every analog block a schematic except the extracted boost and pump core).
-"Transistors" is the whole-circuit run of the same bench, "model" the model's run in Icarus with
-that corner's fitted parameters, the same rectifier, load and EN at 5 us. Times are from EN's rise.
+The figures below come from `signoff sim signoff/sieboost.toml model --corner CORNER` at each
+corner (one run each, with the controller's netlist and the level shifter in the top, every analog
+block a schematic except the extracted boost and pump core), and the parameter files from `make
+model-params` on the same netlists (the same fit). "Transistors" is the whole-circuit run of the
+same bench, "model" the model's run in Icarus with that corner's fitted parameters, the same
+rectifier, load and EN at 5 us. Times are from EN's rise.
 
 | interval (us) | tt transistors | tt model | ss_cold transistors | ss_cold model | ff_hot transistors | ff_hot model |
 |---|---|---|---|---|---|---|
-| first clock | 4.04 | 3.93 | 5.36 | 5.72 | 2.67 | 2.64 |
-| rdy | 7.72 | 7.17 | 14.05 | 15.84 | 5.20 | 5.03 |
-| VOUT at 0.91 V | 35.14 | 35.70 | 41.76 | 44.49 | 31.43 | 32.14 |
-| comparator | 36.58 | 37.12 | 43.58 | 46.25 | 32.67 | 33.37 |
-| PGOOD | 40.16 | 40.11 | 47.11 | 50.15 | 35.22 | 36.24 |
+| first clock | 4.00 | 3.93 | 5.36 | 5.75 | 2.67 | 2.64 |
+| rdy | 7.18 | 6.72 | 13.60 | 15.53 | 4.83 | 4.68 |
+| VOUT at 0.91 V | 34.74 | 35.21 | 41.36 | 44.18 | 31.07 | 31.79 |
+| comparator | 36.18 | 36.64 | 43.18 | 45.95 | 32.30 | 33.01 |
+| PGOOD | 37.26 | 40.13 | 49.26 | 50.10 | 34.33 | 36.26 |
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake_err_pct (row model_wake, at most 15 %) | 0.12 | 6.46 | 2.89 |
+| wake_err_pct (row model_wake, at most 15 %) | 7.70 | 1.70 | 5.61 |
+| the module's defaults (tt's) at this corner: EN to PGOOD, error | 40.13 us, 7.70 % (row model_defaults_wake, at most 15 %) | 41.24 us, 16.3 % | 39.81 us, 16.0 % |
 | osc_fit_resid_pct | 0.71 | 2.40 | 1.44 |
-| pump_fit_resid_mv (points used) | 7.3 (18) | 16.1 (10) | 7.4 (18) |
-| pump_isw_resid_ua | 1.77 | 0.84 | 2.59 |
-| CPU time of the bench (model_cpu_s) | 353 s | 336 s | 380 s |
+| pump_fit_resid_mv (points used) | 7.4 (18) | 16.4 (10) | 7.4 (18) |
+| pump_isw_resid_ua | 1.78 | 0.88 | 2.49 |
+| CPU time of the transistor wake run (wake_cpu_s) | 116 s | 120 s | 111 s |
+| CPU time of the bench (model_cpu_s) | 371 s | 353 s | 357 s |
+
+At tt the transistors' PGOOD rose only two clock edges after the comparator (1.1 us, where the
+controller needs four) and fell again at 38.2 us: the controller's flip-flop that loses its state in
+ngspice, listed in `signoff/pending`. Up to the comparator the model is within 0.5 us there.
+
+The transistor wake run stops 3 us after PGOOD first rises, since the comparison ends there. Run
+to 75 us as before, the same decks took 190, 178 and 209 CPU seconds (tt, ss_cold, ff_hot) and gave
+the same intervals to the nanosecond.
 
 At ss_cold the pump is weak at VIN 0.48 V: of its 15 windows, 3 are left out because VPUMP was
 still moving and 2 because VPUMP fell below 0.95 V, so the fit rests on 10 points, and at 0.48 V
-only on the unloaded ones. The model
-reaches rdy 1.8 us late there, and that lag carries through to PGOOD.
+only on the unloaded ones. The model reaches rdy 1.9 us late there, and that lag carries through to
+the comparator.
 
-`make duty` writes [the duty-cycled record](../docs/duty.md) from the model alone at tt.
+`make duty` writes [the duty-cycled record](../doc/duty.md) from the model alone at tt.

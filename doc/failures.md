@@ -61,7 +61,7 @@ schematic runs at the corner named.
 | layout (boost) | LVS found 2 extra NMOS, 2 extra PMOS and 6 extra nets, then d1 and d2 open from the flying capacitors | the source bar of multi-finger devices stopped one stripe short; the metal4 jog sat outside the top-plate bar | bars end at the last stripe; the top-plate bar reaches the jog |
 | layout (both) | the first generated device was missing, and a second gencell with the same parameters was refused | the box was undefined before the first gencell in batch mode; Magic will not place a cell on an exact copy of itself | box set before each gencell; each device created at its own offset, then moved |
 | boost, pump benches | the backward-charge measure found nothing on the extracted pump | it reads the switches' drain currents by device name, and the extracted netlist renumbers devices | the measure moved to its own bench, pump_reverse, which stands in the pending list with the figures of scratch runs on the extracted pump |
-| pump | the flying node f1 fell to -0.51 V at the first clock edge after EN rose (ff_hot, first landing), forward-biasing MN1's drain junction into the substrate | the flying capacitor starts discharged, so c1's first fall pulls f1 below VSS before the NMOS refill acts | open; not rerun on the drawn core. The row core_node_max bounds the highest node only |
+| pump | the flying node f1 fell to -0.51 V at the first clock edge after EN rose (ff_hot, first landing), forward-biasing MN1's drain junction into the substrate | the flying capacitor starts discharged, so c1's first fall pulls f1 below VSS before the NMOS refill acts | mended in the booster's parked state (see the boost row below on the drawn core) |
 | ldo bench | 66 of 120 mismatch runs of ldo_dc gave no value; once that was mended, a few samples at tt settled at VOUT 0.59 to 0.64 V | ngspice's warning that gmin stepping failed was read as fatal, although source stepping then converged; with no hint on the loop's inner nodes the solver could settle on a point that no transient reaches | convergence-aid warnings are not fatal (an aborted analysis still is); node sets on g, d, nc, x1, x2, the tail and s: VOUT 0.964 to 1.033 V at 3 sigma at tt |
 | pump fit | one mismatch sample at ss_cold found no fourth clock edge in the second window | the window ended 5 us after its settling time, too short for three periods of a slowed clock | windows up to 6 us |
 | ldo benches | the benches' reservoir was one 122.3 um square, not the 24 units drawn in pump | left from before the pump was drawn | W 29.6, L 20.85, m 24, as in pump |
@@ -83,6 +83,16 @@ schematic runs at the corner named.
 | model | the violation for a VREF not settled before EN never fired | the history of VREF and IBIAS was cleared in the step that read it | read first, then cleared |
 | model | the controller bench around the model counted PGOOD unknown for the first 10 ns | PGOOD was assigned only in the model's step loop | it starts low |
 | model bench | the rdy interval read 0.17 us at tt | the threshold was half of a VPUMP still near 0 V | a 0.3 V floor |
+| ctrl, whole-circuit decks | with trtol 1 (the previous fix) PGOOD still fell and rose again with VOUT at 1.0 V: 6 edges at tt, VIN 0.55 V in CI's wake run, 10 in a rerun, and 4 with 5 and 7 uA | a short bench of the clock chain, pump, lshck and the routed ctrl alone (ctrl_hold) showed it: the kit's cell nodes hold 1 to 5 fC, under ngspice's 10 fC charge tolerance, so the step control never saw the controller's edges; a falling clock edge fell inside one 4 ns step, the latch nodes came out of it at mid-supply and rang from step to step under trapezoidal integration until the flip-flop settled low. In other events all four stages cleared at once with the clock steady | spice/solver.spice, included by every deck that holds the controller: gear integration and a charge tolerance of 3e-16 C, with a 20 ns step limit in those decks. ctrl_hold: 3 to 9 falls a run with trapezoidal integration (with and without trtol 1), none with the setting at tt, ss_cold and ff_hot; gear alone held at a 5 ns limit in ctrl_hold but failed at 20 ns (46 falls) and left false edges in whole-circuit runs (reenable at tt, wake at ff_hot with 5 uA); doc/solver.md |
+| ctrl (extracted) | the controller extracted from its routed layout with Magic (132 devices with junction areas, 74 fF of wire and diffusion capacitance) lost its state as often as the kit's netlist: 9 PGOOD falls in ctrl_hold under trapezoidal integration (scratch run) | its nodes gain only 1 to 2 fF each, still under the charge tolerance | not taken: the solver setting above holds both netlists (scratch run of the extracted controller with gear: no fall), and the routed netlist stays what the decks simulate |
+| boost, pump | f1 fell to -0.55 V at the first clock edge after EN rose (ff_hot, VIN 0.60 V, extracted core) | parked, c1 sat high at r2 near VIN while f1, f2 sat at VSS with VPUMP, so c1's first fall took f1 a full VIN below VSS | parked with both plates low: MPE2 cuts both pull-ups and MNP1 2/0.35 holds c1 at 0, so the first edge lifts f2 and MN1 refills f1: lowest flying node -0.22, -0.23 and -0.20 V (core bench from the parked state, tt, ss_cold, ff_hot, extracted), row core_fly_min |
+| pump_reverse bench | no value on the extracted pump | extraction renumbers the switches; a sense at the pump's ports cannot serve, since the reservoir is inside the pump cell and the two halves conduct opposite ways at each crossing | four replicas of the pump's switches driven by copies of f1, f2, VIN and VPUMP, which extraction keeps: the same 3.94242 % as the device-name measure in one run on the schematic pump (tt); tests/test_pump_reverse_bench.py holds the replicas to pump.sch |
+| pump_reverse bench | the first replica version read 111 % at tt | series sense sources carried the replicas' capacitive currents, which ring under trapezoidal integration | [id] of each replica, its direction from the nets |
+| pump_reverse bench | the figure moved from 1.8 to 3.9 % at tt when probes were added | the NMOS pulses at the c1, c2 crossings last a few ns, and reltol 1e-3 resolves them differently as the deck changes | reltol 1e-4 in the deck: 2.42 %, and 2.41 % at 1e-5 |
+| ldo | PGOOD high with VOUT above 1.05 V: VOUT peaked at 1.066 V (ff_hot, VIN 0.60 V) and 1.060 V (0.55 V) about 2 us after PGOOD rose, decaying over 40 to 60 us | the VOUT-low sense tripped at 0.93 V (ff_hot), but its output s, a high-impedance node fed by a few nA, took about 2 us to swing below MBS's threshold while VOUT ramped at 75 mV/us; the boost was fully off only near 1.05 V, and the 8.7 kHz loop then took tens of us to pull the excess back | s is loaded by a diode MSN, mirrored 76 times by MBS (the boost is the sense's surplus current, capped by MBK), and the sense mirror is 2.5:1 at L 8 um: the boost fades as VOUT nears 0.96 V. VOUT after the first PGOOD rise peaks at 1.003 to 1.009 V (wake, ff_hot at both VIN ends, tt and ss_cold at 0.55 V); EN to PGOOD about 3 us longer |
+| wake bench | vpump_7ua read 1.060 V at ss_cold once the settled window was moved to 65 us to save CPU time | the start-up into 7 uA at ss_cold is slow: VPUMP falls to about 0.95 V while VOUT starts and is still recovering at 65 us | the window stays at 80 to 105 us; EN falls at 110 us and the run ends at 120 us (it ended at 140 us) |
+| model | a chip bench using the module's defaults woke 22 % early at tt (31.3 against 40.2 us) | the defaults were typed in from an older fit and never followed later fits (t_ldo_delay 11.6 against 16.5 us, ldo_i_limit 16.5 against 7.5 uA) | `make model-params` writes the defaults block and model/params_CORNER.svh from the block runs; row model_defaults_wake runs the defaults against the tt transistor wake run |
+| model bench | the same wake deck gave PGOOD at 39.2 us when run by hand and 37.3 us inside signoff | signoff runs ngspice with its own .spiceinit through SPICE_USERINIT_DIR; without it the run is a different simulation | a deck is rerun by hand only with SPICE_USERINIT_DIR set to the run's spice/ folder |
 
 ## Attempts on rows still missed
 
@@ -98,11 +108,15 @@ Each attempt below is a schematic run of the bench named, at tt unless a corner 
 | pump_reverse | 2 | both clock drivers from one latch output through matched paths | 16.5 %; 11.8 % at ss_cold, 31.3 % at ff_hot |
 | pump_reverse | 3 | as above with less leakage in the booster | 15.6 %; 8.2 % at ss_cold, 17.6 % at ff_hot |
 | pump_reverse | 4 | pump switches back at L 0.35 um, narrowed to 1 um NMOS and 2 um PMOS; core drawn | 3.2 %; 4.1 % at ss_cold, 10.3 % at ff_hot (scratch runs of the measure on the extracted pump with its extracted device names) |
+| pump_reverse | 5 | each PMOS as a stack of 2 x 4/0.35 (scratch, extracted) | 2.73 %; 1.34 % at ss_cold, 5.52 % at ff_hot |
+| pump_reverse | 6 | each PMOS as a stack of 3 x 6/0.35 (scratch, extracted) | 2.75 %; 1.46 % at ss_cold, 4.93 % at ff_hot; iq_noload 11.92 uA, vpump_7ua 1.1555 V; not taken, since a stack acts as a longer channel than the specification's 0.35 um |
+| pump_reverse | 7 | one PMOS of 1.5/0.35 (scratch, extracted) | 2.41 %; 1.21 % at ss_cold, 8.48 % at ff_hot; vpump_7ua 1.124 V, missed |
 | reenable_held, pgood_once | 1 | x2 pre-charged from VREF while rdy is low | start-up cured, re-enable slowed past other rows |
 | reenable_held, pgood_once | 2 | the hold's pull-up MK2 at L 1 um instead of 8 | not met |
 | reenable_held, pgood_once | 3 | the hold waits for a unit sink, restarts with every enable and releases after an 18 fF delay | 0.987 to 1.001 V, 2 edges at every corner: met (scratch runs before the controller joined the top) |
 | lshck_ivpump | 1 | shifter logic in pfet_01v8 | the shifter alone 126 nA at ff_hot, 1.78 V (lshck bench) |
 | lshck_ivpump | 2 | hvt PMOS throughout, smaller output driver | 175.2 nA with ctrl at ff_hot, 1.78 V (shifter 88.8 nA), 145.4 nA at tt, 1.78 V; 57.6 to 96.3 nA at ss_cold |
+| lshck_ivpump | 3 | ctrl's clock stopped once pg is high: an integrated clock gate (dlclkp_1) enabled by pg's inverse ahead of its clock tree, in a scratch copy of the routed netlist | 105.5 nA at ff_hot, 1.78 V against 182.1 nA without the gate in the same setting (lshck bench, scratch); the controller's share falls from 86 to 9 nA and the shifter's 96.2 nA is left, so the row is still missed; not taken into the RTL |
 
 The floor of pump_reverse was measured with the pump alone driven by ideal complementary clocks
 (scratch runs, not in CI): 2.6 % with 1 ns edges and 8.1 % with 3 ns edges. The PMOS conducts
@@ -121,3 +135,5 @@ eight minimum nodes and its wire estimates switch another 30 to 42 fF. No sizing
 100 nA at 1.78 V; halving the controller's clock would, at the price of doubling its four-edge delay,
 which the plan does not allow.
 
+Stopping the controller's clock once PGOOD is high removes most of its share (attempt 3), but the
+shifter alone then draws 96 nA at ff_hot and 1.78 V.

@@ -58,3 +58,20 @@ extracted (capacitance only) and every other block schematic, unless a scratch r
 | L8 | Controller clock through a 25 nA shifter; Liberty below 1.28 V; the controller's current counts three times in iq_noload | medium | a clock shifter lshck of its own (dynamic set and reset nodes into a NAND latch, no static current); ctrl is four flip-flops cleared by the comparator and rdy; the whole-circuit runs simulate its routed netlist at VPUMP | lshck bench loaded by the routed netlist at VIN 0.50 V and VPUMP 1.15 and 1.78 V, rows lshck_edge, lshck_duty, lshck_ivpump, lshck_edges_to_pg; iq_noload and i_powerdown with both in | edges 0.22 to 1.42 ns, duty 47.6 to 58.0 %, 4 edges at every corner; VPUMP current 57.2 to 179.3 nA against 100 nA; iq_noload 11.74 uA at tt (CI run); power-down 90.3 nA at ff_hot once the shifter's VIN-side gates sit behind a header that EN turns off (222.2 nA before, sign-off run) | edges and power-down met; VPUMP current open, in the pending list |
 | L9 | The model's pump fit covered only 3.3 and 8.3 uA | medium | the fit takes VIN at 0.60, 0.54, 0.48 V and the sagged level, IBIAS at 1 and 0.7 times, loads 0 to 12 uA, VPUMP down to 0.95 V; Rout carries a VIN term; the oscillator is a table against VIN; por, the LDO's dropout and start-up from a VPUMP-domain block run | the model bench prints the fit's residual and both runs' intervals (first clock, rdy, VOUT at 0.91 V, comparator, PGOOD) | pump residual 7 to 16 mV; wake_err_pct 0.1 % tt, 4.0 % ss_cold, 5.6 % ff_hot (CI run) | met |
 | L10 | VOUT at 0.25 V before rdy (ff_hot); 1.08 V as EN falls; -0.09 V as rdy rises (ss_cold); f1 at -0.51 V at the first clock edge (ff_hot) | low | the new compensation no longer couples the gate's pull-up into VOUT | scratch start-up runs of the whole circuit | as EN falls VOUT stays at 1.001 V; the dip as rdy rises is -0.008 V at ss_cold and -0.05 V at ff_hot; VOUT stayed at 0 V before rdy at tt (ff_hot not rerun); f1's undershoot was not rerun | partly mended; the rest is listed in the failure notes |
+
+## Review of the second landing
+
+A third review read the landed design (boost and pump drawn and extracted, the controller routed,
+the model and the datasheet), ran a clean-clone CI and whole-circuit cases that the rows did not
+sample. Each finding is mended at its cause or listed in `signoff/pending` with its figure.
+
+| id | failing case | severity | fix | shown by | figure and run | status |
+|---|---|---|---|---|---|---|
+| M1 | PGOOD fell and rose again with VOUT at 1.0 V and EN, rdy and cmp high: 6 edges in CI's wake run at tt, VIN 0.55 V, and false edges in whole-circuit runs under EN, load and line sequences | high | spice/solver.spice, included by every deck that holds the controller: gear integration with a 3e-16 C charge tolerance, so the step control resolves the standard cells' edges (their nodes hold 1 to 5 fC, under ngspice's 10 fC default), and a 20 ns step limit in those decks | ctrl_hold bench (clock chain, pump, lshck and ctrl alone), row ctrl_hold at every corner; `make solver-check` (doc/solver.md) with trapezoidal, gear and tightened settings; rows pgood_once, reenable_edges, noload_edges | M1_FIGURES | M1_STATUS |
+| M2 | f1 fell to -0.55 V at the first clock edge after EN rose (ff_hot, VIN 0.60 V), forward-biasing the switches' drains into the substrate | medium | the booster parks with both plates low, so the first edge lifts the flying nodes | core bench from the parked state, row core_fly_min (at least -0.3 V) in signoff/core.toml | lowest flying node -0.22, -0.23 and -0.20 V at tt, ss_cold and ff_hot (core bench, extracted core); power-down M2_PDOWN | met |
+| M3 | pump_reverse gave no value on the drawn core: its bench read the switches by device name, which extraction renumbers | medium | replicas of the four switches driven by copies of f1, f2, VIN and VPUMP, which extraction keeps; checked against the device-name measure on the schematic pump (3.94242 % both, tt) | row pump_reverse on the extracted pump | M3_FIGURES | M3_STATUS |
+| M4 | CI took 203 to 236 CPU-minutes; the re-enable deck alone ran 18 minutes a corner | medium | shorter wake and re-enable runs, the model's transistor wake stopped 3 us after PGOOD, the mismatch runs' pump fit at a 20 ns step limit | `.ci/run` prints its CPU time | M4_FIGURES | M4_STATUS |
+| M5 | the corner crossings were never run | medium | `make crossings` on this design, its table in doc/crossings.md | doc/crossings.md | M5_FIGURES | M5_STATUS |
+| M6 | PGOOD high with VOUT above 1.05 V: 1.060 and 1.066 V at ff_hot about 2 us after PGOOD rose | high | the LDO's start-up boost fades as VOUT nears 0.96 V instead of switching off near 1.05 V | rows vout_pgood_wake and vout_pgood_reenable (0.95 to 1.05 V whenever PGOOD is high) | M6_FIGURES | M6_STATUS |
+| M7 | the design-review table was kept apart from where the specification puts it | low | this table is doc/design_review.rst, and every document is in doc/ | the file | | done |
+| M8 | the model as shipped woke 22 % early at tt: its defaults predated the last fit | medium | `make model-params` generates the defaults and a parameter file for each corner from the block runs | row model_defaults_wake (the defaults within 15 % of the transistors at tt) | M8_FIGURES | M8_STATUS |

@@ -44,9 +44,11 @@ booster's drivers swing the pump's 53 pF flying capacitors from 0 to 2 VIN. The 
 on the pump's own rising VPUMP; the plan's 1.1 V is not what was built) and EN has reached the VPUMP
 domain through the level shifter. After a re-enable, rdy also waits
 until the bias sink current has charged a 128 fF node in por, about 2 us. The LDO then starts: its
-own small comparator of fb against VREF switches a boost sink at the Miller capacitor's cascode node
-until VOUT nears 0.9 V, so the start-up does not depend on the PGOOD comparator, and the pass current
-is limited by that sink over the 3.2 pF Miller capacitor. The comparator restarts in its not-good
+own small comparator of fb against VREF feeds a boost current into the Miller capacitor's cascode node
+while VOUT is low. The boost is that comparator's surplus current mirrored 76 times and capped by a
+sink, so it fades as VOUT nears about 0.96 V and the amplifier finishes without overshoot. The
+start-up does not depend on the PGOOD comparator, and the pass current is limited by the cap over the
+3.2 pF Miller capacitor. The comparator restarts in its not-good
 state after every EN-low pulse. It sees VOUT above 0.91 V; the controller ctrl then raises PGOOD
 after four rising edges of the ring's clock, which the clock shifter lshck brings into the VPUMP
 domain with edges of 0.2 to 1.4 ns (lshck bench). A fall of the comparator or of rdy clears PGOOD
@@ -147,8 +149,10 @@ chip's harvester model), `en`, `vref` (V), `ibias` (A), `iload` (A drawn from VO
 IBIAS not settled when EN rose, or moved while EN is high) and observation outputs. Real ports are
 SystemVerilog variable ports; it runs in Icarus (`iverilog -g2012`) at a fixed 10 ns step and
 instantiates rtl/ctrl.sv, so the four clock edges are the RTL's. Its parameters come from block
-runs at each corner (the model bench writes `model_params.svh` in its run folder); the module's
-defaults are the typical corner's. model/README.md has the equations, each parameter's block run and
+runs at each corner, committed as model/params_tt.svh, params_ss_cold.svh and params_ff_hot.svh by
+`make model-params`; the module's defaults are the tt file's values, and row model_defaults_wake
+holds their wake-up within 15 % of the transistors at tt. Include the file of the corner you
+simulate. model/README.md has the equations, each parameter's block run and
 the fit's residuals. Wake-up against the transistors, EN to each event (us, model bench):
 
 | corner | first clock | rdy | VOUT at 0.91 V | PGOOD | error |
@@ -157,7 +161,7 @@ the fit's residuals. Wake-up against the transistors, EN to each event (us, mode
 | ss_cold | 5.36 / 5.72 | 14.03 / 15.83 | 41.75 / 44.49 | 48.24 / 50.15 | 4.0 % |
 | ff_hot | 2.67 / 2.64 | 5.20 / 5.03 | 31.43 / 32.14 | 34.32 / 36.24 | 5.6 % |
 
-`make duty` records a duty-cycled run of the model against a finite harvest (docs/duty.md): with a
+`make duty` records a duty-cycled run of the model against a finite harvest (doc/duty.md): with a
 0.6 V source behind 100 kOhm into 47 nF and EN high for 100 us each 1 ms, four wakes succeed (EN to
 PGOOD 39.1 to 42.7 us, about 0.95 nC and 0.5 nJ each) and the fifth fails with VIN at 0.499 V.
 
