@@ -24,9 +24,6 @@ SETTLE_SECOND = 12e-6
 PERIODS = 3
 WINDOW_MAX = 6e-6
 IBIAS_START = 0.42
-# step limit of the fit's transient in each mode: the mismatch runs of dc take VOUT, which the loop
-# holds against a few mV of VPUMP (55 dB of rejection at 1 kHz), so their fit runs at a 20 ns limit
-FIT_STEP = {"dc": 20e-9, "ac": 5e-9, "step": 5e-9}
 
 
 # each mode's deck behind the fitted pump, and the figures it must print
@@ -69,7 +66,7 @@ def simulate(deck_text, folder, stem):
     return done.stdout
 
 
-def pump_points(header, netlist, folder, vdd, step_limit=5e-9):
+def pump_points(header, netlist, folder, vdd):
     """Mean VPUMP over whole clock periods at each fit load, from the transistor clock chain, booster and pump."""
     first, second = FIT_LOADS
     step = SETTLE_FIRST + WINDOW_MAX
@@ -92,7 +89,7 @@ bfit vpump 0 i = ({first:g} + {second - first:g} * min(max((time - {step:g}) / 1
 + v(xfront.xpump.f1)={0.95 * vdd:.3f} v(xfront.xpump.f2)={0.95 * vdd:.3f}
 .control
 set num_threads=1
-tran {step_limit:g} {stop:g} uic
+tran 5n {stop:g} uic
 let marker = -1
 foreach settle {SETTLE_FIRST:g} {step + SETTLE_SECOND:g}
   let t_from = marker
@@ -148,7 +145,7 @@ def main(argv):
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
 
-    points, lowest = pump_points(header, netlist, folder, vdd, FIT_STEP[argv[1]])
+    points, lowest = pump_points(header, netlist, folder, vdd)
     voc, rout = fit(points)
     print(f"vpump_min_8u3_v = {lowest:.5g}")
     print(f"pump_voc_fit_v = {voc:.5g}")

@@ -81,19 +81,3 @@ def test_failed_convergence_aid_is_not_fatal_but_an_aborted_run_is():
     assert ldo_bench.FATAL.search(recovered + "op simulation(s) aborted\n")
     assert ldo_bench.FATAL.search("Error: no such vector vout\n")
     assert ldo_bench.FATAL.search("measure vmean failed!\n")
-
-
-def test_fit_step_limit_reaches_the_deck(tmp_path, monkeypatch):
-    decks = []
-
-    def fake_simulate(text, folder, stem):
-        decks.append(text)
-        raise ldo_bench.BenchError("stop after the deck")
-
-    monkeypatch.setattr(ldo_bench, "simulate", fake_simulate)
-    for mode in ("dc", "ac"):
-        with pytest.raises(ldo_bench.BenchError):
-            ldo_bench.pump_points("header.spice", "cells.spice", tmp_path, 0.55, ldo_bench.FIT_STEP[mode])
-    assert "tran 2e-08 3.2e-05 uic" in decks[0]
-    assert "tran 5e-09 3.2e-05 uic" in decks[1]
-    assert ldo_bench.FIT_STEP["step"] == ldo_bench.FIT_STEP["ac"]

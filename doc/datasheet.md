@@ -15,7 +15,7 @@ run just before that change.
 
 | pin | direction | range | notes |
 |---|---|---|---|
-| VIN | supply in | 0.50 to 0.60 V | the rectifier's rail (0.55 to 0.60 V open circuit behind 1 kOhm, 200 pF); the start-up inrush sags the pin to 0.42 to 0.48 V for a few us (schematic, wake) |
+| VIN | supply in | 0.50 to 0.60 V | the rectifier's rail (0.55 to 0.60 V open circuit behind 1 kOhm, 200 pF); the start-up inrush sags the pin to about 0.46 to 0.49 V for a few us (wake, extracted core) |
 | VSS | ground | 0 V | one substrate ground |
 | VOUT | supply out | 1.0 V, 2 uA rated, 7 uA for stability | 50 pF on the board side; discharged to VSS while EN is low |
 | EN | in | 0 or VIN | host logic from the harvester rail, threshold near VIN/2 |
@@ -67,40 +67,42 @@ sinks MS1/MS2 at its drains x1/x2 and the cascodes MC1/MC2 (gate nc) into the PM
 24/1 um, common source from VPUMP into VOUT). The Miller capacitor CC (3.2 pF MIM) runs from VOUT to
 x2, the source of the cascode MC2, so the compensating current enters g through MC2 (cascode, or
 indirect, compensation) and the gate is not tied to VOUT. CG (0.2 pF) from g to VPUMP and CN
-(0.5 pF) on nc damp the cascode. A small comparator of fb against VREF (MSF, MSR) switches a boost
-sink (MBS, MBK) at x2 while VOUT is low, which sets the start-up slew.
+(0.5 pF) on nc damp the cascode. A small comparator of fb against VREF (MSF, MSR) feeds its surplus
+current into a diode (MSN), mirrored 76 times by MBS and capped by MBK, into x2 while VOUT is low;
+the cap sets the start-up slew, and the boost fades as VOUT nears about 0.96 V.
 
 With EN low, the mirrors are clamped, the oscillator stops with its clock low, the buffer and booster
 park so that only NMOS devices stand off VIN, the pass device is off and VOUT is discharged.
 
 ## Specification rows
 
-`signoff run signoff/sieboost.toml`, extracted boost and pump core, controller as its routed netlist,
-other blocks schematic. The corners are tt (VIN 0.575 V open circuit, 27 C), ss_cold (0.55 V, 0 C,
+`signoff run signoff/sieboost.toml` in the clean-clone CI run of this design, extracted boost and
+pump core, controller as its routed netlist, other blocks schematic. The corners are tt (VIN 0.575 V open circuit, 27 C), ss_cold (0.55 V, 0 C,
 low resistors and capacitors) and ff_hot (0.60 V, 70 C, high resistors and capacitors).
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 0.991 to 1.007 | 1.000 to 1.001 | 0.999 to 1.003 | wake |
-| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.965 to 1.031 | 0.964 to 1.031 | 0.964 to 1.032 | ldo_dc (20 samples, schematic LDO through the pump fitted on the extracted core) |
-| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 38.8 to 40.5 | 43.5 to 47.1 | 36.2 to 36.7 | wake |
-| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.3 | 24.4 | 12.2 | wake |
+| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 0.990 to 1.007 | 1.000 to 1.001 | 1.001 to 1.002 | wake |
+| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.963 to 1.032 (scratch run) | not measured | not measured | ldo_dc (20 samples, schematic LDO through the pump fitted on the extracted core); CI's run lost 3 of 120 runs to a fit step since undone |
+| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 40.8 to 43.4 | 45.6 to 58.1 | 39.0 to 39.3 | wake |
+| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.2 | 24.3 | 12.2 | wake |
 | PGOOD rises after EN falls | | 0 | edges | 0 | 0 | 0 | wake |
-| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.74 | | | noload |
-| VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 90.3 | pdown |
+| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.72 | | | noload |
+| VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 97.4 | pdown |
 | pump open circuit, VIN 0.60 V | | 1.85 | V | 1.76 | 1.76 | 1.69 | pump_oc |
 | oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.03 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
 | PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.896 to 0.924 over the corners | | | pgood (schematic) |
 | PGOOD hysteresis, 3 sigma | 20 | | mV | at least 28.3 over the corners | | | pgood (schematic) |
-| LDO phase margin, 2 to 7 uA | 45 | | deg | 78.0 to 78.3 | 77.9 to 78.3 | 78.1 to 78.4 | ldo_ac |
-| model's wake-up against the transistors' | | 15 | % | 0.1 | 4.0 | 5.6 | model (model and whole circuit) |
+| LDO phase margin, 2 to 7 uA | 45 | | deg | 77.9 to 78.3 | 77.9 to 78.3 | 77.9 to 78.2 | ldo_ac |
+| model's wake-up against the transistors' | | 15 | % | 0.2 | 3.8 | 2.6 | model (model and whole circuit) |
+| the model's own defaults against the transistors' | | 15 | % | 0.2 | | | model |
 | controller bench: failed checks | | 0 | checks | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller: unknown outputs after reset | | 0 | outputs | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller routed: violations | | 0 | violations | 0 | | | ctrl_flow (OpenROAD) |
 | controller slack, slow Liberty, 5 % derate | 0 | | ns | 1.876 (hold) | | | ctrl_flow |
 | controller slack, fast Liberty, 5 % derate | 0 | | ns | 0.202 (hold) | | | ctrl_flow |
-| efficiency at tt (stretch) | 20 | | % | 22.3 | | | wake |
-| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 1.000 to 1.002 | | | wake |
+| efficiency at tt (stretch) | 20 | | % | 22.2 | | | wake |
+| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 0.991 to 1.006 | | | wake |
 
 The controller's rows are judged at the flow's Liberty corners (ss_n40C_1v28 and ff_n40C_1v95) and
 in Icarus, which no analog corner bears on. The kit's Liberty stops at 1.28 V while VPUMP falls to
@@ -111,31 +113,41 @@ The project adds rows of its own for cases the specification implies:
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.002 to 1.004 | 0.992 to 1.006 | 1.005 to 1.008 | noload |
-| LDO phase margin, divider as the only load | 45 | | deg | 76.5 | 76.6 | 76.9 | ldo_ac |
-| VOUT over a 2-7-2 uA load step | 0.90 | 1.10 | V | 0.970 to 1.035 | 0.972 to 1.032 | 0.965 to 1.038 | ldo_step |
+| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.002 | 1.001 | 1.006 to 1.007 | noload |
+| PGOOD edges beyond EN's one rise, load removed | 0 | 0 | edges | 0 | 0 | 0 | noload |
+| LDO phase margin, divider as the only load | 45 | | deg | 76.5 | 76.6 | 76.7 | ldo_ac |
+| VOUT over a 2-7-2 uA load step | 0.90 | 1.10 | V | 0.970 to 1.035 | 0.972 to 1.032 | 0.967 to 1.040 | ldo_step |
 | comparator falls during that step | | 0 | falls | 0 | 0 | 0 | ldo_step |
-| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 1.022 to 1.037 | 0.997 to 1.004 | 1.039 to 1.048 | reenable |
-| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | 1.001 | 0.991 | 1.001 | reenable |
+| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 0.990 to 0.994 | 0.984 to 0.994 | 0.991 to 0.995 | reenable |
+| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | 0.983 | 0.979 | 0.985 | reenable |
+| VOUT whenever PGOOD is high over those pulses | 0.95 | 1.05 | V | 0.983 to 1.006 | 0.979 to 1.003 | 0.985 to 1.009 | reenable |
+| PGOOD edges beyond the EN sequence's own over those pulses | 0 | 0 | edges | 4, not met | 8, not met | 0 | reenable |
 | enables with no PGOOD rise | | 0 | enables | 0 | 0 | 0 | reenable |
-| PGOOD edges in a wake run | | 2 | edges | 6 at VIN 0.55 V, not met | 2 | 2 | wake |
-| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.161 | | wake |
+| PGOOD edges in a wake run | | 2 | edges | 2 to 8, not met | 2 to 4, not met | 2 to 4, not met | wake |
+| VOUT whenever PGOOD is high in a wake run | 0.95 | 1.05 | V | 0.984 to 1.007 | 0.985 to 1.006 | 0.986 to 1.009 | wake |
+| falls of ctrl's stages with rdy and cmp high | | 0 | falls | 0 | 0 | 0 | ctrl_hold (clock chain, pump, lshck, routed ctrl) |
+| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.152 | | wake |
 | oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | 1.09 | 0.79 | 1.17 | osc |
 | the model's oscillator frequency | 0.6 | 1.6 | MHz | 1.007 | 0.908 | 1.018 | model_osc (block run of the model's fit) |
-| smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | 1.133 | 1.046 | 1.130 | boost |
+| smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | 1.134 | 1.037 | 1.140 | boost |
 | clock shifter edge, 10-90 %, VPUMP 1.15 and 1.78 V | | 10 | ns | 0.37 to 0.64 | 0.84 to 1.46 | 0.24 to 0.38 | lshck |
 | clock shifter duty | 40 | 60 | % | 54.9 | 57.8 to 58.1 | 47.6 | lshck |
-| VPUMP current of shifter and controller | | 100 | nA | 83.2 to 147.1, not met at 1.78 V | 57.2 to 97.3 | 94.1 to 179.3, not met at 1.78 V | lshck |
+| VPUMP current of shifter and controller | | 100 | nA | 83.2 to 147.1, not met at 1.78 V | 57.2 to 97.2 | 93.9 to 179.6, not met at 1.78 V | lshck |
 | clock edges from release to pg | 4 | 4 | edges | 4 | 4 | 4 | lshck (transistors of the routed netlist) |
-| backward charge in the pump | | 5 | % | 3.2 | 4.1 | 10.3, not met | scratch runs on the extracted pump; the CI bench cannot read it there |
+| backward charge in the pump | | 5 | % | 2.88 | 1.36 | 10.90, not met | pump_reverse (replicas of the switches on the extracted pump's nets) |
 | fb tap noise at 1 kHz | 40 | 180 | nV/rtHz | 87.5 | 75.4 | 102.7 | divider_noise |
 
 The rows not met stand in `signoff/pending` with their reasons:
-- pgood_once: PGOOD fell and rose again with VOUT at 1.0 V, at tt with VIN 0.55 V in CI's run (6
-  edges) and at ss_cold with VIN 0.55 V in the run before (4 edges). One of the controller's
-  flip-flops lost its state between clock edges in ngspice while the comparator and rdy stayed high.
-  This is read as a numerical loss (a tighter tolerance cured it in one run), not shown to be one.
+- pgood_once and reenable_edges: PGOOD fell and rose again with VOUT at 1.0 V in some whole-circuit
+  runs (up to 8 edges in a wake run at tt with VIN 0.60 V, 8 extra over the re-enable pulses at
+  ss_cold). The controller's flip-flops lose their state in ngspice under gear integration now and
+  then; a tighter setting (reltol 1e-4, trtol 1) held every run tried at about three times the CPU
+  time. doc/solver.md and the failure notes have the runs.
 - The shifter's and controller's VPUMP current at 1.78 V: the controller's own clock load is most of it.
+- The pump's backward charge at ff_hot, mostly PMOS off current at L 0.35 um and 70 C.
+
+With 7 uA at ss_cold, VOUT reaches 1.055 V with PGOOD high while VPUMP recovers from the start-up
+(wake, scratch run); no row covers that load.
 
 The rejection from VPUMP to VOUT is plotted below (ldo_step bench). The no-load VIN current at
 ff_hot, outside the row's corner, is 30.0 uA (noload bench), most of it the pump's PMOS off current
@@ -167,10 +179,15 @@ PGOOD 39.1 to 42.7 us, about 0.95 nC and 0.5 nJ each) and the fifth fails with V
 
 ## Area
 
-The drawn core is 190,800 um2: the pump 86,700 um2 (two 53 pF flying capacitors as 6 x 5 arrays of
-29.6 um units and the 30 pF reservoir) and the booster 104,100 um2 (two 53 pF doubler capacitors, the
-20 pF rail reservoir and 39 transistors). Each array has one shared bottom plate, extracted at
+The drawn core is 192,200 um2: the pump 86,700 um2 (two 53 pF flying capacitors as 6 x 5 arrays of
+29.6 um units and the 30 pF reservoir) and the booster 105,500 um2 (two 53 pF doubler capacitors, the
+20 pF rail reservoir and 40 transistors). Each array has one shared bottom plate, extracted at
 0.41 pF to VSS. The LDO's 3.2 pF Miller capacitor adds about 1,600 um2.
+
+The booster parks with both clock plates low, so the first clock edge after EN lifts the flying
+nodes instead of pulling one below VSS: the lowest of f1 and f2 over a start from power-down is
+-0.22 V at tt, -0.23 V at ss_cold and -0.20 V at ff_hot (core bench, extracted core, row
+core_fly_min of signoff/core.toml, at least -0.3 V).
 
 ## Single-device currents
 
