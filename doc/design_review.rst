@@ -291,10 +291,10 @@ sample. Each finding is mended at its cause or listed in ``signoff/pending`` wit
    * - M6
      - PGOOD high with VOUT above 1.05 V: 1.060 and 1.066 V at ff_hot about 2 us after PGOOD rose
      - high
-     - the LDO's start-up boost fades as VOUT nears 0.96 V instead of switching off near 1.05 V
+     - tried: the LDO's start-up boost fades as VOUT nears 0.96 V instead of switching off near 1.05 V
      - rows vout_pgood_wake and vout_pgood_reenable (0.95 to 1.05 V whenever PGOOD is high)
      - VOUT after the first PGOOD rise peaks at 1.009 V (ff_hot, 0.60 V), 1.006 V (ff_hot, 0.55 V), 1.003 V (tt) and 1.004 V (ss_cold) where it reached 1.066, 1.060, 1.030 and 1.014 V (wake, scratch runs); reenable at ff_hot 0.985 to 1.009 V; with 7 uA at ss_cold VOUT still reaches 1.055 V with PGOOD high (no row covers that load); in the clean-clone CI run: vout_pgood_wake 0.984 to 1.009 V and vout_pgood_reenable 0.979 to 1.009 V at every corner
-     - met at 2 uA
+     - open: the faded boost moved 4 of 40 mismatch samples of ldo_dc at ss_cold to 0.68 V in the DC bench and was taken out until that is rerun; rows vout_pgood_wake and vout_pgood_reenable stand in the pending list
    * - M7
      - the design-review table was kept apart from where the specification puts it
      - low

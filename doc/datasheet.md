@@ -44,11 +44,9 @@ booster's drivers swing the pump's 53 pF flying capacitors from 0 to 2 VIN. The 
 on the pump's own rising VPUMP; the plan's 1.1 V is not what was built) and EN has reached the VPUMP
 domain through the level shifter. After a re-enable, rdy also waits
 until the bias sink current has charged a 128 fF node in por, about 2 us. The LDO then starts: its
-own small comparator of fb against VREF feeds a boost current into the Miller capacitor's cascode node
-while VOUT is low. The boost is that comparator's surplus current mirrored 76 times and capped by a
-sink, so it fades as VOUT nears about 0.96 V and the amplifier finishes without overshoot. The
-start-up does not depend on the PGOOD comparator, and the pass current is limited by the cap over the
-3.2 pF Miller capacitor. The comparator restarts in its not-good
+own small comparator of fb against VREF switches a boost sink at the Miller capacitor's cascode node
+until VOUT nears 0.9 V, so the start-up does not depend on the PGOOD comparator, and the pass current
+is limited by that sink over the 3.2 pF Miller capacitor. The comparator restarts in its not-good
 state after every EN-low pulse. It sees VOUT above 0.91 V; the controller ctrl then raises PGOOD
 after four rising edges of the ring's clock, which the clock shifter lshck brings into the VPUMP
 domain with edges of 0.2 to 1.4 ns (lshck bench). A fall of the comparator or of rdy clears PGOOD
@@ -67,9 +65,8 @@ sinks MS1/MS2 at its drains x1/x2 and the cascodes MC1/MC2 (gate nc) into the PM
 24/1 um, common source from VPUMP into VOUT). The Miller capacitor CC (3.2 pF MIM) runs from VOUT to
 x2, the source of the cascode MC2, so the compensating current enters g through MC2 (cascode, or
 indirect, compensation) and the gate is not tied to VOUT. CG (0.2 pF) from g to VPUMP and CN
-(0.5 pF) on nc damp the cascode. A small comparator of fb against VREF (MSF, MSR) feeds its surplus
-current into a diode (MSN), mirrored 76 times by MBS and capped by MBK, into x2 while VOUT is low;
-the cap sets the start-up slew, and the boost fades as VOUT nears about 0.96 V.
+(0.5 pF) on nc damp the cascode. A small comparator of fb against VREF (MSF, MSR) switches a boost
+sink (MBS, MBK) at x2 while VOUT is low, which sets the start-up slew.
 
 With EN low, the mirrors are clamped, the oscillator stops with its clock low, the buffer and booster
 park so that only NMOS devices stand off VIN, the pass device is off and VOUT is discharged.

@@ -89,7 +89,7 @@ schematic runs at the corner named.
 | pump_reverse bench | no value on the extracted pump | extraction renumbers the switches; a sense at the pump's ports cannot serve, since the reservoir is inside the pump cell and the two halves conduct opposite ways at each crossing | four replicas of the pump's switches driven by copies of f1, f2, VIN and VPUMP, which extraction keeps: the same 3.94242 % as the device-name measure in one run on the schematic pump (tt); tests/test_pump_reverse_bench.py holds the replicas to pump.sch |
 | pump_reverse bench | the first replica version read 111 % at tt | series sense sources carried the replicas' capacitive currents, which ring under trapezoidal integration | [id] of each replica, its direction from the nets |
 | pump_reverse bench | the figure moved from 1.8 to 3.9 % at tt when probes were added | the NMOS pulses at the c1, c2 crossings last a few ns, and reltol 1e-3 resolves them differently as the deck changes | reltol 1e-4 in the deck: 2.42 %, and 2.41 % at 1e-5 |
-| ldo | PGOOD high with VOUT above 1.05 V: VOUT peaked at 1.066 V (ff_hot, VIN 0.60 V) and 1.060 V (0.55 V) about 2 us after PGOOD rose, decaying over 40 to 60 us | the VOUT-low sense tripped at 0.93 V (ff_hot), but its output s, a high-impedance node fed by a few nA, took about 2 us to swing below MBS's threshold while VOUT ramped at 75 mV/us; the boost was fully off only near 1.05 V, and the 8.7 kHz loop then took tens of us to pull the excess back | s is loaded by a diode MSN, mirrored 76 times by MBS (the boost is the sense's surplus current, capped by MBK), and the sense mirror is 2.5:1 at L 8 um: the boost fades as VOUT nears 0.96 V. VOUT after the first PGOOD rise peaks at 1.003 to 1.009 V (wake, ff_hot at both VIN ends, tt and ss_cold at 0.55 V); EN to PGOOD about 3 us longer |
+| ldo | PGOOD high with VOUT above 1.05 V: VOUT peaked at 1.066 V (ff_hot, VIN 0.60 V) and 1.060 V (0.55 V) about 2 us after PGOOD rose, decaying over 40 to 60 us | the VOUT-low sense tripped at 0.93 V (ff_hot), but its output s, a high-impedance node fed by a few nA, took about 2 us to swing below MBS's threshold while VOUT ramped at 75 mV/us; the boost was fully off only near 1.05 V, and the 8.7 kHz loop then took tens of us to pull the excess back | open. A boost that fades (s loaded by a diode MSN mirrored 76 times by MBS, sense mirror 2.5:1 at L 8 um) brought the peak to 1.003 to 1.009 V at every corner in scratch runs and in a CI run, but that run's ldo_dc put 4 of 40 mismatch samples at ss_cold at VOUT 0.68 to 0.73 V: the operating-point hint on s no longer matched the new node, and a transient from one such point stayed at 0.997 V. The change was taken out again until the bench's hints and the ss_cold mismatch are rerun |
 | wake bench | vpump_7ua read 1.060 V at ss_cold once the settled window was moved to 65 us to save CPU time | the start-up into 7 uA at ss_cold is slow: VPUMP falls to about 0.95 V while VOUT starts and is still recovering at 65 us | the window stays at 80 to 105 us; EN falls at 110 us and the run ends at 120 us (it ended at 140 us) |
 | model | a chip bench using the module's defaults woke 22 % early at tt (31.3 against 40.2 us) | the defaults were typed in from an older fit and never followed later fits (t_ldo_delay 11.6 against 16.5 us, ldo_i_limit 16.5 against 7.5 uA) | `make model-params` writes the defaults block and model/params_CORNER.svh from the block runs; row model_defaults_wake runs the defaults against the tt transistor wake run |
 | model bench | the same wake deck gave PGOOD at 39.2 us when run by hand and 37.3 us inside signoff | signoff runs ngspice with its own .spiceinit through SPICE_USERINIT_DIR; without it the run is a different simulation | a deck is rerun by hand only with SPICE_USERINIT_DIR set to the run's spice/ folder |
