@@ -54,36 +54,32 @@ row compares the real-number model with a transistor run. The datasheet,
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 0.990 to 1.007 V | 1.000 to 1.001 V | 1.001 to 1.002 V | wake |
-| VOUT whenever PGOOD is high, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 0.984 to 1.007 V | 0.985 to 1.006 V | 0.986 to 1.009 V | wake |
-| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 40.8 to 43.4 us | 45.6 to 58.1 us | 39.0 to 39.3 us | wake |
-| PGOOD edges in a wake run | at most 2 | 2 to 8, not met | 2 to 4, not met | 2 to 4, not met | wake |
-| efficiency at VIN 0.55 V | at least 10 % | 22.2 % | 24.3 % | 12.2 % | wake |
-| VIN current, no load | at most 12 uA | 11.72 uA | | | noload |
+| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.001 to 1.002 V | 1.000 to 1.001 V | 1.000 to 1.003 V | wake |
+| VOUT whenever PGOOD is high, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.000 to 1.041 V | 0.997 to 1.026 V | 0.999 to 1.069 V, not met | wake |
+| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 38.8 to 40.5 us | 42.3 to 45.9 us | 35.3 to 35.8 us | wake |
+| PGOOD edges in a wake run | at most 2 | 2 | 2 to 4, not met | 2 to 6, not met | wake |
+| efficiency at VIN 0.55 V | at least 10 % | 22.3 % | 24.4 % | 12.2 % | wake |
+| VIN current, no load | at most 12 uA | 11.71 uA | | | noload |
 | VIN current, EN low | at most 200 nA | | | 97.4 nA | pdown |
 | pump open circuit, VIN 0.60 V | at most 1.85 V | 1.76 V | 1.76 V | 1.69 V | pump_oc |
-| LDO phase margin, 2 to 7 uA | at least 45 deg | 77.9 to 78.3 deg | 77.9 to 78.3 deg | 77.9 to 78.2 deg | ldo_ac |
+| LDO phase margin, 2 to 7 uA | at least 45 deg | 78.0 to 78.3 deg | 77.9 to 78.3 deg | 78.1 to 78.4 deg | ldo_ac |
 | PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.896 to 0.924 V over the corners | | | pgood |
 | oscillator frequency | 0.6 to 1.6 MHz | 0.99 to 1.03 MHz | 0.91 to 0.92 MHz | 1.00 to 1.09 MHz | osc |
-| model's wake-up against the transistors | at most 15 % | 0.2 % | 3.8 % | 2.6 % | model |
-| the model's own defaults against the transistors | at most 15 % | 0.2 % | | | model |
+| model's wake-up against the transistors | at most 15 % | 4.8 % | 6.5 % | 2.9 % | model |
+| the model's own defaults against the transistors | at most 15 % | 12.5 % | | | model |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | ctrl_tb (Icarus) |
 | controller routed: violations; slack slow, fast | 0; at least 0 ns | 0; 1.876, 0.202 ns | | | ctrl_flow (OpenROAD) |
-| VOUT over a 2-7-2 uA load step | 0.90 to 1.10 V | 0.970 to 1.035 V | 0.972 to 1.032 V | 0.967 to 1.040 V | ldo_step |
-
-The figures are from the clean-clone CI run of this design, except VOUT with mismatch (vout_mismatch),
-which that run did not measure: a step limit of 20 ns in its pump fit lost the fit's window in 3 of
-120 runs, and the fit is back at 5 ns, as in the previous landing. A 20-sample run at tt with the
-mended LDO gave 0.963 to 1.032 V at 3 sigma (ldo_dc, scratch run).
+| VOUT over a 2-7-2 uA load step | 0.90 to 1.10 V | 0.970 to 1.035 V | 0.972 to 1.032 V | 0.965 to 1.038 V | ldo_step |
 
 The rows that are not met, and what is not done, are listed with their figures and reasons in
 `signoff/pending`, which CI prints. PGOOD still falls and rises again with VOUT at 1.0 V in some
-whole-circuit runs (pgood_once and reenable_edges): the controller's flip-flops lose their state in
-ngspice under gear integration now and then, and the setting that held every run costs about three
-times the CPU time. The other open items are the clock shifter's and controller's VPUMP current at
-1.78 V, the pump's backward charge at ff_hot (10.9 %), the VIN pin's start-up sag, the corner
-crossings, CI's CPU time (167 CPU-minutes and 35 minutes of wall time for `.ci/run` on 8 cores,
-above the target of about 120 and 30) and plots not redrawn. The core's own configuration,
+whole-circuit runs (pgood_once, reenable_edges, noload_edges, and reenable_recovers at ss_cold): the
+controller's flip-flops lose their state in ngspice under gear integration now and then, and the
+setting that held every run costs about three times the CPU time. VOUT overshoots to 1.069 V with
+PGOOD high at ff_hot (vout_pgood_wake, vout_pgood_reenable). The other open items are the clock
+shifter's and controller's VPUMP current at 1.78 V, the pump's backward charge at ff_hot (10.9 %),
+the VIN pin's start-up sag, the corner crossings, CI's CPU time (166 CPU-minutes and 27 minutes of
+wall time for `.ci/run` on 8 cores, above the target of about 120) and plots not redrawn. The core's own configuration,
 `signoff/core.toml` (DRC, LVS and rows on the booster and pump alone, the lowest flying node among
 them), is signed off.
 

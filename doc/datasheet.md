@@ -79,27 +79,27 @@ low resistors and capacitors) and ff_hot (0.60 V, 70 C, high resistors and capac
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 0.990 to 1.007 | 1.000 to 1.001 | 1.001 to 1.002 | wake |
-| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.963 to 1.032 (scratch run) | not measured | not measured | ldo_dc (20 samples, schematic LDO through the pump fitted on the extracted core); CI's run lost 3 of 120 runs to a fit step since undone |
-| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 40.8 to 43.4 | 45.6 to 58.1 | 39.0 to 39.3 | wake |
-| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.2 | 24.3 | 12.2 | wake |
+| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 1.001 to 1.002 | 1.000 to 1.001 | 1.000 to 1.003 | wake |
+| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.965 to 1.031 | 0.964 to 1.031 | 0.964 to 1.032 | ldo_dc (20 samples, schematic LDO through the pump fitted on the extracted core) |
+| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 38.8 to 40.5 | 42.3 to 45.9 | 35.3 to 35.8 | wake |
+| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.3 | 24.4 | 12.2 | wake |
 | PGOOD rises after EN falls | | 0 | edges | 0 | 0 | 0 | wake |
-| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.72 | | | noload |
+| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.71 | | | noload |
 | VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 97.4 | pdown |
 | pump open circuit, VIN 0.60 V | | 1.85 | V | 1.76 | 1.76 | 1.69 | pump_oc |
 | oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.03 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
 | PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.896 to 0.924 over the corners | | | pgood (schematic) |
 | PGOOD hysteresis, 3 sigma | 20 | | mV | at least 28.3 over the corners | | | pgood (schematic) |
-| LDO phase margin, 2 to 7 uA | 45 | | deg | 77.9 to 78.3 | 77.9 to 78.3 | 77.9 to 78.2 | ldo_ac |
-| model's wake-up against the transistors' | | 15 | % | 0.2 | 3.8 | 2.6 | model (model and whole circuit) |
-| the model's own defaults against the transistors' | | 15 | % | 0.2 | | | model |
+| LDO phase margin, 2 to 7 uA | 45 | | deg | 78.0 to 78.3 | 77.9 to 78.3 | 78.1 to 78.4 | ldo_ac |
+| model's wake-up against the transistors' | | 15 | % | 4.8 | 6.5 | 2.9 | model (model and whole circuit) |
+| the model's own defaults against the transistors' | | 15 | % | 12.5 | | | model |
 | controller bench: failed checks | | 0 | checks | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller: unknown outputs after reset | | 0 | outputs | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller routed: violations | | 0 | violations | 0 | | | ctrl_flow (OpenROAD) |
 | controller slack, slow Liberty, 5 % derate | 0 | | ns | 1.876 (hold) | | | ctrl_flow |
 | controller slack, fast Liberty, 5 % derate | 0 | | ns | 0.202 (hold) | | | ctrl_flow |
-| efficiency at tt (stretch) | 20 | | % | 22.2 | | | wake |
-| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 0.991 to 1.006 | | | wake |
+| efficiency at tt (stretch) | 20 | | % | 22.3 | | | wake |
+| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 1.000 to 1.002 | | | wake |
 
 The controller's rows are judged at the flow's Liberty corners (ss_n40C_1v28 and ff_n40C_1v95) and
 in Icarus, which no analog corner bears on. The kit's Liberty stops at 1.28 V while VPUMP falls to
@@ -110,20 +110,20 @@ The project adds rows of its own for cases the specification implies:
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.002 | 1.001 | 1.006 to 1.007 | noload |
-| PGOOD edges beyond EN's one rise, load removed | 0 | 0 | edges | 0 | 0 | 0 | noload |
-| LDO phase margin, divider as the only load | 45 | | deg | 76.5 | 76.6 | 76.7 | ldo_ac |
-| VOUT over a 2-7-2 uA load step | 0.90 | 1.10 | V | 0.970 to 1.035 | 0.972 to 1.032 | 0.967 to 1.040 | ldo_step |
+| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.002 to 1.003 | 1.001 to 1.003 | 1.005 to 1.008 | noload |
+| PGOOD edges beyond EN's one rise, load removed | 0 | 0 | edges | 0 | 6, not met | 0 | noload |
+| LDO phase margin, divider as the only load | 45 | | deg | 76.5 | 76.6 | 76.9 | ldo_ac |
+| VOUT over a 2-7-2 uA load step | 0.90 | 1.10 | V | 0.970 to 1.035 | 0.972 to 1.032 | 0.965 to 1.038 | ldo_step |
 | comparator falls during that step | | 0 | falls | 0 | 0 | 0 | ldo_step |
-| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 0.990 to 0.994 | 0.984 to 0.994 | 0.991 to 0.995 | reenable |
-| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | 0.983 | 0.979 | 0.985 | reenable |
-| VOUT whenever PGOOD is high over those pulses | 0.95 | 1.05 | V | 0.983 to 1.006 | 0.979 to 1.003 | 0.985 to 1.009 | reenable |
-| PGOOD edges beyond the EN sequence's own over those pulses | 0 | 0 | edges | 4, not met | 8, not met | 0 | reenable |
-| enables with no PGOOD rise | | 0 | enables | 0 | 0 | 0 | reenable |
-| PGOOD edges in a wake run | | 2 | edges | 2 to 8, not met | 2 to 4, not met | 2 to 4, not met | wake |
-| VOUT whenever PGOOD is high in a wake run | 0.95 | 1.05 | V | 0.984 to 1.007 | 0.985 to 1.006 | 0.986 to 1.009 | wake |
+| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 1.027 to 1.031 | 0.999 to 1.003 | 1.041 to 1.046 | reenable |
+| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | 1.003 | 0.994 | 1.004 | reenable |
+| VOUT whenever PGOOD is high over those pulses | 0.95 | 1.05 | V | 1.003 to 1.036 | 0.993 to 1.013 | 1.004 to 1.069, not met | reenable |
+| PGOOD edges beyond the EN sequence's own over those pulses | 0 | 0 | edges | 0 | 2, not met | 0 | reenable |
+| enables with no PGOOD rise | | 0 | enables | 0 | 1, not met | 0 | reenable |
+| PGOOD edges in a wake run | | 2 | edges | 2 | 2 to 4, not met | 2 to 6, not met | wake |
+| VOUT whenever PGOOD is high in a wake run | 0.95 | 1.05 | V | 1.000 to 1.041 | 0.997 to 1.026 | 0.999 to 1.069, not met | wake |
 | falls of ctrl's stages with rdy and cmp high | | 0 | falls | 0 | 0 | 0 | ctrl_hold (clock chain, pump, lshck, routed ctrl) |
-| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.152 | | wake |
+| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.156 | | wake |
 | oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | 1.09 | 0.79 | 1.17 | osc |
 | the model's oscillator frequency | 0.6 | 1.6 | MHz | 1.007 | 0.908 | 1.018 | model_osc (block run of the model's fit) |
 | smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | 1.134 | 1.037 | 1.140 | boost |
@@ -143,8 +143,9 @@ The rows not met stand in `signoff/pending` with their reasons:
 - The shifter's and controller's VPUMP current at 1.78 V: the controller's own clock load is most of it.
 - The pump's backward charge at ff_hot, mostly PMOS off current at L 0.35 um and 70 C.
 
-With 7 uA at ss_cold, VOUT reaches 1.055 V with PGOOD high while VPUMP recovers from the start-up
-(wake, scratch run); no row covers that load.
+- vout_pgood_wake and vout_pgood_reenable: VOUT overshoots to 1.069 V with PGOOD high at ff_hot,
+  about 2 us after PGOOD rises, and decays at the pace of the 8 to 11 kHz loop.
+- noload_edges and reenable_recovers at ss_cold: the same flip-flop state loss as pgood_once.
 
 The rejection from VPUMP to VOUT is plotted below (ldo_step bench). The no-load VIN current at
 ff_hot, outside the row's corner, is 30.0 uA (noload bench), most of it the pump's PMOS off current
