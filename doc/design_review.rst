@@ -258,7 +258,7 @@ sample. Each finding is mended at its cause or listed in ``signoff/pending`` wit
      - high
      - spice/solver.spice, included by every deck that holds the controller: gear integration with a 3e-16 C charge tolerance, so the step control resolves the standard cells' edges (their nodes hold 1 to 5 fC, under ngspice's 10 fC default), and a 20 ns step limit in those decks
      - ctrl_hold bench (clock chain, pump, lshck and ctrl alone), row ctrl_hold at every corner; ``make solver-check`` (doc/solver.md) with trapezoidal, gear and tightened settings; rows pgood_once, reenable_edges, noload_edges
-     - ctrl_hold at tt: 3 to 9 falls a run under trapezoidal integration (scratch runs), none under gear at tt, ss_cold and ff_hot; wake at tt, VIN 0.55 V: 2 edges under gear where trtol 1 gave 10 (scratch runs); gear still lost states: 2 extra edges in a 380 us re-enable run at tt, and a lower charge tolerance with a 20 ns step limit held ctrl_hold but gave 36 to 46 edges in wake at ff_hot and 4 extra in reenable at ss_cold (scratch runs, doc/failures.md); in the clean-clone CI run: pgood_once 2 to 8 edges, reenable_edges 4 extra at tt and 8 at ss_cold, noload_edges 0 and ctrl_hold 0 at every corner
+     - ctrl_hold at tt: 3 to 9 falls a run under trapezoidal integration (scratch runs), none under gear at tt, ss_cold and ff_hot; wake at tt, VIN 0.55 V: 2 edges under gear where trtol 1 gave 10 (scratch runs); gear still lost states: 2 extra edges in a 380 us re-enable run at tt, and a lower charge tolerance with a 20 ns step limit held ctrl_hold but gave 36 to 46 edges in wake at ff_hot and 4 extra in reenable at ss_cold (scratch runs, doc/failures.md); in the clean-clone CI run of this design: pgood_once 2 to 6 edges, reenable_edges 2 extra at ss_cold, noload_edges 6 at ss_cold, reenable_recovers 1 at ss_cold, ctrl_hold 0 at every corner
      - open: rows that still miss stand in the pending list
    * - M2
      - f1 fell to -0.55 V at the first clock edge after EN rose (ff_hot, VIN 0.60 V), forward-biasing the switches' drains into the substrate
@@ -279,7 +279,7 @@ sample. Each finding is mended at its cause or listed in ``signoff/pending`` wit
      - medium
      - shorter wake and re-enable runs, the model's transistor wake stopped 3 us after PGOOD, the mismatch runs' pump fit at a 20 ns step limit
      - ``.ci/run`` prints its CPU time
-     - 167.3 CPU-minutes and 2077 s on 8 cores in the clean-clone CI run of this design, with ``make crossings`` and ``make solver-check`` sharing the machine
+     - 166.3 CPU-minutes and 1594 s on 8 cores in the clean-clone CI run of this design
      - open, in the pending list
    * - M5
      - the corner crossings were never run
@@ -287,13 +287,13 @@ sample. Each finding is mended at its cause or listed in ``signoff/pending`` wit
      - ``make crossings`` on this design, its table in doc/crossings.md
      - doc/crossings.md
      - see doc/crossings.md
-     - open: the run on the final solver setting had not finished when this table was written
+     - open: the run was stopped before it finished (see the pending list)
    * - M6
      - PGOOD high with VOUT above 1.05 V: 1.060 and 1.066 V at ff_hot about 2 us after PGOOD rose
      - high
      - tried: the LDO's start-up boost fades as VOUT nears 0.96 V instead of switching off near 1.05 V
      - rows vout_pgood_wake and vout_pgood_reenable (0.95 to 1.05 V whenever PGOOD is high)
-     - VOUT after the first PGOOD rise peaks at 1.009 V (ff_hot, 0.60 V), 1.006 V (ff_hot, 0.55 V), 1.003 V (tt) and 1.004 V (ss_cold) where it reached 1.066, 1.060, 1.030 and 1.014 V (wake, scratch runs); reenable at ff_hot 0.985 to 1.009 V; with 7 uA at ss_cold VOUT still reaches 1.055 V with PGOOD high (no row covers that load); in the clean-clone CI run: vout_pgood_wake 0.984 to 1.009 V and vout_pgood_reenable 0.979 to 1.009 V at every corner
+     - VOUT after the first PGOOD rise peaks at 1.009 V (ff_hot, 0.60 V), 1.006 V (ff_hot, 0.55 V), 1.003 V (tt) and 1.004 V (ss_cold) where it reached 1.066, 1.060, 1.030 and 1.014 V (wake, scratch runs); reenable at ff_hot 0.985 to 1.009 V; with 7 uA at ss_cold VOUT still reaches 1.055 V with PGOOD high (no row covers that load); with the faded boost in a CI run: vout_pgood_wake 0.984 to 1.009 V and vout_pgood_reenable 0.979 to 1.009 V at every corner; with the landed LDO in the clean-clone run of this design: 1.069 V at ff_hot
      - open: the faded boost moved 4 of 40 mismatch samples of ldo_dc at ss_cold to 0.68 V in the DC bench and was taken out until that is rerun; rows vout_pgood_wake and vout_pgood_reenable stand in the pending list
    * - M7
      - the design-review table was kept apart from where the specification puts it
@@ -307,6 +307,6 @@ sample. Each finding is mended at its cause or listed in ``signoff/pending`` wit
      - medium
      - ``make model-params`` generates the defaults and a parameter file for each corner from the block runs
      - row model_defaults_wake (the defaults within 15 % of the transistors at tt)
-     - the regenerated defaults wake within 7.0 to 7.7 % of the transistors at tt, the old ones 16 to 22 % off (model bench, scratch runs); 0.2 % in the clean-clone CI run
+     - the regenerated defaults wake within 7.0 to 7.7 % of the transistors at tt, the old ones 16 to 22 % off (model bench, scratch runs); 12.5 % in the clean-clone CI run of this design (the defaults were fitted on the faded-boost LDO; 0.2 % in that run)
      - met
 

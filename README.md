@@ -78,8 +78,8 @@ controller's flip-flops lose their state in ngspice under gear integration now a
 setting that held every run costs about three times the CPU time. VOUT overshoots to 1.069 V with
 PGOOD high at ff_hot (vout_pgood_wake, vout_pgood_reenable). The other open items are the clock
 shifter's and controller's VPUMP current at 1.78 V, the pump's backward charge at ff_hot (10.9 %),
-the VIN pin's start-up sag, the corner crossings, CI's CPU time (166 CPU-minutes and 27 minutes of
-wall time for `.ci/run` on 8 cores, above the target of about 120) and plots not redrawn. The core's own configuration,
+the VIN pin's start-up sag, the corner crossings, CI's CPU time (166 to 180 CPU-minutes and 27 to 29 minutes
+of wall time for `.ci/run` on 8 cores, above the target of about 120) and plots not redrawn. The core's own configuration,
 `signoff/core.toml` (DRC, LVS and rows on the booster and pump alone, the lowest flying node among
 them), is signed off.
 
