@@ -1,5 +1,5 @@
 * sieboost controller holding PGOOD: clock chain, pump, clock shifter and the routed ctrl
-* EN rises at 1 us; the pump makes VPUMP with its own ripple (3.3 uA drawn); rdy and cmp rise at 20 us behind 10 kOhm and stay high; window 25 us to the end
+* EN rises at 1 us; the pump makes VPUMP with its own ripple (3.3 uA drawn); rdy and cmp rise at 20 us with 20 ns edges behind 10 kOhm and stay high; window 25 us to the end
 * prints chain_falls (falls of any of ctrl's four stages in the window), pg_falls (falls of pg), vpump_v (V, mean over the window), points (time points of the run)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
@@ -35,7 +35,8 @@ bload vpump 0 i = 3.3u * (1 - exp(-max(v(vpump), 0) / 0.05))
 xlshck vin vpump 0 ck enb ckh lshck
 .include ../build/ctrl/ctrl.spice
 xctrl vpump 0 ckh rdy cmp pg ctrl
-brdy rdy_src 0 v = v(vpump) * (time > {t_rel} ? 1 : 0)
+cwire ckh 0 5f
+brdy rdy_src 0 v = v(vpump) * min(max((time - {t_rel}) / 20n, 0), 1)
 rrdy rdy_src rdy 10k
 crdy rdy 0 5f
 rcmp rdy cmp 10k

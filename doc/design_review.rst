@@ -258,7 +258,7 @@ sample. Each finding is mended at its cause or listed in ``signoff/pending`` wit
      - high
      - spice/solver.spice, included by every deck that holds the controller: gear integration with a 3e-16 C charge tolerance, so the step control resolves the standard cells' edges (their nodes hold 1 to 5 fC, under ngspice's 10 fC default), and a 20 ns step limit in those decks
      - ctrl_hold bench (clock chain, pump, lshck and ctrl alone), row ctrl_hold at every corner; ``make solver-check`` (doc/solver.md) with trapezoidal, gear and tightened settings; rows pgood_once, reenable_edges, noload_edges
-     - ctrl_hold at tt: 3 to 9 falls a run under trapezoidal integration (scratch runs), none under gear at tt, ss_cold and ff_hot; wake at tt, VIN 0.55 V: 2 edges under gear where trtol 1 gave 10 (scratch runs); gear still lost states: 2 extra edges in a 380 us re-enable run at tt, and a lower charge tolerance with a 20 ns step limit held ctrl_hold but gave 36 to 46 edges in wake at ff_hot and 4 extra in reenable at ss_cold (scratch runs, doc/failures.md); in the clean-clone CI run of this design: pgood_once 2 to 6 edges, reenable_edges 2 extra at ss_cold, noload_edges 6 at ss_cold, reenable_recovers 1 at ss_cold, ctrl_hold 0 at every corner
+     - ctrl_hold at tt, VIN 0.55 V (doc/solver.md): 17 falls under trapezoidal defaults, 3 with trtol 1, none under gear and none under gear tightened, but 4 under gear at ss_cold (scratch run); wake at tt, VIN 0.55 V: 2 edges under gear where trtol 1 gave 10 (scratch runs); gear still lost states: 2 extra edges in a 380 us re-enable run at tt, and a lower charge tolerance with a 20 ns step limit held ctrl_hold but gave 36 to 46 edges in wake at ff_hot and 4 extra in reenable at ss_cold (scratch runs, doc/failures.md); in the clean-clone CI run of this design: pgood_once 2 to 6 edges, reenable_edges 2 extra at ss_cold, noload_edges 6 at ss_cold, reenable_recovers 1 at ss_cold; ctrl_hold 0 at every corner with an ideal step on rdy and cmp, 4 falls at ss_cold once the bench got 20 ns edges (scratch run)
      - open: rows that still miss stand in the pending list
    * - M2
      - f1 fell to -0.55 V at the first clock edge after EN rose (ff_hot, VIN 0.60 V), forward-biasing the switches' drains into the substrate

@@ -41,27 +41,27 @@ module sieboost_model #(
     parameter real pump_r_edge_ohm_v_per_mhz = 806.001347,
     parameter real pump_v_knee_v = 0.38,
     parameter real pump_t_start_s = 1.08384924e-06,
-    parameter real pump_tau_fill_s = 2.13962522e-06,
-    parameter real pump_c_fill_f = 8.69981608e-11,
+    parameter real pump_tau_fill_s = 2.13148549e-06,
+    parameter real pump_c_fill_f = 8.69667826e-11,
     parameter real pump_isw0_a = 1.57575569e-06,
     parameter real pump_isw_a_per_v_mhz = 1.02842975e-05,
     parameter real pump_gain = 3,
-    parameter real c_res_f = 3.11415672e-11,
+    parameter real c_res_f = 3.11503552e-11,
 
     // por and the VPUMP domain
-    parameter real por_rise_v = 1.41250778,
-    parameter real por_fall_v = 0.295251497,
-    parameter real t_rdy_bias_s = 7.54978945e-06,
-    parameter real vpump_r_off_ohm = 8223621.79,
+    parameter real por_rise_v = 1.41400611,
+    parameter real por_fall_v = 0.295256742,
+    parameter real t_rdy_bias_s = 7.55975676e-06,
+    parameter real vpump_r_off_ohm = 8221723.04,
 
     // LDO, divider and the load's capacitance
-    parameter real ldo_k_reg = 2.00244129,
-    parameter real t_ldo_delay_s = 1.67011253e-05,
-    parameter real ldo_slew_v_per_s = 62266.4888,
-    parameter real ldo_i_limit_a = 6.41487109e-06,
-    parameter real ldo_r_dropout_ohm = 11470.0549,
-    parameter real ldo_iq_a = 7.44225513e-07,
-    parameter real ldo_r_discharge_ohm = 467500.389,
+    parameter real ldo_k_reg = 2.02602466,
+    parameter real t_ldo_delay_s = 1.65034223e-05,
+    parameter real ldo_slew_v_per_s = 79006.9667,
+    parameter real ldo_i_limit_a = 7.47281706e-06,
+    parameter real ldo_r_dropout_ohm = 40659.8218,
+    parameter real ldo_iq_a = 6.81912659e-07,
+    parameter real ldo_r_discharge_ohm = 467564.491,
     parameter real ldo_tau_s = 5e-07,
     parameter real div_r_ohm = 1848771.57,
     parameter real c_out_f = 5e-11,
@@ -69,7 +69,7 @@ module sieboost_model #(
     // PGOOD comparator: thresholds as multiples of VREF, rising delay
     parameter real pg_k_rise = 1.82980948,
     parameter real pg_k_fall = 1.73717122,
-    parameter real t_cmp_s = 1.50685925e-06,
+    parameter real t_cmp_s = 1.35924876e-06,
     // end defaults
 
     // host inputs: settled within this share over this time before EN rises

@@ -34,11 +34,11 @@ falls; its clock is the ring's, shifted into the VPUMP domain by lshck. It goes 
 OpenROAD flow (`flow/`), and every whole-circuit run simulates the flow's routed netlist as the kit's
 cell SPICE. A real-number SystemVerilog model of the macro (`model/`) takes its parameters from block
 runs at each corner and is compared with the transistors' wake-up.
-Every deck that holds the controller includes `spice/solver.spice`: gear integration with a charge
-tolerance of 3e-16 C, and a 20 ns step limit in those decks. The kit's cell SPICE carries no junction
-areas, so the controller's nodes hold only a few fC, and under ngspice's default tolerance its
-flip-flops lost their state between clock edges. The ctrl_hold bench (the clock chain, pump, lshck
-and the routed controller alone) shows the loss and its cure, and `make solver-check` writes
+Every deck that holds the controller includes `spice/solver.spice`: gear integration at the decks'
+5 ns step limit. The kit's cell SPICE carries no junction areas, so the controller's nodes hold only a
+few fC, under ngspice's charge tolerance, and its flip-flops can lose their state when a clock edge
+falls inside one step. The ctrl_hold bench (the clock chain, pump, lshck and the routed controller
+alone) shows the loss, which gear makes rarer but does not remove; `make solver-check` writes
 [doc/solver.md](doc/solver.md).
 The booster and the pump with its capacitors form the drawn core (`layout/`, Magic scripts run by
 `make layout`), 192,154 um2 in two cells.
@@ -73,7 +73,8 @@ row compares the real-number model with a transistor run. The datasheet,
 
 The rows that are not met, and what is not done, are listed with their figures and reasons in
 `signoff/pending`, which CI prints. PGOOD still falls and rises again with VOUT at 1.0 V in some
-whole-circuit runs (pgood_once, reenable_edges, noload_edges, and reenable_recovers at ss_cold): the
+whole-circuit runs and in ctrl_hold at ss_cold (pgood_once, reenable_edges, noload_edges, ctrl_hold,
+and reenable_recovers at ss_cold, where the cause is not yet shown): the
 controller's flip-flops lose their state in ngspice under gear integration now and then, and the
 setting that held every run costs about three times the CPU time. VOUT overshoots to 1.069 V with
 PGOOD high at ff_hot (vout_pgood_wake, vout_pgood_reenable). The other open items are the clock

@@ -122,7 +122,7 @@ The project adds rows of its own for cases the specification implies:
 | enables with no PGOOD rise | | 0 | enables | 0 | 1, not met | 0 | reenable |
 | PGOOD edges in a wake run | | 2 | edges | 2 | 2 to 4, not met | 2 to 6, not met | wake |
 | VOUT whenever PGOOD is high in a wake run | 0.95 | 1.05 | V | 1.000 to 1.041 | 0.997 to 1.026 | 0.999 to 1.069, not met | wake |
-| falls of ctrl's stages with rdy and cmp high | | 0 | falls | 0 | 0 | 0 | ctrl_hold (clock chain, pump, lshck, routed ctrl) |
+| falls of ctrl's stages with rdy and cmp high | | 0 | falls | 0 | 4, not met | 0 | ctrl_hold (clock chain, pump, lshck, routed ctrl; scratch run of the mended bench) |
 | VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.156 | | wake |
 | oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | 1.09 | 0.79 | 1.17 | osc |
 | the model's oscillator frequency | 0.6 | 1.6 | MHz | 1.007 | 0.908 | 1.018 | model_osc (block run of the model's fit) |

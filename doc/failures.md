@@ -83,7 +83,7 @@ schematic runs at the corner named.
 | model | the violation for a VREF not settled before EN never fired | the history of VREF and IBIAS was cleared in the step that read it | read first, then cleared |
 | model | the controller bench around the model counted PGOOD unknown for the first 10 ns | PGOOD was assigned only in the model's step loop | it starts low |
 | model bench | the rdy interval read 0.17 us at tt | the threshold was half of a VPUMP still near 0 V | a 0.3 V floor |
-| ctrl, whole-circuit decks | with trtol 1 (the previous fix) PGOOD still fell and rose again with VOUT at 1.0 V: 6 edges at tt, VIN 0.55 V in CI's wake run, 10 in a rerun, and 4 with 5 and 7 uA | a short bench of the clock chain, pump, lshck and the routed ctrl alone (ctrl_hold) showed it: the kit's cell nodes hold 1 to 5 fC, under ngspice's 10 fC charge tolerance, so the step control never saw the controller's edges; a falling clock edge fell inside one 4 ns step, the latch nodes came out of it at mid-supply and rang from step to step under trapezoidal integration until the flip-flop settled low. In other events all four stages fell at once at a falling clock edge crossed in one step, with cmp, rdy and the clear steady | open. spice/solver.spice, included by every deck that holds the controller, sets gear integration at the decks' 5 ns step limit: ctrl_hold at tt, VIN 0.55 V gave 21 falls of the stages under trapezoidal defaults, 1 with trtol 1, 4 with gear and none with gear tightened to reltol 1e-4 and trtol 1, which takes 3.5 times the time points (doc/solver.md). In CI's run with gear, pgood_once reached 8 edges (tt, VIN 0.60 V) and reenable_edges 8 extra edges (ss_cold). Gear with a 3e-16 C charge tolerance held ctrl_hold at a 20 ns step limit but gave 36 to 46 PGOOD edges in wake at ff_hot and 4 extra in reenable at ss_cold (scratch runs) |
+| ctrl, whole-circuit decks | with trtol 1 (the previous fix) PGOOD still fell and rose again with VOUT at 1.0 V: 6 edges at tt, VIN 0.55 V in CI's wake run, 10 in a rerun, and 4 with 5 and 7 uA | a short bench of the clock chain, pump, lshck and the routed ctrl alone (ctrl_hold) showed it: the kit's cell nodes hold 1 to 5 fC, under ngspice's 10 fC charge tolerance, so the step control never saw the controller's edges; a falling clock edge fell inside one 4 ns step, the latch nodes came out of it at mid-supply and rang from step to step under trapezoidal integration until the flip-flop settled low. In other events all four stages fell at once at a falling clock edge crossed in one step, with cmp, rdy and the clear steady | open. spice/solver.spice, included by every deck that holds the controller, sets gear integration at the decks' 5 ns step limit: ctrl_hold at tt, VIN 0.55 V gave 17 falls of the stages under trapezoidal defaults, 3 with trtol 1, none with gear and none with gear tightened to reltol 1e-4 and trtol 1, which takes 3.5 times the time points (doc/solver.md, the bench with 20 ns edges on rdy and cmp; with the earlier ideal step the same four settings gave 21, 1, 4 and 0), but gear gave 4 at ss_cold. In CI's run with gear, pgood_once reached 8 edges (tt, VIN 0.60 V) and reenable_edges 8 extra edges (ss_cold). Gear with a 3e-16 C charge tolerance held ctrl_hold at a 20 ns step limit but gave 36 to 46 PGOOD edges in wake at ff_hot and 4 extra in reenable at ss_cold (scratch runs) |
 | ctrl (extracted) | the controller extracted from its routed layout with Magic (132 devices with junction areas, 74 fF of wire and diffusion capacitance) lost its state as often as the kit's netlist: 9 PGOOD falls in ctrl_hold under trapezoidal integration (scratch run) | its nodes gain only 1 to 2 fF each, still under the charge tolerance | not taken: the solver setting above holds both netlists (scratch run of the extracted controller with gear: no fall), and the routed netlist stays what the decks simulate |
 | boost, pump | f1 fell to -0.55 V at the first clock edge after EN rose (ff_hot, VIN 0.60 V, extracted core) | parked, c1 sat high at r2 near VIN while f1, f2 sat at VSS with VPUMP, so c1's first fall took f1 a full VIN below VSS | parked with both plates low: MPE2 cuts both pull-ups and MNP1 2/0.35 holds c1 at 0, so the first edge lifts f2 and MN1 refills f1: lowest flying node -0.22, -0.23 and -0.20 V (core bench from the parked state, tt, ss_cold, ff_hot, extracted), row core_fly_min |
 | pump_reverse bench | no value on the extracted pump | extraction renumbers the switches; a sense at the pump's ports cannot serve, since the reservoir is inside the pump cell and the two halves conduct opposite ways at each crossing | four replicas of the pump's switches driven by copies of f1, f2, VIN and VPUMP, which extraction keeps: the same 3.94242 % as the device-name measure in one run on the schematic pump (tt); tests/test_pump_reverse_bench.py holds the replicas to pump.sch |
@@ -93,6 +93,7 @@ schematic runs at the corner named.
 | wake bench | vpump_7ua read 1.060 V at ss_cold once the settled window was moved to 65 us to save CPU time | the start-up into 7 uA at ss_cold is slow: VPUMP falls to about 0.95 V while VOUT starts and is still recovering at 65 us | the window stays at 80 to 105 us; EN falls at 110 us and the run ends at 120 us (it ended at 140 us) |
 | model | a chip bench using the module's defaults woke 22 % early at tt (31.3 against 40.2 us) | the defaults were typed in from an older fit and never followed later fits (t_ldo_delay 11.6 against 16.5 us, ldo_i_limit 16.5 against 7.5 uA) | `make model-params` writes the defaults block and model/params_CORNER.svh from the block runs; row model_defaults_wake runs the defaults against the tt transistor wake run |
 | model bench | the same wake deck gave PGOOD at 39.2 us when run by hand and 37.3 us inside signoff | signoff runs ngspice with its own .spiceinit through SPICE_USERINIT_DIR; without it the run is a different simulation | a deck is rerun by hand only with SPICE_USERINIT_DIR set to the run's spice/ folder |
+| ctrl_hold bench | the bench held at every corner in CI's run, yet whole-circuit runs lost states at ss_cold | rdy and cmp rose as an ideal step behind 10 kOhm and 5 fF, and ckh carried no wire load, unlike the top | 20 ns edges on rdy and cmp and 5 fF on ckh, as in the lshck bench: 4 falls of the stages at ss_cold (gear at 5 ns), 0 at tt and ff_hot; row ctrl_hold stands in the pending list |
 
 ## Attempts on rows still missed
 

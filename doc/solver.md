@@ -7,6 +7,8 @@ and the wake figures under that setting tightened once more. Every run keeps its
 limit. Netlists as `signoff/sieboost.toml` names them (the core extracted, the controller routed, the
 other blocks schematic).
 
+Every run is at vdd=0.55 (the rectifier's open-circuit voltage).
+
 signoff sim exited with 0.
 
 ## ctrl_hold
@@ -16,17 +18,17 @@ run's time points.
 
 | setting | corner | chain_falls | pg_falls | points |
 |---|---|---|---|---|
-| trapezoidal, ngspice's defaults (reltol 1e-3, trtol 7) | tt | 21 | 7 | 1.831e+04 |
-| trapezoidal, trtol 1 (the decks' setting before gear) | tt | 1 | 1 | 3.16e+04 |
-| gear, the project's setting (spice/solver.spice) | tt | 4 | 2 | 2.409e+04 |
-| gear, tightened once more: reltol 1e-4, trtol 1 | tt | 0 | 0 | 8.459e+04 |
+| trapezoidal, ngspice's defaults (reltol 1e-3, trtol 7) | tt | 17 | 5 | 1.858e+04 |
+| trapezoidal, trtol 1 (the decks' setting before gear) | tt | 3 | 1 | 3.384e+04 |
+| gear, the project's setting (spice/solver.spice) | tt | 0 | 0 | 2.456e+04 |
+| gear, tightened once more: reltol 1e-4, trtol 1 | tt | 0 | 0 | 8.482e+04 |
 
 ## wake, tightened once more
 
 | where | figure | project's setting | tightened | largest move | bound | within |
 |---|---|---|---|---|---|---|
-| tt | t_pgood_us | 43.44 | 43.46 | 0.017 | 1 | yes |
-| tt | vout_v | 1 to 1.001 | 1.001 to 1.001 | 0.0001 | 0.002 | yes |
-| tt | eff_pct | 22.22 | 22.27 | 0.053 | 0.5 | yes |
-| tt | vpump_min_v | 1.514 | 1.516 | 0.0017 | 0.005 | yes |
+| tt | t_pgood_us | 40.54 | 40.55 | 0.017 | 1 | yes |
+| tt | vout_v | 1.001 to 1.002 | 1.001 to 1.002 | 0 | 0.002 | yes |
+| tt | eff_pct | 22.27 | 22.3 | 0.029 | 0.5 | yes |
+| tt | vpump_min_v | 1.516 | 1.516 | 0.0002 | 0.005 | yes |
 | tt | pgood_edges | 2 | 2 | 0 | 0 | yes |

@@ -130,37 +130,37 @@ when EN rises lets PGOOD rise near VOUT 0.7 V: tests/test_model_bench.py runs th
 
 ## Figures of the last runs
 
-The figures below come from `signoff sim signoff/sieboost.toml model --corner CORNER` at each
-corner (one run each, with the controller's netlist and the level shifter in the top, every analog
-block a schematic except the extracted boost and pump core), and the parameter files from `make
-model-params` on the same netlists (the same fit). "Transistors" is the whole-circuit run of the
-same bench, "model" the model's run in Icarus with that corner's fitted parameters, the same
+The figures below come from the model bench (`model`) in the clean-clone CI run of commit ac1159f,
+at each corner: the controller's routed netlist and the level shifter in the top, every analog block
+a schematic except the extracted boost and pump core. "Transistors" is the whole-circuit run of the
+same bench, "model" the model's run in Icarus with that corner's freshly fitted parameters, the same
 rectifier, load and EN at 5 us. Times are from EN's rise.
 
 | interval (us) | tt transistors | tt model | ss_cold transistors | ss_cold model | ff_hot transistors | ff_hot model |
 |---|---|---|---|---|---|---|
 | first clock | 4.00 | 3.93 | 5.36 | 5.75 | 2.67 | 2.64 |
-| rdy | 7.18 | 6.72 | 13.60 | 15.53 | 4.83 | 4.68 |
-| VOUT at 0.91 V | 34.74 | 35.21 | 41.36 | 44.18 | 31.07 | 31.79 |
-| comparator | 36.18 | 36.64 | 43.18 | 45.95 | 32.30 | 33.01 |
-| PGOOD | 37.26 | 40.13 | 49.26 | 50.10 | 34.33 | 36.26 |
+| rdy | 7.18 | 6.69 | 13.62 | 15.54 | 4.83 | 4.67 |
+| VOUT at 0.91 V | 34.74 | 35.20 | 41.37 | 44.19 | 31.07 | 31.81 |
+| comparator | 36.18 | 36.63 | 43.19 | 45.95 | 32.30 | 33.02 |
+| PGOOD | 38.29 | 40.13 | 47.03 | 50.10 | 35.26 | 36.28 |
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake_err_pct (row model_wake, at most 15 %) | 7.70 | 1.70 | 5.61 |
-| the module's defaults (tt's) at this corner: EN to PGOOD, error | 40.13 us, 7.70 % (row model_defaults_wake, at most 15 %) | 41.24 us, 16.3 % | 39.81 us, 16.0 % |
+| wake_err_pct (row model_wake, at most 15 %) | 4.81 | 6.53 | 2.88 |
+| the module's defaults (tt's) at this corner: EN to PGOOD, error | DEFAULTS_TT | DEFAULTS_SS | DEFAULTS_FF |
 | osc_fit_resid_pct | 0.71 | 2.40 | 1.44 |
 | pump_fit_resid_mv (points used) | 7.4 (18) | 16.4 (10) | 7.4 (18) |
 | pump_isw_resid_ua | 1.78 | 0.88 | 2.49 |
-| CPU time of the transistor wake run (wake_cpu_s) | 116 s | 120 s | 111 s |
-| CPU time of the bench (model_cpu_s) | 371 s | 353 s | 357 s |
+| CPU time of the transistor wake run (wake_cpu_s) | 112 s | 117 s | 129 s |
+| CPU time of the bench (model_cpu_s) | 377 s | 365 s | 394 s |
 
-At tt the transistors' PGOOD rose only two clock edges after the comparator (1.1 us, where the
-controller needs four) and fell again at 38.2 us: the controller's flip-flop that loses its state in
-ngspice, listed in `signoff/pending`. Up to the comparator the model is within 0.5 us there.
+At tt the transistors' PGOOD rose 2.1 us after the comparator, where the controller needs four
+clock edges (about 4 us): a sign of the flip-flop state loss in ngspice that `signoff/pending` lists
+under pgood_once. Up to the comparator the model is within 0.5 us there.
 
 The transistor wake run stops 3 us after PGOOD first rises, since the comparison ends there. Run
-to 75 us as before, the same decks took 190, 178 and 209 CPU seconds (tt, ss_cold, ff_hot) and gave
+to 75 us as before (scratch runs on one free core, an earlier solver setting), the same decks took
+190, 178 and 209 CPU seconds (tt, ss_cold, ff_hot) and gave
 the same intervals to the nanosecond.
 
 At ss_cold the pump is weak at VIN 0.48 V: of its 15 windows, 3 are left out because VPUMP was
