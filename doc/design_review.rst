@@ -307,6 +307,6 @@ sample. Each finding is mended at its cause or listed in ``signoff/pending`` wit
      - medium
      - ``make model-params`` generates the defaults and a parameter file for each corner from the block runs
      - row model_defaults_wake (the defaults within 15 % of the transistors at tt)
-     - the regenerated defaults wake within 7.0 to 7.7 % of the transistors at tt, the old ones 16 to 22 % off (model bench, scratch runs); 12.5 % in the clean-clone CI run of this design (the defaults were fitted on the faded-boost LDO; 0.2 % in that run)
+     - the regenerated defaults wake within 7.0 to 7.7 % of the transistors at tt, the old ones 16 to 22 % off (model bench, scratch runs); 4.8 % in the last clean-clone CI run, after the parameter files were regenerated on this design (12.5 % with files fitted on the faded-boost LDO)
      - met
 

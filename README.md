@@ -66,7 +66,7 @@ row compares the real-number model with a transistor run. The datasheet,
 | PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.896 to 0.924 V over the corners | | | pgood |
 | oscillator frequency | 0.6 to 1.6 MHz | 0.99 to 1.03 MHz | 0.91 to 0.92 MHz | 1.00 to 1.09 MHz | osc |
 | model's wake-up against the transistors | at most 15 % | 4.8 % | 6.5 % | 2.9 % | model |
-| the model's own defaults against the transistors | at most 15 % | 12.5 % | | | model |
+| the model's own defaults against the transistors | at most 15 % | 4.8 % | | | model |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | ctrl_tb (Icarus) |
 | controller routed: violations; slack slow, fast | 0; at least 0 ns | 0; 1.876, 0.202 ns | | | ctrl_flow (OpenROAD) |
 | VOUT over a 2-7-2 uA load step | 0.90 to 1.10 V | 0.970 to 1.035 V | 0.972 to 1.032 V | 0.965 to 1.038 V | ldo_step |

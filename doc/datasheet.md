@@ -92,7 +92,7 @@ low resistors and capacitors) and ff_hot (0.60 V, 70 C, high resistors and capac
 | PGOOD hysteresis, 3 sigma | 20 | | mV | at least 28.3 over the corners | | | pgood (schematic) |
 | LDO phase margin, 2 to 7 uA | 45 | | deg | 78.0 to 78.3 | 77.9 to 78.3 | 78.1 to 78.4 | ldo_ac |
 | model's wake-up against the transistors' | | 15 | % | 4.8 | 6.5 | 2.9 | model (model and whole circuit) |
-| the model's own defaults against the transistors' | | 15 | % | 12.5 | | | model |
+| the model's own defaults against the transistors' | | 15 | % | 4.8 | | | model |
 | controller bench: failed checks | | 0 | checks | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller: unknown outputs after reset | | 0 | outputs | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller routed: violations | | 0 | violations | 0 | | | ctrl_flow (OpenROAD) |

@@ -54,8 +54,8 @@ parameters (`-I model` puts it on the include path):
 | corner | file | without a file |
 |---|---|---|
 | tt (0.575 V, 27 C) | `params_tt.svh` | the module's defaults are the same values |
-| ss_cold (0.55 V, 0 C, low passives) | `params_ss_cold.svh` | tt's values: PGOOD 16 % early (41.2 against 49.3 us) |
-| ff_hot (0.60 V, 70 C, high passives) | `params_ff_hot.svh` | tt's values: PGOOD 16 % late (39.8 against 34.3 us) |
+| ss_cold (0.55 V, 0 C, low passives) | `params_ss_cold.svh` | tt's values: PGOOD 12.3 % early (41.25 against 47.03 us) |
+| ff_hot (0.60 V, 70 C, high passives) | `params_ff_hot.svh` | tt's values: PGOOD 12.9 % late (39.82 against 35.26 us) |
 
 An instance with no file, `sieboost_model macro (...)`, is the tt corner. The errors in the last
 column are the defaults' wake-up against the transistors' at that corner (see the figures below).
@@ -131,7 +131,8 @@ when EN rises lets PGOOD rise near VOUT 0.7 V: tests/test_model_bench.py runs th
 ## Figures of the last runs
 
 The figures below come from the model bench (`model`) in the clean-clone CI run of commit ac1159f,
-at each corner: the controller's routed netlist and the level shifter in the top, every analog block
+at each corner, except the defaults' row, which is from the next clean-clone run, after the parameter
+files were regenerated (the other figures of that run were the same): the controller's routed netlist and the level shifter in the top, every analog block
 a schematic except the extracted boost and pump core. "Transistors" is the whole-circuit run of the
 same bench, "model" the model's run in Icarus with that corner's freshly fitted parameters, the same
 rectifier, load and EN at 5 us. Times are from EN's rise.
@@ -147,7 +148,7 @@ rectifier, load and EN at 5 us. Times are from EN's rise.
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | wake_err_pct (row model_wake, at most 15 %) | 4.81 | 6.53 | 2.88 |
-| the module's defaults (tt's) at this corner: EN to PGOOD, error | DEFAULTS_TT | DEFAULTS_SS | DEFAULTS_FF |
+| the module's defaults (tt's) at this corner: EN to PGOOD, error | 40.13 us, 4.81 % (row model_defaults_wake, at most 15 %) | 41.25 us, 12.3 % | 39.82 us, 12.9 % |
 | osc_fit_resid_pct | 0.71 | 2.40 | 1.44 |
 | pump_fit_resid_mv (points used) | 7.4 (18) | 16.4 (10) | 7.4 (18) |
 | pump_isw_resid_ua | 1.78 | 0.88 | 2.49 |
