@@ -20,13 +20,24 @@ check-tools:
 	@test -f "$(XSCHEMRC)" || { echo "make: the kit's xschemrc is missing: $(XSCHEMRC)"; exit 1; }
 	@for tool in xschem ngspice magic klayout yosys iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "make: the tool $$tool is not installed"; exit 1; }; done
 
-netlists: $(NETLISTS) build/ctrl/ctrl.spice
+netlists: $(NETLISTS) build/ctrl/ctrl.spice build/ctrl/ctrl.vvp build/ctrl/ctrl_cosim_buf.spice
 
 # the controller as the kit's standard cells in SPICE: the final netlist of its OpenROAD flow
 CTRL_FINAL := build/flow/results/sky130hd/ctrl/base/6_final.v
 build/ctrl/ctrl.spice: rtl/ctrl.sv flow/config.mk flow/ctrl.sdc scripts/ctrl_flow.py scripts/ctrl_netlist.py | check-tools
 	$(PYTHON) scripts/ctrl_flow.py
 	$(PYTHON) scripts/ctrl_netlist.py $(CTRL_FINAL) build/ctrl
+
+# the controller as logic for the long decks (spice/ctrl_cosim.spice): the routed netlist on the kit's
+# cell models in Icarus, and the kit's buffer that drives pg; the netlist has no timescale of its own
+SC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+build/ctrl/ctrl.vvp: build/ctrl/ctrl.spice | check-tools
+	printf '+timescale+1ns/1ps\n' > build/ctrl/ctrl_vvp.cmd
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl -c build/ctrl/ctrl_vvp.cmd -o $@ \
+	    $(CTRL_FINAL) $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
+
+build/ctrl/ctrl_cosim_buf.spice: scripts/ctrl_netlist.py | check-tools
+	$(PYTHON) scripts/ctrl_netlist.py --cell sky130_fd_sc_hd__buf_1 ctrl_cosim_buf $@
 
 # netlist one leaf; xschem needs a HOME with .xschem, and memory undo when runs start together
 build/xschem/%.spice: xschem/%.sch | check-tools
@@ -73,9 +84,10 @@ signoff: netlists layout
 crossings: netlists layout
 	$(PYTHON) scripts/crossings.py
 
-# the controller's decks under four solver settings and wake tightened once more, outside CI: doc/solver.md
+# wake with the controller as logic against its transistors under the tight setting, at three corners
+# and both ends of VIN, and ctrl_hold under looser settings, outside CI: doc/solver.md
 .PHONY: solver-check
-SOLVER_CORNERS ?= tt
+SOLVER_CORNERS ?= tt,ss_cold,ff_hot
 solver-check: netlists layout
 	$(PYTHON) scripts/solver_check.py --corners $(SOLVER_CORNERS)
 

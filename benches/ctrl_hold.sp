@@ -1,9 +1,9 @@
-* sieboost controller holding PGOOD: clock chain, pump, clock shifter and the routed ctrl
-* EN rises at 1 us; the pump makes VPUMP with its own ripple (3.3 uA drawn); rdy and cmp rise at 20 us with 20 ns edges behind 10 kOhm and stay high; window 25 us to the end
-* prints chain_falls (falls of any of ctrl's four stages in the window), pg_falls (falls of pg), vpump_v (V, mean over the window), points (time points of the run)
+* sieboost controller fills: clock chain, pump, clock shifter and the routed ctrl, sixteen releases of cmp
+* EN rises at 1 us; the pump makes VPUMP with its own ripple (3.3 uA drawn); rdy and cmp rise at 16 us; cmp then falls for 0.3 us before each of 15 more releases, 6.3 us apart, so the releases walk through the clock's phase; gear with reltol 1e-4 and trtol 1
+* prints edges_to_pg (rising ckh edges from each release to pg, one value a release), chain_falls (falls of ctrl's stages while cmp and rdy are high), releases, vpump_v (V, mean), points
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
-.param t_en=1u t_rel=20u t_stop=80u
+.param t_en=1u t_rel=16u period=6.3u t_low=0.3u t_stop={16u + 15 * 6.3u + 6.6u}
 
 * rectifier model
 vrect rect 0 {vdd}
@@ -31,50 +31,84 @@ vpg sinks ib_pg 0
 vpor sinks ib_por 0
 bload vpump 0 i = 3.3u * (1 - exp(-max(v(vpump), 0) / 0.05))
 
-* clock shifter and controller; rdy and cmp come from VPUMP-domain gates in the top
-xlshck vin vpump 0 ck enb ckh lshck
+* clock shifter and controller, pg stopping the clock as in the top
+xlshck vin vpump 0 ck enb pg ckh lshck
 .include ../build/ctrl/ctrl.spice
 xctrl vpump 0 ckh rdy cmp pg ctrl
 cwire ckh 0 5f
-brdy rdy_src 0 v = v(vpump) * min(max((time - {t_rel}) / 20n, 0), 1)
+cpg pg 0 5f
+
+* rdy and cmp come from VPUMP-domain gates in the top: here they follow VPUMP behind 10 kOhm, 20 ns edges
+vrdy_wave rdy_wave 0 pwl(0 0 {t_rel} 0 {t_rel+20n} 1)
+vcmp_wave cmp_wave 0 pulse(1 0 {t_rel+period-t_low} 20n 20n {t_low-20n} {period})
+brdy rdy_src 0 v = v(vpump) * v(rdy_wave)
 rrdy rdy_src rdy 10k
 crdy rdy 0 5f
-rcmp rdy cmp 10k
+bcmp cmp_src 0 v = v(vpump) * v(rdy_wave) * v(cmp_wave)
+rcmp cmp_src cmp 10k
 ccmp cmp 0 5f
 
+* the setting that held the controller's 1 to 5 fC nodes in every run tried
 .include ../spice/solver.spice
+.options reltol=1e-4 trtol=1
 .tran 5n {t_stop}
-.save v(vpump) v(ckh) v(pg) v(xctrl.chain_0_) v(xctrl.chain_1_) v(xctrl.chain_2_)
+.save v(vpump) v(ckh) v(pg) v(cmp) v(rdy) v(xctrl.chain_0_) v(xctrl.chain_1_) v(xctrl.chain_2_)
 
 .control
 set num_threads=1
 run
-
-* falls through mid-supply after the window opens, counted sample by sample
+let failed = 0
 let vmid = 0.5 * mean(v(vpump))
+let v10 = 0.1 * mean(v(vpump))
+
+* each release to pg: rising ckh edges counted from their 10 % point, since a fast flop's pg can
+* cross mid-supply before its own clock does
+let release = 1
+let releases = 0
+while release <= 16
+  let t_release = -1
+  let t_pg = -1
+  meas tran t_release when v(cmp)=$&vmid rise=$&release
+  meas tran t_pg when v(pg)=$&vmid rise=$&release
+  if t_pg < t_release
+    let failed = 1
+  end
+  let edges = 0
+  let edge = 1
+  while edge <= 8
+    let t_edge = -1
+    meas tran t_edge when v(ckh)=$&v10 rise=$&edge td=$&t_release
+    if t_edge > 0
+      if t_edge < t_pg
+        let edges = edges + 1
+      end
+    end
+    let edge = edge + 1
+  end
+  echo "edges_to_pg = $&edges"
+  let releases = releases + 1
+  let release = release + 1
+end
+
+* falls through mid-supply of any stage while cmp and rdy are both high, sample by sample
 let count = length(time)
-let late = time[1, count - 1] gt 25u
+let released = (v(cmp) gt vmid) * (v(rdy) gt vmid)
+let held = released[0, count - 2] * released[1, count - 1]
 let chain_falls = 0
 foreach stage xctrl.chain_0_ xctrl.chain_1_ xctrl.chain_2_ pg
   let high = v($stage) gt vmid
   let falls = (high[0, count - 2] - high[1, count - 1]) gt 0
-  let chain_falls = chain_falls + floor(mean(falls * late) * (count - 1) + 0.5)
-end
-let high = v(pg) gt vmid
-let falls = (high[0, count - 2] - high[1, count - 1]) gt 0
-let pg_falls = floor(mean(falls * late) * (count - 1) + 0.5)
-
-* pg must be high at the end: a controller that never rose holds nothing
-let pg_end = v(pg)[count - 1]
-if pg_end lt vmid
-  echo "ctrl_hold: pg is low at the end of the run"
-  quit 1
+  let chain_falls = chain_falls + floor(mean(falls * held) * (count - 1) + 0.5)
 end
 
-meas tran vpump_mean avg v(vpump) from=25u to=80u
-echo "chain_falls = $&chain_falls"
-echo "pg_falls = $&pg_falls"
-echo "vpump_v = $&vpump_mean"
-echo "points = $&count"
+meas tran vpump_mean avg v(vpump) from=16u
+if failed > 0
+  echo "ctrl_hold: a release without a later pg rise; no figures"
+else
+  echo "chain_falls = $&chain_falls"
+  echo "releases = $&releases"
+  echo "vpump_v = $&vpump_mean"
+  echo "points = $&count"
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 ldo loop and DC operating point
 * measures the LDO loop gain, broken at the error amplifier's fb input (1 GH in series, 1 F from the AC source)
 * VPUMP from a Thevenin source {voc} behind {rout} into the 30 pF MIM reservoir (as drawn in pump); divider cell; load {iload} (noload=1 leaves the divider only)
-* prints pm_deg and ugf_khz at every unity crossing (deg, kHz), vout_v (V, DC), iq_ua (uA, the amplifier's own VPUMP current), tail_vds_v (V)
+* prints pm_deg and ugf_khz at every unity crossing (deg, kHz), vout_v and vout_op_v (V, DC), iq_ua (uA, the amplifier's own VPUMP current), tail_vds_v (V)
 
 .param vdd=0.575 vref=0.5 ibias=100e-9 iload=2e-6
 .param voc=1.6 rout=50k noload=0
@@ -41,10 +41,9 @@ Rload VOUT 0 {noload > 0.5 ? 1e15 : 1e6}
 Bload VOUT 0 I = ({noload > 0.5 ? 0 : iload - 1u}) * tanh(max(V(VOUT), 0) / 0.05)
 Cload VOUT 0 50p
 
-* regulated operating point as a hint, and more Newton iterations: with mismatch and no hint on the loop's
-* inner nodes, the solver could settle on a point with VOUT near 0.6 V that no transient reaches
-.nodeset v(VOUT)=1.0 v(fb)=0.5 v(Xldo.ok)={voc} v(Xldo.k)=0 v(Xldo.g)={voc - 0.47} v(Xldo.d)={voc - 0.52}
-+ v(Xldo.nc)=0.73 v(Xldo.x1)=0.32 v(Xldo.x2)=0.32 v(Xldo.tail)=0.2 v(Xldo.s)=0.13
+* more Newton iterations; the bench script adds a .nodeset of every net of the LDO from the end of its start
+* from rest (ldo_start.sp): with mismatch and a fixed hint on the loop's inner nodes, the solver settled on points
+* with VOUT near 0.68 V that no start reaches
 .options itl1=2000
 
 .control
@@ -52,6 +51,7 @@ op
 let vout_v = v(VOUT)
 let iq_ua = (-i(Vvoc) - i(Vpass)) * 1e6
 echo "vout_v = $&vout_v"
+echo "vout_op_v = $&vout_v"
 echo "iq_ua = $&iq_ua"
 let tail_vds_v = v(Xldo.tail)
 echo "tail_vds_v = $&tail_vds_v"

@@ -1,7 +1,7 @@
 ldo load step and supply rejection
 * measures VOUT over a 2-7-2 uA load step (100 ns edges) and the PGOOD comparator's falls during it, then the VPUMP-to-VOUT transfer
 * VPUMP from a Thevenin source {voc} behind {rout} into the 30 pF MIM reservoir (as drawn in pump); divider and pgood cells; rdy held high, EN high throughout
-* prints vout_min_v, vout_max_v (V, from the step on), cmp_falls (count), rej_1k_db, rej_100k_db, rej_1m_db (dB of VOUT/VPUMP, negative is attenuation)
+* prints vout_op_v (V, at the start of the run), vout_min_v, vout_max_v (V, from the step on), cmp_falls (count), rej_1k_db, rej_100k_db, rej_1m_db (dB of VOUT/VPUMP, negative is attenuation)
 
 .param vdd=0.575 vref=0.5 ibias=100e-9 iload=2e-6
 .param voc=1.6 rout=50k istep=5e-6
@@ -46,14 +46,19 @@ Bload VOUT 0 I = ({iload - 1u} + {istep} * V(step)) * tanh(max(V(VOUT), 0) / 0.0
 Cload VOUT 0 50p
 
 * regulated operating point as a hint, and more Newton iterations: without both, the operating point fell back
-* to gmin stepping at tt and ff, 70 C, and ended unsettled with VOUT 50 mV high
-.nodeset v(VOUT)=1.0 v(fb)=0.5 v(cmp)=1.6 v(Xldo.s)=0.1 v(Xldo.x1)=0.3 v(Xldo.x2)=0.3 v(Xldo.ok)=1.6 v(Xldo.k)=0
+* to gmin stepping at tt and ff, 70 C, and ended unsettled with VOUT 50 mV high; the bench script adds the LDO's
+* own nets from the end of its start from rest (ldo_start.sp)
+.nodeset v(cmp)={voc}
 .options itl1=2000
 
 .control
 set num_threads=1
 save VOUT VPUMP cmp step
 tran 20n 100u
+
+* VOUT of the operating point, which the bench script compares with the start's
+let vout_op_v = v(VOUT)[0]
+echo "vout_op_v = $&vout_op_v"
 
 * comparator high before the step, else the fall count means nothing
 meas tran cmp_before find v(cmp) at=20u

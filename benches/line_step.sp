@@ -34,6 +34,8 @@ cpgood pgood 0 0.5p
 
 .control
 set num_threads=1
+* ctrl runs as logic: keep trtol at its default (spice/ctrl_cosim.spice)
+set xtrtol=7
 run
 * PGOOD must be up before the first step, else the window means nothing
 meas tran t_pgood when v(pgood)=0.5 rise=1

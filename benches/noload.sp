@@ -1,6 +1,6 @@
 * sieboost no-load supply current, whole circuit
 * EN high from 5 us, VOUT carries only its 50 pF; VIN fed from the rectifier model; window 80 to 115 us
-* prints ivin_ua (uA, mean VIN pin current), vout_v (V, min and max over the window); the post script prints pgood_edges, pgood_edges_extra (edges) and vout_pgood_v (V)
+* prints ivin_ua (uA, mean VIN pin current), vout_v (V, min and max over the window); the post script prints pgood_edges, pgood_edges_extra (edges), vout_pgood_v (V) and pgood_fill_edges (ckh edges from cmp and rdy high to PGOOD)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
 .param t_en=5u t_stop=115u
@@ -29,10 +29,12 @@ cpgood pgood 0 0.5p
 
 .include ../spice/solver.spice
 .tran 5n {t_stop}
-.save v(vin_pin) i(vpin) v(vout) v(pgood) v(en) v(xdut.vpump)
+.save v(vin_pin) i(vpin) v(vout) v(pgood) v(en) v(xdut.vpump) v(xdut.ckh) v(xdut.cmp) v(xdut.rdy)
 
 .control
 set num_threads=1
+* ctrl runs as logic: keep trtol at its default (spice/ctrl_cosim.spice)
+set xtrtol=7
 run
 
 * settled window, 80 to 115 us: VIN current, and VOUT held steady without a load
@@ -46,6 +48,6 @@ echo "vout_v = $&vout_hi"
 meas tran vpump_mean avg v(xdut.vpump) from=80u to=115u
 echo "vpump_mean_v = $&vpump_mean"
 
-wrdata wake_wave.txt v(en) v(pgood) v(vout)
+wrdata wake_wave.txt v(en) v(pgood) v(vout) v(xdut.ckh) v(xdut.cmp) v(xdut.rdy)
 .endc
 .end

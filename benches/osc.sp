@@ -31,7 +31,7 @@ XMn ckb ck 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XMp ckb ck vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 Cwck ck 0 10f
 * load: the clock level shifter's input, its output open
-Xlshck vin vpump 0 ck enb ckh lshck
+Xlshck vin vpump 0 ck enb 0 ckh lshck
 Cwckb ckb 0 5f
 
 .tran 10n 40u

@@ -35,6 +35,8 @@ cpgood pgood 0 0.5p
 
 .control
 set num_threads=1
+* ctrl runs as logic: keep trtol at its default (spice/ctrl_cosim.spice)
+set xtrtol=7
 run
 
 * leakage after settling, 40 to 60 us

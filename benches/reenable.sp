@@ -1,6 +1,6 @@
 * sieboost re-enable after short and long EN-low pulses, whole circuit
 * EN high at 5 us; once regulated, EN low for 0.5, 2, 5, 10 (VOUT near 0.3 V at 2 uA) and 20 us in turn, each followed by time to settle again
-* prints vpump_min_v (V, after the first pulse) and vout_lowest_v (V, over the pulses); the post script prints vout_pgood_rise_v (V, every PGOOD rise), vout_min_pgood_v (V), enables_without_pgood (count), pgood_edges and pgood_edges_extra (edges), vout_pgood_v (V, lowest and highest while PGOOD is high)
+* prints vpump_min_v (V, after the first pulse) and vout_lowest_v (V, over the pulses); the post script prints vout_pgood_rise_v (V, every PGOOD rise), vout_min_pgood_v (V), enables_without_pgood (count), pgood_edges and pgood_edges_extra (edges), vout_pgood_v (V, lowest and highest while PGOOD is high), pgood_fill_edges (ckh edges from cmp and rdy high to PGOOD, every enable)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
 .param t_en=5u t_stop=330u
@@ -36,10 +36,12 @@ cpgood pgood 0 0.5p
 
 .include ../spice/solver.spice
 .tran 5n {t_stop}
-.save v(vout) v(pgood) v(en) v(xdut.vpump)
+.save v(vout) v(pgood) v(en) v(xdut.vpump) v(xdut.ckh) v(xdut.cmp) v(xdut.rdy)
 
 .control
 set num_threads=1
+* ctrl runs as logic: keep trtol at its default (spice/ctrl_cosim.spice)
+set xtrtol=7
 run
 
 * VOUT and VPUMP over the pulses
@@ -48,6 +50,6 @@ echo "vout_lowest_v = $&vout_low"
 meas tran vpump_low min v(xdut.vpump) from=75u to=330u
 echo "vpump_min_v = $&vpump_low"
 
-wrdata wake_wave.txt v(en) v(pgood) v(vout)
+wrdata wake_wave.txt v(en) v(pgood) v(vout) v(xdut.ckh) v(xdut.cmp) v(xdut.rdy)
 .endc
 .end

@@ -1,6 +1,6 @@
 * sieboost wake-up, whole circuit
 * EN rises at 5 us with VIN fed from the rectifier model; settled window 80 to 105 us; EN falls at 110 us, run ends at 120 us
-* prints t_pgood_us (us), vout_v (V, min and max over the window), eff_pct (%), vin_min_v (V), vpump_min_v (V); the post script prints pgood_edges, pgood_glitches (edges) and vout_pgood_v (V, min and max while PGOOD is high)
+* prints t_pgood_us (us), vout_v (V, min and max over the window), eff_pct (%), vin_min_v (V), vpump_min_v (V); the post script prints pgood_edges, pgood_glitches (edges), vout_pgood_v (V, min and max while PGOOD is high) and pgood_fill_edges (ckh edges from cmp and rdy high to PGOOD)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
 .param t_en=5u t_off=110u t_stop=120u
@@ -32,10 +32,12 @@ cpgood pgood 0 0.5p
 
 .include ../spice/solver.spice
 .tran 5n {t_stop}
-.save v(vin) v(vin_pin) i(vpin) v(vout) i(vload) v(pgood) v(en) v(xdut.vpump) v(xdut.ck)
+.save v(vin) v(vin_pin) i(vpin) v(vout) i(vload) v(pgood) v(en) v(xdut.vpump) v(xdut.ck) v(xdut.ckh) v(xdut.cmp) v(xdut.rdy)
 
 .control
 set num_threads=1
+* ctrl runs as logic: keep trtol at its default (spice/ctrl_cosim.spice)
+set xtrtol=7
 run
 
 * EN to PGOOD; no PGOOD edge fails the run
@@ -78,6 +80,6 @@ echo "vpump_min_v = $&vpump_low"
 meas tran vin_lo min v(vin_pin) from=5u to=110u
 echo "vin_min_v = $&vin_lo"
 
-wrdata wake_wave.txt v(en) v(pgood) v(vout) v(vin_pin) v(xdut.vpump)
+wrdata wake_wave.txt v(en) v(pgood) v(vout) v(vin_pin) v(xdut.vpump) v(xdut.ckh) v(xdut.cmp) v(xdut.rdy)
 .endc
 .end

@@ -86,7 +86,7 @@ module sieboost_model #(
     output real  ivin,       // A drawn from VIN
     output logic violation,
     output real  vpump,      // V
-    output logic clk,        // the ring's clock, also the controller's
+    output logic clk,        // the ring's clock; the controller's is gated from it
     output logic clk_first,  // high from the first clock after EN rises
     output logic rdy,
     output logic cmp
@@ -104,7 +104,7 @@ module sieboost_model #(
   real vref_seen[0:HISTORY-1];
   real ibias_seen[0:HISTORY-1];
   int seen_count, seen_next;
-  logic running, pumping, warm, en_before, ready, por_ok, ldo_on, cmp_raw, en_last, pg;
+  logic running, pumping, warm, en_before, ready, por_ok, ldo_on, cmp_raw, en_last, pg, ctrl_run, ctrl_clk;
 
   initial begin
     osc_vin_v = '{osc_vin0_v, osc_vin1_v, osc_vin2_v, osc_vin3_v, osc_vin4_v, osc_vin5_v, osc_vin6_v, osc_vin7_v};
@@ -146,7 +146,12 @@ module sieboost_model #(
     magnitude = x < 0.0 ? -x : x;
   endfunction
 
-  ctrl controller (.clk(clk), .rdy(rdy), .cmp(cmp), .pg(pg));
+  // clock gate at the clock shifter's input: a latch transparent while clk is low holds NOT pg, so the
+  // controller's clock stops low while pg is high and restarts on a whole rising edge after a clear
+  always_latch if (!clk) ctrl_run = !pg;
+  assign ctrl_clk = clk & ctrl_run;
+
+  ctrl controller (.clk(ctrl_clk), .rdy(rdy), .cmp(cmp), .pg(pg));
 
   always #(step_ns) begin
     t_now = $realtime * 1e-9;

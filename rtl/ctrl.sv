@@ -1,14 +1,9 @@
-// ctrl: the PGOOD controller of sieboost (VPUMP domain, sky130_fd_sc_hd).
+// ctrl: PGOOD controller (VPUMP domain, sky130_fd_sc_hd)
 //
-// PGOOD may rise only after the comparator has been high for four rising clock edges in a row,
-// and clears at once, without waiting for the clock, when the comparator falls or when rdy falls
-// (rdy is low while EN is low, while por holds, or while the bias mirrors are not up again).
-//
-// Four flip-flops form a chain whose first input is tied high and whose asynchronous clear is
-// cmp AND rdy. While the clear is released the one shifts along the chain, one stage an edge, so
-// pg rises on the fourth rising edge; any fall of cmp or rdy empties the chain within a clear-to-Q
-// delay. The chain doubles as a synchroniser: cmp and rdy are asynchronous to clk, and a first stage
-// that goes metastable on release has three more edges to settle before it reaches pg.
+// pg also stops this block's clock: the clock shifter gates the ring's clock with a latch that holds
+// NOT pg while the clock is low, so clk has no edge while pg is high and the chain holds its state
+// unclocked. Only the asynchronous clear (cmp AND rdy) can end PGOOD, and the chain refills from empty
+// after it: pg rises on the fourth rising edge after the release.
 module ctrl (
     input  logic clk,  // ring clock shifted into the VPUMP domain
     input  logic rdy,  // high: EN high, por released and bias up

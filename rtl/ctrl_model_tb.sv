@@ -1,13 +1,4 @@
-// ctrl_model_tb: the controller inside the macro's real-number model (model/sieboost_model.sv,
-// its typical parameters), driven as a tag would drive it: the rectifier at 0.575 V, 2 uA at VOUT.
-//
-// Checked at every model step: PGOOD is never unknown; PGOOD is high only while EN is high and rdy
-// and the comparator were high a step before (the model's one step of lag); it rises only after the comparator has been high for three clock periods or
-// more (four rising edges), and only with VOUT at 0.88 V or more; it comes back within 100 us of
-// every enable that stays high; the model flags no violation with settled host inputs, and flags one
-// when VREF is late. Cases: start-up, the EN-low pulses of the reenable bench (0.5, 2, 5, 10 and
-// 20 us), EN chatter, load chatter that makes the comparator chatter near its threshold, a late VREF.
-// Prints "failures = N", "unknown_outputs = N" and "ctrl_model_tb done".
+// ctrl_model_tb: the controller inside the macro's real-number model, driven as a tag drives it
 `timescale 1ns / 1ps
 
 module ctrl_model_tb;
@@ -20,6 +11,8 @@ module ctrl_model_tb;
   int failures = 0, unknown_outputs = 0, rises = 0;
   real t_cmp_rise = 0.0, period_ns = 1000.0, t_clk_last = 0.0;
   logic pgood_last = 1'b0, cmp_last = 1'b0, clk_last = 1'b0, checking = 1'b1, allowed_last = 1'b0;
+  logic ctrl_clk_last = 1'b0, pg_last = 1'b0;
+  int ctrl_edges = 0, fill_edges = 0, fills = 0, fill_edges_low = 99, fill_edges_high = 0;
 
   rectifier #(.step_ns(STEP_NS), .voc_v(0.575)) source (.ivin(ivin), .vin(vin));
   sieboost_model #(.step_ns(STEP_NS)) dut (
@@ -52,6 +45,26 @@ module ctrl_model_tb;
         if ($realtime - t_cmp_rise < 3.0 * period_ns) fail("PGOOD rose less than three clock periods after the comparator");
         if (vout < VOUT_AT_RISE_V) fail("PGOOD rose with VOUT under 0.88 V");
       end
+
+      // the controller's clock: whole high phases of the ring's clock, none while pg is high, and
+      // exactly four from the release of the clear to pg; an edge in the release's own step counts,
+      // because the model sets rdy and cmp in the same step, before the controller acts on the edge
+      if (dut.ctrl_clk !== 1'b0 && dut.ctrl_clk !== 1'b1) fail("the controller's clock is unknown");
+      if (dut.ctrl_clk && !clk) fail("the controller's clock high while the ring's clock is low");
+      if (rdy && cmp && !allowed_last) fill_edges = 0;
+      if (dut.ctrl_clk && !ctrl_clk_last) begin
+        ctrl_edges++;
+        fill_edges++;
+        if (!(clk && !clk_last)) fail("the controller's clock rose away from a rising ring clock edge");
+        if (pg_last) fail("a controller clock edge while pg is high");
+      end
+      if (!dut.ctrl_clk && ctrl_clk_last && clk) fail("a controller clock pulse cut short while the ring's clock is high");
+      if (dut.pg && !pg_last) begin
+        fills++;
+        if (fill_edges < fill_edges_low) fill_edges_low = fill_edges;
+        if (fill_edges > fill_edges_high) fill_edges_high = fill_edges;
+        if (fill_edges != 4) fail($sformatf("pg rose after %0d controller clock edges from the release, not 4", fill_edges));
+      end
     end
     if (violation !== 1'b0 && violation !== 1'b1) begin
       unknown_outputs++;
@@ -61,6 +74,8 @@ module ctrl_model_tb;
     pgood_last = pgood;
     cmp_last = cmp;
     clk_last = clk;
+    ctrl_clk_last = dut.ctrl_clk;
+    pg_last = dut.pg;
     #(STEP_NS);
   end
 
@@ -80,6 +95,15 @@ module ctrl_model_tb;
   initial begin
     #5000;
     enable_and_wait("start-up");
+
+    // a long hold: PGOOD high for 300 us with the controller's clock stopped
+    begin
+      int start;
+      start = ctrl_edges;
+      #300e3;
+      if (pgood !== 1'b1) fail("PGOOD fell in the long hold");
+      if (ctrl_edges != start) fail($sformatf("%0d controller clock edges in the long hold", ctrl_edges - start));
+    end
 
     foreach (pulse_us[i]) begin
       en = 1'b0;
@@ -122,6 +146,7 @@ module ctrl_model_tb;
     en = 1'b0;
     #2000;
     $display("pgood_rises = %0d", rises);
+    $display("fills = %0d, controller clock edges from release to pg %0d to %0d", fills, fill_edges_low, fill_edges_high);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("ctrl_model_tb done");

@@ -2,6 +2,7 @@
 """Write the controller's gate-level netlist as a SPICE subcircuit of the kit's cells.
 
     python3 scripts/ctrl_netlist.py NETLIST.v OUT_DIR
+    python3 scripts/ctrl_netlist.py --cell KIT_CELL NAME OUT.spice
 
 NETLIST.v is the final netlist of the kit's OpenROAD flow (make flow: build/flow/results/.../6_final.v),
 so the circuit simulated is the one placed and routed, clock buffers included. Writes
@@ -9,6 +10,8 @@ OUT_DIR/ctrl.spice: '.subckt ctrl VPUMP VSS clk rdy cmp pg' followed by the kit'
 standard cell it uses (VPWR and VPB on VPUMP, VGND and VNB on VSS).
 The cells' devices keep the kit's names (the latches' sky130_fd_pr__special_nfet_01v8 is defined by
 the combined models' corner files).
+With --cell, writes one kit cell's SPICE under a name of its own, so that it can sit beside ctrl.spice
+in one deck (the co-simulated controller's output buffer).
 """
 import json
 import os
@@ -111,7 +114,24 @@ def write_spice(module, cells, out):
     (out / "ctrl.spice").write_text("\n".join(lines) + "\n")
 
 
+def write_cell(kit_cell, name, out):
+    """One kit cell renamed, ports and devices as the kit has them."""
+    _, spice = kit_paths()
+    cells = kit_subckts(spice)
+    if kit_cell not in cells:
+        sys.exit(f"ctrl_netlist: cell {kit_cell} is not in the kit's SPICE")
+    ports, body = cells[kit_cell]
+    lines = [f"* {name}: the kit's {kit_cell}, written by scripts/ctrl_netlist.py",
+             f".subckt {name} {' '.join(ports)}"] + body[1:-1] + [f".ends {name}"]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print(f"ctrl_netlist: {kit_cell} as {name} in {out}")
+
+
 def main():
+    if len(sys.argv) == 5 and sys.argv[1] == "--cell":
+        write_cell(sys.argv[2], sys.argv[3], Path(sys.argv[4]))
+        return
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     netlist, out = Path(sys.argv[1]), Path(sys.argv[2])

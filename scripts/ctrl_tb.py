@@ -3,9 +3,10 @@
 
     python3 scripts/ctrl_tb.py
 
-Two benches: rtl/ctrl_tb.sv drives the controller alone (reset, four edges, clears, re-enable
-pulses, chatter); rtl/ctrl_model_tb.sv runs it inside the macro's real-number model. Works in
-$SIGNOFF_DIR when signoff runs it (else build/ctrl_tb). Prints "failures = N" and
+Two benches: rtl/ctrl_tb.sv drives the controller alone, clocked through a model of the shifter's
+clock gate (reset, four edges, long holds with the clock stopped, refills through the clock phase,
+clears, re-enable pulses, chatter); rtl/ctrl_model_tb.sv runs it inside the macro's real-number
+model. Works in $SIGNOFF_DIR when signoff runs it (else build/ctrl_tb). Prints "failures = N" and
 "unknown_outputs = N", each the sum over both benches; exits non-zero when Icarus is missing, a
 bench does not compile, does not finish, or prints a figure twice or not at all.
 """

@@ -537,6 +537,37 @@ def run_pump(corner, osc):
     return values, cold
 
 
+# ---------------------------------------------------------------- the top netlist in a deck
+
+def netlist_text(path):
+    """A project netlist with $ROOT expanded and its includes inlined, as signoff writes a plain deck."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            lines.append(netlist_text(path.parent / words[1].strip("\"'")))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def top_netlist():
+    return netlist_text(ROOT / "spice" / "sieboost.spice")
+
+
+def beside_top(top_text):
+    """What the top netlist defines outside the subcircuit sieboost, such as the co-simulated controller."""
+    lines, inside = [], False
+    for line in top_text.splitlines():
+        if re.match(r"\s*\.subckt\s+sieboost\s", line, re.I):
+            inside = True
+        elif inside and re.match(r"\s*\.ends\b", line, re.I):
+            inside = False
+        elif not inside:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------- VPUMP domain
 
 def vpump_domain(top_text, dropped=PUMP_CELLS):
@@ -587,11 +618,12 @@ def vpump_deck(corner, osc, pump, times):
     source = (f"pwl(0 0 {times['rise']:.6g} 0 {times['top']:.6g} {voc:.6g} {times['down']:.6g} {voc:.6g} "
               f"{times['stop']:.6g} {VPUMP_LOW:.6g})")
     enable = pwl([(0, 0), (EN_AT, 1), (times["off"], 0), (times["on"], 1)])
-    top = vpump_domain((ROOT / "spice" / "sieboost.spice").read_text())
+    top = top_netlist()
     return f"""* VPUMP-domain block run: por, LDO start-up, quiescent current, power-down, dropout
 .include "{corner.header}"
 .include "{corner.netlist}"
-{top}
+{beside_top(top)}
+{vpump_domain(top)}
 * rectifier model, host inputs; EN off and on again while VPUMP is high
 vrect rect 0 {{vdd}}
 rrect rect vin 1k
@@ -617,6 +649,8 @@ xdut vin 0 vout en vref ibias pgood vpump sieboost_vpump
 .tran 5n {times["stop"]:.6g}
 .control
 set num_threads=1
+* ctrl runs as logic: keep trtol at its default (spice/ctrl_cosim.spice)
+set xtrtol=7
 run
 wrdata vpump_wave.txt v(en) v(vpump) i(vsrc_i) v(xdut.rdy) v(vout) i(vload) v(xdut.cmp)
 .endc
@@ -834,8 +868,7 @@ def wake_deck(corner):
     return f"""* whole-circuit wake-up for the model's comparison
 .include "{corner.header}"
 .include "{corner.netlist}"
-.include "{ROOT}/spice/sieboost.spice"
-
+{top_netlist()}
 {host_lines(en_at=WAKE_EN)}
 vref_host vref_host 0 {{vref}}
 rref vref_host vref 10k
@@ -847,6 +880,8 @@ xdut vin_pin 0 vout en vref ibias pgood sieboost
 .tran 5n {WAKE_EN + WAKE_SPAN:.6g}
 .control
 set num_threads=1
+* ctrl runs as logic: keep trtol at its default (spice/ctrl_cosim.spice)
+set xtrtol=7
 * halt once PGOOD has risen, then go on for {WAKE_AFTER_PGOOD * 1e6:g} us
 stop when v(pgood) > {PGOOD_RISE_V:g}
 run

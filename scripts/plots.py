@@ -123,7 +123,7 @@ def wave(runs, name, file_name):
 def startup(runs):
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.2), dpi=100, sharex=True)
     for axis, corner in zip(axes, ("tt", "ss_cold", "ff_hot")):
-        time, (enable, pgood, vout, vin, vpump) = wave(runs, f"wake_{corner}", "wake_wave.txt")
+        time, (enable, pgood, vout, vin, vpump, *_) = wave(runs, f"wake_{corner}", "wake_wave.txt")
         micro = [moment * 1e6 for moment in time]
         for values, label, style in ((vin, "VIN pin", "-"), (vpump, "VPUMP", "-"), (vout, "VOUT", "-"),
                                      (pgood, "PGOOD", "--"), (enable, "EN", ":")):

@@ -1,9 +1,10 @@
-"""Solver setting of the decks that hold the controller: the loss, its cure, and the cure tightened
+"""Solver check: the long decks' controller as logic against the transistor controller under the tight setting
 
-    python3 scripts/solver_check.py [--corners tt,ff_hot] [--jobs N]
+    python3 scripts/solver_check.py [--corners tt,ss_cold,ff_hot] [--vin 0.55,0.6] [--jobs N]
 
-Runs the ctrl_hold bench under four settings and the wake bench under the project's setting and under
-that setting tightened once more, through `signoff sim`, and writes doc/solver.md.
+Runs the wake bench at each corner and VIN twice, once as the decks run it (the controller as logic) and
+once with the routed controller as transistors under gear with reltol 1e-4 and trtol 1, then ctrl_hold at
+tt under looser settings, through `signoff sim`, and writes doc/solver.md.
 """
 import argparse
 import os
@@ -14,21 +15,26 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "solver"
-SOLVER = "spice/solver.spice"
-INCLUDE = ".include ../spice/solver.spice"
+TOP = "spice/sieboost.spice"
+TOP_INCLUDE = ".include ../spice/sieboost.spice"
+COSIM_INCLUDE = ".include ctrl_cosim.spice"
+COSIM_CELL = " ctrl_cosim\n"
+SOLVER_INCLUDE = ".include ../spice/solver.spice"
+TIGHT = ".options reltol=1e-4 trtol=1"
+HOLD_SETTING = SOLVER_INCLUDE + "\n" + TIGHT
 
-# name, what the deck gets in place of the project's include, what it is
-SETTINGS = [
+# ctrl_hold's settings: what its deck gets in place of its own, and what it is
+HOLD_SETTINGS = [
     ("trap", "", "trapezoidal, ngspice's defaults (reltol 1e-3, trtol 7)"),
-    ("trap_trtol1", ".options trtol=1", "trapezoidal, trtol 1 (the decks' setting before gear)"),
-    ("gear", INCLUDE, "gear, the project's setting (spice/solver.spice)"),
-    ("gear_tight", INCLUDE + "\n.options reltol=1e-4 trtol=1", "gear, tightened once more: reltol 1e-4, trtol 1"),
+    ("gear", SOLVER_INCLUDE, "gear at reltol 1e-3 (the long decks' setting before the controller ran as logic)"),
+    ("tight", HOLD_SETTING, "gear, reltol 1e-4, trtol 1 (ctrl_hold's own setting)"),
 ]
-HOLD_SETTINGS = ["trap", "trap_trtol1", "gear", "gear_tight"]
-WAKE_SETTINGS = ["gear", "gear_tight"]
+WAKES = [("logic", "the controller as logic, as the decks run it"),
+         ("transistors", "the routed controller as transistors, gear, reltol 1e-4, trtol 1")]
 
-# the most a wake figure may move when the solver is tightened once more
-BOUNDS = {"t_pgood_us": 1.0, "vout_v": 0.002, "eff_pct": 0.5, "vpump_min_v": 0.005, "pgood_edges": 0}
+# the most a wake figure may move between the two runs
+BOUNDS = {"t_pgood_us": 1.0, "vout_v": 0.002, "pgood_edges": 0, "pgood_fill_edges": 0}
+SHOWN = ("eff_pct", "vpump_min_v")
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)([^:]*): (.*)$")
 
 
@@ -36,31 +42,59 @@ class CheckError(ValueError):
     pass
 
 
-def variant_deck(bench, setting):
-    """The bench's deck with the project's solver include swapped for the setting's lines."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    if INCLUDE not in text:
-        raise CheckError(f"benches/{bench}.sp does not include {SOLVER}")
-    lines = dict((name, lines) for name, lines, _ in SETTINGS)[setting]
-    text = text.replace(INCLUDE, lines.replace(INCLUDE, f".include {ROOT / SOLVER}"))
-    # includes stay reachable from the variant's own folder
-    text = re.sub(r"^\.include \.\./", f".include {ROOT}/", text, flags=re.M)
-    folder = OUT / "decks" / setting
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{bench}.sp"
+def absolute(text):
+    """Includes reachable from any folder."""
+    return re.sub(r"^\.include \.\./", f".include {ROOT}/", text, flags=re.M)
+
+
+def transistor_top():
+    """The top with the routed controller's transistors in place of its logic."""
+    text = (ROOT / TOP).read_text()
+    if COSIM_INCLUDE not in text or COSIM_CELL not in text:
+        raise CheckError(f"{TOP} does not instantiate ctrl_cosim from ctrl_cosim.spice")
+    text = text.replace(COSIM_INCLUDE, f".include {ROOT}/build/ctrl/ctrl.spice").replace(COSIM_CELL, " ctrl\n")
+    path = OUT / "sieboost_transistors.spice"
     path.write_text(text)
     return path
 
 
-def configuration(runs):
-    """A configuration that adds one bench for each (bench, setting), on the project's netlists."""
+def wake_deck(kind):
+    """The wake deck as the decks run it, or on the transistor top under the tight setting."""
+    text = (ROOT / "benches" / "wake.sp").read_text()
+    if TOP_INCLUDE not in text:
+        raise CheckError(f"benches/wake.sp does not include {TOP}")
+    if kind == "transistors":
+        text = text.replace(TOP_INCLUDE, f".include {transistor_top()}\n.include {ROOT}/spice/solver.spice\n{TIGHT}")
+    text = absolute(text.replace(TOP_INCLUDE, f".include {ROOT}/{TOP}"))
+    return write_deck(f"wake_{kind}", text)
+
+
+def hold_deck(setting):
+    """ctrl_hold with its own setting swapped for another."""
+    text = (ROOT / "benches" / "ctrl_hold.sp").read_text()
+    if HOLD_SETTING not in text:
+        raise CheckError("benches/ctrl_hold.sp does not carry its setting (solver.spice and reltol 1e-4, trtol 1)")
+    lines = dict((name, lines) for name, lines, _ in HOLD_SETTINGS)[setting]
+    return write_deck(f"ctrl_hold_{setting}", absolute(text.replace(HOLD_SETTING, lines)))
+
+
+def write_deck(name, text):
+    folder = OUT / "decks"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def configuration():
+    """A configuration that adds the variant benches, on the project's netlists."""
     lines = ["# generated by scripts/solver_check.py", 'include = "signoff/sieboost.toml"', ""]
-    for bench, setting in runs:
-        deck = variant_deck(bench, setting).relative_to(ROOT)
-        lines += ["[[bench]]", f'name = "{bench}_{setting}"', f'deck = "{deck}"']
-        if bench == "wake":
-            lines.append('post = "python3 scripts/wake_post.py"')
-        lines.append("")
+    for kind, _ in WAKES:
+        deck = wake_deck(kind).relative_to(ROOT)
+        lines += ["[[bench]]", f'name = "wake_{kind}"', f'deck = "{deck}"', 'post = "python3 scripts/wake_post.py"', ""]
+    for setting, _, _ in HOLD_SETTINGS:
+        deck = hold_deck(setting).relative_to(ROOT)
+        lines += ["[[bench]]", f'name = "ctrl_hold_{setting}"', f'deck = "{deck}"', 'may_fail = ["t_edge"]', ""]
     path = OUT / "solver.toml"
     path.write_text("\n".join(lines))
     return path
@@ -79,6 +113,9 @@ def parse_figures(text):
             name, _, value = pair.partition("=")
             if not value:
                 raise CheckError(f"not a figure: {pair!r} in {line!r}")
+            if value == "none":
+                figures[name] = []
+                continue
             try:
                 figures[name] = [float(part) for part in value.split("..")]
             except ValueError:
@@ -87,111 +124,105 @@ def parse_figures(text):
     return found
 
 
-def compare_wakes(project, tightened):
-    """Each bounded figure's largest move between the two settings, and whether it is within its bound."""
+def compare_wakes(logic, transistors):
+    """Each bounded figure's largest move between the two runs, whether it is within its bound, and
+    the shown figures' moves."""
     rows = []
-    for name, bound in BOUNDS.items():
-        if name not in project or name not in tightened:
+    for name in (*BOUNDS, *SHOWN):
+        if name not in logic or name not in transistors:
             raise CheckError(f"the wake runs did not print {name}")
-        if len(project[name]) != len(tightened[name]):
-            raise CheckError(f"{name} has {len(project[name])} values under one setting and {len(tightened[name])} under the other")
-        move = max(abs(a - b) for a, b in zip(project[name], tightened[name]))
-        rows.append((name, project[name], tightened[name], move, bound, move <= bound + 1e-12))
+        if not logic[name] or len(logic[name]) != len(transistors[name]):
+            raise CheckError(f"{name} has {len(logic[name])} values in one run and {len(transistors[name])} in the other")
+        move = max(abs(a - b) for a, b in zip(logic[name], transistors[name]))
+        bound = BOUNDS.get(name)
+        rows.append((name, logic[name], transistors[name], move, bound, bound is None or move <= bound + 1e-12))
     return rows
 
 
-def run(config, benches, corners, at, jobs):
+def run(config, benches, corners, at, jobs, folder):
     command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", corners,
-               "--samples", "0", "-j", str(jobs), "--out", str((OUT / "run").relative_to(ROOT))]
+               "--samples", "0", "-j", str(jobs), "--out", str((OUT / folder).relative_to(ROOT))]
     if at:
         command += ["--at", at]
     print("running " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / "signoff.log").write_text(done.stdout + done.stderr + f"\nsolver_check: signoff sim exited with {done.returncode}\n")
     return done
 
 
 def value_text(values):
-    return " to ".join(f"{value:.4g}" for value in values)
+    return " to ".join(f"{value:.4g}" for value in values) or "none"
 
 
-def report(corners, hold, wakes, status, wake_at="vdd=0.55"):
-    descriptions = {name: about for name, _, about in SETTINGS}
-    lines = ["# Solver setting", "",
-             "Generated by `make solver-check` (scripts/solver_check.py), outside CI. Every deck that holds the",
-             "controller includes `spice/solver.spice`; this page shows how often the controller's flip-flops lose",
-             "their state in the ctrl_hold bench under each setting (none should),",
-             "and the wake figures under that setting tightened once more. Every run keeps its deck's 5 ns step",
-             "limit. Netlists as `signoff/sieboost.toml` names them (the core extracted, the controller routed, the",
-             "other blocks schematic).", "",
-             f"Every run is at {wake_at} (the rectifier's open-circuit voltage).", "",
-             f"signoff sim exited with {status}.", "", "## ctrl_hold", "",
-             "Falls of the controller's stages and of pg after rdy and cmp have risen (none should fall), and the",
-             "run's time points.", "",
-             "| setting | corner | chain_falls | pg_falls | points |", "|---|---|---|---|---|"]
-    for setting in HOLD_SETTINGS:
-        for corner in corners:
-            figures = hold.get((setting, corner))
-            if figures is None:
-                lines.append(f"| {descriptions[setting]} | {corner} | no figures | | |")
-                continue
-            lines.append(f"| {descriptions[setting]} | {corner} | {value_text(figures.get('chain_falls', []))} | "
-                         f"{value_text(figures.get('pg_falls', []))} | {value_text(figures.get('points', []))} |")
-    lines += ["", "## wake, tightened once more", "",
-              "| where | figure | project's setting | tightened | largest move | bound | within |", "|---|---|---|---|---|---|---|"]
+def report(wakes, hold, statuses, vin):
+    lines = ["# Solver check", "",
+             "Generated by `make solver-check` (scripts/solver_check.py), outside CI. The long whole-circuit decks",
+             "run the controller's routed netlist as logic (spice/ctrl_cosim.spice); here each wake run is repeated",
+             "with the routed netlist as the kit's transistors under gear integration with reltol 1e-4 and trtol 1,",
+             "the setting that held the controller's flip-flops in every run tried, and the two are compared.",
+             "Netlists as `signoff/sieboost.toml` names them (the core extracted, the controller routed, the other",
+             f"blocks schematic). VIN is the rectifier's open-circuit voltage, {vin} V.", "",
+             "Bounds: PGOOD edges and fill edges identical, EN to PGOOD within 1 us, VOUT within 2 mV; efficiency",
+             "and the lowest VPUMP are shown without a bound.", "",
+             "signoff sim exited with " + ", ".join(f"{status} ({what})" for what, status in statuses) + ".", "",
+             "## wake, logic against transistors", "",
+             "| where | figure | logic | transistors | largest move | bound | within |", "|---|---|---|---|---|---|---|"]
     for where, rows in wakes:
         if isinstance(rows, str):
             lines.append(f"| {where} | {rows} | | | | | no |")
             continue
-        for name, project, tightened, move, bound, within in rows:
-            lines.append(f"| {where} | {name} | {value_text(project)} | {value_text(tightened)} | {move:.3g} | {bound:g} | "
+        for name, logic, transistors, move, bound, within in rows:
+            bound_text = "" if bound is None else f"{bound:g}"
+            lines.append(f"| {where} | {name} | {value_text(logic)} | {value_text(transistors)} | {move:.3g} | {bound_text} | "
                          f"{'yes' if within else 'no'} |")
+    lines += ["", "## ctrl_hold under looser settings", "",
+              "Sixteen fills of the transistor controller with its clock and VPUMP from the chain and the pump, at tt:",
+              "the rising clock edges from each release to pg (4 or 5), falls of its stages while the clear is",
+              "released (none should), and the run's time points.", "",
+              "| setting | edges_to_pg | chain_falls | points |", "|---|---|---|---|"]
+    for setting, _, about in HOLD_SETTINGS:
+        figures = hold.get(setting)
+        if figures is None:
+            lines.append(f"| {about} | no figures | | |")
+            continue
+        lines.append(f"| {about} | {value_text(figures.get('edges_to_pg', []))} | "
+                     f"{value_text(figures.get('chain_falls', []))} | {value_text(figures.get('points', []))} |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corners", default="tt")
-    parser.add_argument("--wake-at", default="vdd=0.55")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SOLVER_JOBS", "4")))
-    parser.add_argument("--report-only", action="store_true", help="write the page from the last run's log")
+    parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    parser.add_argument("--vin", default="0.55,0.6")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SOLVER_JOBS", "6")))
     args = parser.parse_args(argv[1:])
     corners = args.corners.split(",")
+    vins = [float(vin) for vin in args.vin.split(",")]
     OUT.mkdir(parents=True, exist_ok=True)
-    runs = [("ctrl_hold", setting) for setting in HOLD_SETTINGS] + [("wake", setting) for setting in WAKE_SETTINGS]
-    config = configuration(runs)
-    benches = [f"{bench}_{setting}" for bench, setting in runs]
-    if args.report_only:
-        log = OUT / "signoff.log"
-        if not log.is_file():
-            raise CheckError(f"no log of a run: {log}")
-        text = log.read_text()
-        status = re.findall(r"^solver_check: signoff sim exited with (-?\d+)$", text, re.M)
-        if not status:
-            raise CheckError(f"{log} does not say how signoff sim exited")
-        done = subprocess.CompletedProcess([], int(status[-1]), text, "")
-    else:
-        done = run(config, benches, args.corners, args.wake_at, args.jobs)
-    figures = parse_figures(done.stdout)
-    hold = {}
-    for (bench, where), values in figures.items():
-        if bench.startswith("ctrl_hold_"):
-            hold[(bench[len("ctrl_hold_"):], where.split()[0])] = values
+    config = configuration()
+    wake_run = run(config, [f"wake_{kind}" for kind, _ in WAKES], args.corners, f"vdd={args.vin}", args.jobs, "wake")
+    hold_run = run(config, [f"ctrl_hold_{setting}" for setting, _, _ in HOLD_SETTINGS], "tt", "", args.jobs, "hold")
+    (OUT / "signoff.log").write_text(wake_run.stdout + wake_run.stderr + hold_run.stdout + hold_run.stderr)
+    figures = parse_figures(wake_run.stdout + hold_run.stdout)
     wakes = []
     for corner in corners:
-        found = {setting: values for (bench, where), values in figures.items()
-                 for setting in WAKE_SETTINGS if bench == f"wake_{setting}" and where.split()[0] == corner
-                 and "iload" not in where}
-        if len(found) != len(WAKE_SETTINGS):
-            wakes.append((corner, "a wake run printed no figures"))
-            continue
-        wakes.append((corner, compare_wakes(found["gear"], found["gear_tight"])))
-    (ROOT / "doc" / "solver.md").write_text(report(corners, hold, wakes, done.returncode, args.wake_at))
+        for vin in vins:
+            where = f"{corner} vdd={vin:g}"
+            found = {kind: figures.get((f"wake_{kind}", where)) for kind, _ in WAKES}
+            if None in found.values():
+                wakes.append((where, "a wake run printed no figures"))
+                continue
+            try:
+                wakes.append((where, compare_wakes(found["logic"], found["transistors"])))
+            except CheckError as error:
+                wakes.append((where, str(error)))
+    hold = {bench[len("ctrl_hold_"):]: values for (bench, _), values in figures.items() if bench.startswith("ctrl_hold_")}
+    statuses = [("wake", wake_run.returncode), ("ctrl_hold", hold_run.returncode)]
+    (ROOT / "doc" / "solver.md").write_text(report(wakes, hold, statuses, args.vin.replace(",", " and ")))
     bad = [where for where, rows in wakes if isinstance(rows, str) or not all(row[-1] for row in rows)]
-    missing = [setting for setting in HOLD_SETTINGS for corner in corners if (setting, corner) not in hold]
-    print(f"solver_check: doc/solver.md written; ctrl_hold runs without figures: {len(missing)}; "
-          f"wake corners beyond a bound or without figures: {', '.join(bad) or 'none'}")
-    return 1 if bad or missing or done.returncode else 0
+    missing = [setting for setting, _, _ in HOLD_SETTINGS if setting not in hold]
+    print(f"solver_check: doc/solver.md written; wake pairs beyond a bound or without figures: {', '.join(bad) or 'none'}; "
+          f"ctrl_hold settings without figures: {', '.join(missing) or 'none'}")
+    return 1 if bad or missing or wake_run.returncode else 0
 
 
 if __name__ == "__main__":

@@ -11,6 +11,12 @@ LOW, HIGH = 0.3, 0.7
 PGOOD_LEVEL = 0.3
 # PGOOD still high this long after EN falls counts as a glitch
 LATE_FALL = 1e-6
+# ckh's edges are read with hysteresis about a 1 V high level (0.3 and 0.7 V). cmp and rdy count as
+# high above PGOOD_LEVEL, below the controller's own thresholds, so that no clock edge it counts is missed.
+LOGIC_HIGH = 1.0
+RELEASE_LEVEL = 0.3
+# the first of the ckh, cmp and rdy columns in each bench's wave file
+LOGIC_COLUMN = {"wake": 5, "noload": 3, "reenable": 3}
 
 
 class WaveError(ValueError):
@@ -142,6 +148,42 @@ def analyse_enables(time, enable, pgood, vout):
     return vout_at_rises, lowest, missing
 
 
+def fill_edges(time, enable, pgood, clock, compare, ready):
+    """For every enable, the rising clock edges from the release (cmp and rdy both high, the last time
+    before PGOOD's first rise in that enable) to that rise; with no rise, to the enable's end."""
+    found = edges(time, enable, max(enable))
+    starts = [moment for moment, sign in found if sign > 0]
+    if not starts:
+        raise WaveError("EN never rose in the run")
+    stops = [min([moment for moment, sign in found if sign < 0 and moment > start] or [time[-1]]) for start in starts]
+    clock_rises = [moment for moment, sign in edges(time, clock, LOGIC_HIGH) if sign > 0]
+    pgood_rises = [moment for moment, sign in crossings(time, pgood, PGOOD_LEVEL) if sign > 0]
+    released = [min(high, up) > RELEASE_LEVEL for high, up in zip(compare, ready)]
+    releases = [moment for moment, now, before in zip(time[1:], released[1:], released) if now and not before]
+    if released[0]:
+        releases.insert(0, time[0])
+    counts = []
+    for start, stop in zip(starts, stops):
+        end = min([moment for moment in pgood_rises if start < moment <= stop] or [stop])
+        begin = max([moment for moment in releases if moment <= end], default=None)
+        counts.append(0 if begin is None else sum(1 for moment in clock_rises if begin < moment <= end))
+    return counts
+
+
+def logic_columns(columns, mode):
+    """ckh, cmp and rdy from the bench's wave file."""
+    first = LOGIC_COLUMN[mode]
+    if len(columns) < first + 3:
+        raise WaveError(f"wake_wave.txt has {len(columns)} vectors; the {mode} bench writes ckh, cmp and rdy "
+                        f"as vectors {first + 1} to {first + 3}")
+    return columns[first:first + 3]
+
+
+def print_fill(time, enable, pgood, logic):
+    for count in fill_edges(time, enable, pgood, *logic):
+        print(f"pgood_fill_edges = {count}")
+
+
 def main(argv):
     args = list(argv[1:])
     mode = args.pop(0) if args and args[0] in ("wake", "reenable", "noload") else "wake"
@@ -150,8 +192,10 @@ def main(argv):
     if len(columns) < 3:
         raise WaveError("wake_wave.txt needs EN, PGOOD and VOUT")
     enable, pgood, vout = columns[:3]
+    logic = logic_columns(columns, mode)
     if mode == "noload":
         print_edges(time, enable, pgood, vout)
+        print_fill(time, enable, pgood, logic)
         return 0
     if mode == "reenable":
         vout_at_rises, lowest, missing = analyse_enables(time, enable, pgood, vout)
@@ -162,6 +206,7 @@ def main(argv):
         print(f"vout_min_pgood_v = {lowest:.4g}")
         print(f"enables_without_pgood = {missing}")
         print_edges(time, enable, pgood, vout)
+        print_fill(time, enable, pgood, logic)
         return 0
     pgood_edges, vout_first, glitches = analyse(time, enable, pgood, vout)
     print(f"pgood_edges = {len(pgood_edges)}")
@@ -173,6 +218,7 @@ def main(argv):
     lowest, highest = vout_while_good(time, pgood, vout)
     print(f"vout_pgood_v = {lowest:.4g}")
     print(f"vout_pgood_v = {highest:.4g}")
+    print_fill(time, enable, pgood, logic)
     return 0
 
 

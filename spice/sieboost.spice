@@ -1,5 +1,7 @@
 * sieboost top level
 
+.include ctrl_cosim.spice
+
 .subckt sieboost VIN VSS VOUT EN VREF IBIAS PGOOD
 
 * VIN domain
@@ -15,8 +17,8 @@ xpor VPUMP VSS en_h ib_por rdy rdyb por
 xldo VPUMP VSS VREF fb rdy rdyb enb ib_ldo VOUT ldo
 xdivider VOUT VSS fb pg pgl divider
 xpgood VPUMP VSS VREF pg rdy ib_pg cmp pgl pgood
-xlshck VIN VPUMP VSS ck enb ckh lshck
-xctrl VPUMP VSS ckh rdy cmp pgq ctrl
+xlshck VIN VPUMP VSS ck enb pgq ckh lshck
+xctrl VPUMP VSS ckh rdy cmp pgq ctrl_cosim
 
 * VOUT domain
 xoutbuf VOUT VPUMP VSS pgq rdy enb PGOOD outbuf

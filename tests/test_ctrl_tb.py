@@ -44,3 +44,9 @@ def test_model_bench_needs_its_own_done_line():
     with pytest.raises(ctrl_tb.BenchError, match="ctrl_model_tb did not finish"):
         ctrl_tb.parse(log, "ctrl_model_tb")
     assert ctrl_tb.parse(log.replace("ctrl_tb done", "ctrl_model_tb done"), "ctrl_model_tb")["failures"] == 2
+
+
+def test_clock_gate_summary_lines_are_not_figures():
+    # read a log of the bench around a gate that cuts ckh pulses short; its summary lines hold "= N" too
+    found = ctrl_tb.parse((CASES / "ctrl_tb_cut_pulses.txt").read_text())
+    assert found == {"failures": 421, "unknown_outputs": 0}

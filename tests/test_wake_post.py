@@ -1,5 +1,6 @@
 """Tests of the PGOOD edge count"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -161,9 +162,16 @@ def test_false_rise_at_low_vout_is_reported():
     assert lowest < 0.4
 
 
+def write_wave(path, time, vectors):
+    """A wave file as wrdata writes it: time and value for each vector."""
+    rows = [" ".join(f"{moment:e} {vector[index]:e}" for vector in vectors) for index, moment in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def test_reenable_mode_needs_a_pgood_rise(tmp_path):
-    rows = ["0 0 0 0 0 0"] + [f"{t:e} 0.575 {t:e} 0 {t:e} 1.0" for t in (1e-6, 2e-6)] + ["3e-06 0 3e-06 0 3e-06 1.0"]
-    (tmp_path / "wake_wave.txt").write_text("\n".join(rows) + "\n")
+    time = [0, 1e-6, 2e-6, 3e-6]
+    enable, zero, high = [0, 0.575, 0.575, 0], [0.0] * 4, [1.0] * 4
+    write_wave(tmp_path / "wake_wave.txt", time, [enable, zero, high, zero, high, high])
     with pytest.raises(WaveError, match="never rose"):
         wake_post.main(["wake_post", "reenable", str(tmp_path)])
 
@@ -205,8 +213,11 @@ def test_overshoot_while_pgood_is_low_is_not_counted():
 
 
 def test_noload_mode_counts_one_rise(tmp_path, capsys):
-    rows = ["0 0 0 0 0 0"] + [f"{t:e} 0.575 {t:e} {1.0 * (t > 3e-6)} {t:e} 1.0" for t in (1e-6, 2e-6, 4e-6, 5e-6)]
-    (tmp_path / "wake_wave.txt").write_text("\n".join(rows) + "\n")
+    time = [0, 1e-6, 2e-6, 4e-6, 5e-6]
+    enable = [0, 0.575, 0.575, 0.575, 0.575]
+    pgood = [1.0 * (moment > 3e-6) for moment in time]
+    zero, high = [0.0] * 5, [1.0] * 5
+    write_wave(tmp_path / "wake_wave.txt", time, [enable, pgood, high, zero, high, high])
     assert wake_post.main(["wake_post", "noload", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "pgood_edges = 1" in printed
@@ -214,7 +225,99 @@ def test_noload_mode_counts_one_rise(tmp_path, capsys):
 
 
 def test_noload_mode_without_a_rise_fails(tmp_path):
-    rows = ["0 0 0 0 0 0"] + [f"{t:e} 0.575 {t:e} 0 {t:e} 1.0" for t in (1e-6, 2e-6, 4e-6)]
-    (tmp_path / "wake_wave.txt").write_text("\n".join(rows) + "\n")
+    time = [0, 1e-6, 2e-6, 4e-6]
+    enable, zero, high = [0, 0.575, 0.575, 0.575], [0.0] * 4, [1.0] * 4
+    write_wave(tmp_path / "wake_wave.txt", time, [enable, zero, high, zero, high, high])
     with pytest.raises(WaveError, match="never rose"):
+        wake_post.main(["wake_post", "noload", str(tmp_path)])
+
+
+def fill_case(release, edges_to_pgood, ready_at=None, invert=False, stop=20e-6):
+    """EN high from 1 us; ckh at 1 MHz rising on every whole microsecond, high for 0.4 us; cmp rises at
+    release (rdy too, or at ready_at); PGOOD rises 20 ns after the given rising edge after the release."""
+    time = fine_time(stop)
+    enable = [0.575 * (moment >= 1e-6) for moment in time]
+    clock = [1.5 * ((moment % 1e-6 < 0.4e-6) != invert) for moment in time]
+    compare = [1.5 * (moment >= release) for moment in time]
+    ready = [1.5 * (moment >= (release if ready_at is None else ready_at)) for moment in time]
+    rise = (math.floor(max(release, ready_at or 0) / 1e-6) + edges_to_pgood) * 1e-6 + 20e-9
+    pgood = [1.0 * (moment >= rise) for moment in time]
+    return time, enable, pgood, clock, compare, ready
+
+
+def test_fill_of_four_edges():
+    assert wake_post.fill_edges(*fill_case(8.7e-6, 4)) == [4]
+
+
+def test_fill_of_five_edges():
+    assert wake_post.fill_edges(*fill_case(8.7e-6, 5)) == [5]
+
+
+def test_fill_counts_rising_edges_not_falling():
+    time, enable, pgood, clock, compare, ready = fill_case(8.7e-6, 4)
+    inverted = fill_case(8.7e-6, 4, invert=True)[3]
+    assert wake_post.fill_edges(time, enable, pgood, inverted, compare, ready) == [3]
+
+
+def test_fill_starts_when_both_cmp_and_rdy_are_high():
+    assert wake_post.fill_edges(*fill_case(6.7e-6, 4, ready_at=8.7e-6)) == [4]
+    time, enable, pgood, clock, compare, ready = fill_case(6.7e-6, 4, ready_at=8.7e-6)
+    assert wake_post.fill_edges(time, enable, pgood, clock, ready, compare) == [4]
+
+
+def test_fill_restarts_after_cmp_falls():
+    time, enable, pgood, clock, compare, ready = fill_case(8.7e-6, 4)
+    compare = [0.0 if 10.2e-6 <= moment < 10.5e-6 else value for moment, value in zip(time, compare)]
+    assert wake_post.fill_edges(time, enable, pgood, clock, compare, ready) == [2]
+
+
+def test_fill_without_pgood_counts_to_the_end_of_the_enable():
+    time, enable, _, clock, compare, ready = fill_case(8.7e-6, 4)
+    assert wake_post.fill_edges(time, enable, [0.0] * len(time), clock, compare, ready) == [11]
+
+
+def two_enables(first, second):
+    """EN high 1-19.5 us and 20-40 us, cmp and rdy clear while EN is low; fills of the given edges."""
+    time = fine_time(40e-6)
+    enable = [0.575 * (1e-6 <= moment < 19.5e-6 or 20e-6 <= moment) for moment in time]
+    clock = [1.5 * (moment % 1e-6 < 0.4e-6) for moment in time]
+    released = [1.5 * (5.7e-6 <= moment < 19.5e-6 or 25.7e-6 <= moment) for moment in time]
+    rises = (5e-6 + first * 1e-6 + 20e-9, 25e-6 + second * 1e-6 + 20e-9)
+    pgood = [1.0 * (rises[0] <= moment < 19.5e-6 or rises[1] <= moment) for moment in time]
+    return time, enable, pgood, clock, released, released
+
+
+def test_fill_printed_for_each_enable_in_order():
+    assert wake_post.fill_edges(*two_enables(4, 5)) == [4, 5]
+    assert wake_post.fill_edges(*two_enables(5, 4)) == [5, 4]
+
+
+def test_fill_printed_by_each_mode(tmp_path, capsys):
+    time, enable, pgood, clock, compare, ready = fill_case(8.7e-6, 5, stop=25e-6)
+    enable = [0.0 if moment >= 22e-6 else value for moment, value in zip(time, enable)]
+    pgood = [0.0 if moment >= 22e-6 else value for moment, value in zip(time, pgood)]
+    vout = [1.0] * len(time)
+    write_wave(tmp_path / "wake_wave.txt", time, [enable, pgood, vout, vout, vout, clock, compare, ready])
+    assert wake_post.main(["wake_post", str(tmp_path)]) == 0
+    assert "pgood_fill_edges = 5" in capsys.readouterr().out
+    write_wave(tmp_path / "wake_wave.txt", time, [enable, pgood, vout, clock, compare, ready])
+    for mode in ("noload", "reenable"):
+        assert wake_post.main(["wake_post", mode, str(tmp_path)]) == 0
+        assert "pgood_fill_edges = 5" in capsys.readouterr().out
+
+
+def test_wave_without_the_clock_fails(tmp_path):
+    time, enable, pgood, clock, compare, ready = fill_case(8.7e-6, 4)
+    vout = [1.0] * len(time)
+    write_wave(tmp_path / "wake_wave.txt", time, [enable, pgood, vout, vout, vout])
+    with pytest.raises(WaveError, match="ckh"):
+        wake_post.main(["wake_post", str(tmp_path)])
+    write_wave(tmp_path / "wake_wave.txt", time, [enable, pgood, vout, compare, ready])
+    with pytest.raises(WaveError, match="ckh"):
+        wake_post.main(["wake_post", "reenable", str(tmp_path)])
+
+
+def test_garbled_logic_vector_fails(tmp_path):
+    (tmp_path / "wake_wave.txt").write_text((CASES / "wake_wave_fill_garbled.txt").read_text())
+    with pytest.raises(WaveError, match="not a row of numbers"):
         wake_post.main(["wake_post", "noload", str(tmp_path)])

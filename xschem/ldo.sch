@@ -6,7 +6,7 @@ S {}
 E {}
 T {ldo: OTA and PMOS pass device, Miller-compensated through a current buffer} -400 -460 0 0 0.4 0.4 {}
 T {The error amplifier is one OTA stage and the pass device is the second; the Miller capacitor CC returns VOUT through the cascode source x2, not onto the pass gate, so the gate rides VPUMP when the pump sags under a load step.} -400 -410 0 0 0.2 0.2 {}
-T {A VOUT-low sense (MST to MSO) adds a boost sink at x2 until VOUT nears 0.9 V; the ramp is limited to the sink current over CC, so the pass current stays small while starting. MK1 to MGH keep the pass device off until the cascode bias and the unit sinks are up, and CK delays the release until nc and x2 have settled: a gate released while nc still moves drags x2 through CC, empties g into it and surges the pass current.} -400 -380 0 0 0.2 0.2 {}
+T {A VOUT-low sense (MST to MSN) adds a boost sink at x2 while VOUT is low; the ramp is limited to the sink current over CC, so the pass current stays small while starting. The boost is a current, not a switch: MSN and MBS mirror the sense's surplus, so it fades as VOUT nears 0.96 V and the OTA takes over without overshoot. MK1 to MGH keep the pass device off until the cascode bias and the unit sinks are up, and CK delays the release until nc and x2 have settled: a gate released while nc still moves drags x2 through CC, empties g into it and surges the pass current.} -400 -380 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VPUMP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=VREF}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 1380 1280 0 0 {name=l106 lab=VREF}
 C {lab_pin.sym} 1420 1310 0 1 {name=l107 lab=stail}
 C {lab_pin.sym} 1420 1280 0 1 {name=l108 lab=VSS}
 T {sense pair, VREF side} 1460 1270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=MSD L=4 W=1.68 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=MSD L=8 W=2.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -267,8 +267,8 @@ C {lab_pin.sym} 20 1410 0 1 {name=l109 lab=VPUMP}
 C {lab_pin.sym} -20 1440 0 0 {name=l110 lab=sd}
 C {lab_pin.sym} 20 1470 0 1 {name=l111 lab=sd}
 C {lab_pin.sym} 20 1440 0 1 {name=l112 lab=VPUMP}
-T {four times MSP: s rises while the fb side carries under a fifth, VOUT below about 0.9 V} 60 1430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1440 0 0 {name=MSP L=4 W=0.42 nf=1 mult=1
+T {2.5 times MSP: surplus into MSN while the fb side carries under 0.4 of the VREF side, VOUT below 0.96 V (tt); L 8 um: release point at fb 0.478 to 0.486 V over the corners, 3.4 mV sigma} 60 1430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1440 0 0 {name=MSP L=8 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 720 1410 0 1 {name=l113 lab=VPUMP}
 C {lab_pin.sym} 680 1440 0 0 {name=l114 lab=sd}
 C {lab_pin.sym} 720 1470 0 1 {name=l115 lab=s}
 C {lab_pin.sym} 720 1440 0 1 {name=l116 lab=VPUMP}
-T {sense output} 760 1430 0 0 0.15 0.15 {}
+T {sense output: about 11 nA (tt) into MSN while VOUT is low} 760 1430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1440 0 0 {name=MSO L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -286,7 +286,7 @@ C {lab_pin.sym} 1380 1440 0 0 {name=l118 lab=rdyb}
 C {lab_pin.sym} 1420 1470 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1420 1440 0 1 {name=l120 lab=VSS}
 T {rdy low: s low, boost off} 1460 1430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MBS L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MBS L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -294,7 +294,7 @@ C {lab_pin.sym} 20 1570 0 1 {name=l121 lab=sb}
 C {lab_pin.sym} -20 1600 0 0 {name=l122 lab=s}
 C {lab_pin.sym} 20 1630 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 20 1600 0 1 {name=l124 lab=VSS}
-T {boost switch; standard Vt, so s at its low level leaks nothing into x2} 60 1590 0 0 0.15 0.15 {}
+T {boost mirror of MSN, 76 times: capped by MBK while VOUT is low, fades near the release point; standard Vt, so s at its low level leaks about 0.5 nA into x2 (ff, 70 C), 2 mV on VOUT} 60 1590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1600 0 0 {name=MBK L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -303,7 +303,7 @@ C {lab_pin.sym} 720 1570 0 1 {name=l125 lab=x2}
 C {lab_pin.sym} 680 1600 0 0 {name=l126 lab=nb}
 C {lab_pin.sym} 720 1630 0 1 {name=l127 lab=sb}
 C {lab_pin.sym} 720 1600 0 1 {name=l128 lab=VSS}
-T {boost into x2 while VOUT is low: VOUT ramps at the sink current over CC} 760 1590 0 0 0.15 0.15 {}
+T {boost limit, about 10 units: VOUT ramps at this current over CC} 760 1590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=CC W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 1 {name=l129 lab=x2}
 C {lab_pin.sym} 1400 1630 0 1 {name=l130 lab=VOUT}
@@ -374,3 +374,12 @@ C {capa.sym} 700 2400 0 0 {name=Cw9 value=1f}
 C {lab_pin.sym} 700 2370 0 1 {name=l212 lab=kb}
 C {lab_pin.sym} 700 2430 0 1 {name=l213 lab=VSS}
 T {wire load estimate} 720 2400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2400 0 0 {name=MSN L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2370 0 1 {name=l214 lab=s}
+C {lab_pin.sym} 1380 2400 0 0 {name=l215 lab=s}
+C {lab_pin.sym} 1420 2430 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 1420 2400 0 1 {name=l217 lab=VSS}
+T {sense load, MBS's diode: s sits a diode drop up, not at VPUMP, so the boost follows the sense without a switching lag; no current once VOUT is regulated} 1460 2390 0 0 0.15 0.15 {}

@@ -10,13 +10,18 @@ C {iopin.sym} -400 -270 0 0 {name=p2 lab=VPUMP}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -400 -210 0 0 {name=p4 lab=ck}
 C {ipin.sym} -400 -180 0 0 {name=p5 lab=enb}
+C {ipin.sym} -400 -165 0 0 {name=p7 lab=pg}
 C {opin.sym} -400 -150 0 0 {name=p6 lab=ckh}
-T {ck sees MPI1 and MNI1 only: about 5 fF of gate and the 2 fF wire estimate, next to about 16 fF of gate in nov's input.} -400 -120 0 0 0.2 0.2 {}
+T {ck sees MPI1, MNI1, MPL1 and MNF1: about 7 fF of gate and the 2 fF wire estimate, next to about 16 fF of gate in nov's input.} -400 -120 0 0 0.2 0.2 {}
 T {The two NOR gates make phases a and b that are never high together. The latch arms s and r in turn: each pull-down path} -400 -90 0 0 0.2 0.2 {}
 T {is enabled only in the state that it ends, and its pull-up is off while it is armed, so the 0.50 V input never fights a} -400 -60 0 0 0.2 0.2 {}
 T {VPUMP-driven device. s and r are released only after the latch has flipped (ab after ckh, qd after q), so a slow input} -400 -30 0 0 0.2 0.2 {}
 T {cannot leave the latch half-way. No path draws static current, and with ck parked low ckh settles low.} -400 0 0 0 0.2 0.2 {}
 T {The VIN-side gates run from a local rail vinl behind the header MPH, which enb turns off while EN is low.} -400 30 0 0 0.2 0.2 {}
+T {Clock stop: while pg is high the clock stops at the input. run is NOT pg, sampled by a latch that is transparent while ck is low,} -400 60 0 0 0.2 0.2 {}
+T {and ckd is ck AND run, so a rise of pg (just after a rising ckh edge) lets that high phase end with ck, and a fall of pg (the clear)} -400 90 0 0 0.2 0.2 {}
+T {lets the clock restart at the next whole rising edge of ck: no shortened pulse reaches ctrl. While stopped, nothing past ckd switches,} -400 120 0 0 0.2 0.2 {}
+T {and every node that sets a level is held by a conducting device: s, whose pull-downs and pull-ups are all off, by the keeper MPKS.} -400 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 120 0 0 {name=MPH L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -32,14 +37,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 90 0 1 {name=l5 lab=vinl}
 C {lab_pin.sym} 1380 120 0 0 {name=l6 lab=ck}
-C {lab_pin.sym} 1420 150 0 1 {name=l7 lab=ckb}
+C {lab_pin.sym} 1420 150 0 1 {name=l7 lab=ckn}
 C {lab_pin.sym} 1420 120 0 1 {name=l8 lab=vinl}
 T {input inverter; minimum, the LVT PMOS is about seven times the LVT NMOS per um at 0.50 V, ss, 0 C} 1460 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 280 0 0 {name=MNI1 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 250 0 1 {name=l9 lab=ckb}
+C {lab_pin.sym} 20 250 0 1 {name=l9 lab=ckn}
 C {lab_pin.sym} -20 280 0 0 {name=l10 lab=ck}
 C {lab_pin.sym} 20 310 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 280 0 1 {name=l12 lab=VSS}
@@ -48,20 +53,20 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 280 0 0 {name=MPI2 L=0.35 W=0.42 nf=1 mu
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 250 0 1 {name=l13 lab=vinl}
-C {lab_pin.sym} 1380 280 0 0 {name=l14 lab=ckb}
+C {lab_pin.sym} 1420 250 0 1 {name=l13 lab=pi2}
+C {lab_pin.sym} 1380 280 0 0 {name=l14 lab=ckn}
 C {lab_pin.sym} 1420 310 0 1 {name=l15 lab=ckd}
 C {lab_pin.sym} 1420 280 0 1 {name=l16 lab=vinl}
-T {as MPI1; ck again for the reset phase, so ck sees one inverter only} 1460 270 0 0 0.15 0.15 {}
+T {NOR of ckn and stop: ckd is ck while the clock runs and low while it is stopped; minimum, as MPI1} 1460 270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=MNI2 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l17 lab=ckd}
-C {lab_pin.sym} -20 440 0 0 {name=l18 lab=ckb}
+C {lab_pin.sym} -20 440 0 0 {name=l18 lab=ckn}
 C {lab_pin.sym} 20 470 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 440 0 1 {name=l20 lab=VSS}
-T {as MNI1} 60 430 0 0 0.15 0.15 {}
+T {as MNI1, with MNG2 beside it} 60 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 440 0 0 {name=MPA1 L=0.35 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -390,3 +395,176 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=CR W=16 L=16 MF=1 spicepref
 C {lab_pin.sym} 700 -330 0 1 {name=lr1 lab=vinl}
 C {lab_pin.sym} 700 -270 0 1 {name=lr2 lab=VSS}
 T {0.5 pF on the local rail: the VIN-side gates switch about 15 fC a cycle, a 30 mV dip, which the header refills between edges} 740 -310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 120 0 0 {name=MPG2 L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 90 0 1 {name=l167 lab=vinl}
+C {lab_pin.sym} 2780 120 0 0 {name=l168 lab=stop}
+C {lab_pin.sym} 2820 150 0 1 {name=l169 lab=pi2}
+C {lab_pin.sym} 2820 120 0 1 {name=l170 lab=vinl}
+T {NOR's stop input, above MPI2; minimum} 2860 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 120 0 0 {name=MNG2 L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 90 0 1 {name=l171 lab=ckd}
+C {lab_pin.sym} 4180 120 0 0 {name=l172 lab=stop}
+C {lab_pin.sym} 4220 150 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 4220 120 0 1 {name=l174 lab=VSS}
+T {holds ckd low while the clock is stopped; as MNI1} 4260 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 280 0 0 {name=MPI3 L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 250 0 1 {name=l175 lab=vinl}
+C {lab_pin.sym} 2780 280 0 0 {name=l176 lab=ckd}
+C {lab_pin.sym} 2820 310 0 1 {name=l177 lab=ckb}
+C {lab_pin.sym} 2820 280 0 1 {name=l178 lab=vinl}
+T {ckb, the set phase's input: ckd inverted; as MPI1} 2860 270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 280 0 0 {name=MNI3 L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 250 0 1 {name=l179 lab=ckb}
+C {lab_pin.sym} 4180 280 0 0 {name=l180 lab=ckd}
+C {lab_pin.sym} 4220 310 0 1 {name=l181 lab=VSS}
+C {lab_pin.sym} 4220 280 0 1 {name=l182 lab=VSS}
+T {as MNI1} 4260 270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 440 0 0 {name=MPL1 L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 410 0 1 {name=l183 lab=vinl}
+C {lab_pin.sym} 2780 440 0 0 {name=l184 lab=ck}
+C {lab_pin.sym} 2820 470 0 1 {name=l185 lab=pl1}
+C {lab_pin.sym} 2820 440 0 1 {name=l186 lab=vinl}
+T {latch input, on while ck is low; minimum, it charges only run's few fF in half a period} 2860 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 440 0 0 {name=MPL2 L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 410 0 1 {name=l187 lab=pl1}
+C {lab_pin.sym} 4180 440 0 0 {name=l188 lab=pg}
+C {lab_pin.sym} 4220 470 0 1 {name=l189 lab=run}
+C {lab_pin.sym} 4220 440 0 1 {name=l190 lab=vinl}
+T {pg at VPUMP level turns it hard off, so it draws nothing from the VPUMP-level gate} 4260 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 600 0 0 {name=MNL2 L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 570 0 1 {name=l191 lab=run}
+C {lab_pin.sym} 2780 600 0 0 {name=l192 lab=pg}
+C {lab_pin.sym} 2820 630 0 1 {name=l193 lab=nl1}
+C {lab_pin.sym} 2820 600 0 1 {name=l194 lab=VSS}
+T {pulls run low from pg; minimum, pg drives its gate at VPUMP level} 2860 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 600 0 0 {name=MNL1 L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 570 0 1 {name=l195 lab=nl1}
+C {lab_pin.sym} 4180 600 0 0 {name=l196 lab=ckn}
+C {lab_pin.sym} 4220 630 0 1 {name=l197 lab=VSS}
+C {lab_pin.sym} 4220 600 0 1 {name=l198 lab=VSS}
+T {latch input, on while ck is low; minimum, ck's load grows by its PMOS partner only} 4260 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 760 0 0 {name=MPS L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 730 0 1 {name=l199 lab=vinl}
+C {lab_pin.sym} 2780 760 0 0 {name=l200 lab=run}
+C {lab_pin.sym} 2820 790 0 1 {name=l201 lab=stop}
+C {lab_pin.sym} 2820 760 0 1 {name=l202 lab=vinl}
+T {stop = NOT run; minimum} 2860 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 760 0 0 {name=MNS L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 730 0 1 {name=l203 lab=stop}
+C {lab_pin.sym} 4180 760 0 0 {name=l204 lab=run}
+C {lab_pin.sym} 4220 790 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} 4220 760 0 1 {name=l206 lab=VSS}
+T {minimum} 4260 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 920 0 0 {name=MPF1 L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 890 0 1 {name=l207 lab=vinl}
+C {lab_pin.sym} 2780 920 0 0 {name=l208 lab=ckn}
+C {lab_pin.sym} 2820 950 0 1 {name=l209 lab=pf1}
+C {lab_pin.sym} 2820 920 0 1 {name=l210 lab=vinl}
+T {latch feedback, on while ck is high, so run is held by a conducting path in both phases} 2860 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 920 0 0 {name=MPF2 L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 890 0 1 {name=l211 lab=pf1}
+C {lab_pin.sym} 4180 920 0 0 {name=l212 lab=stop}
+C {lab_pin.sym} 4220 950 0 1 {name=l213 lab=run}
+C {lab_pin.sym} 4220 920 0 1 {name=l214 lab=vinl}
+T {minimum} 4260 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1080 0 0 {name=MNF2 L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 1050 0 1 {name=l215 lab=run}
+C {lab_pin.sym} 2780 1080 0 0 {name=l216 lab=stop}
+C {lab_pin.sym} 2820 1110 0 1 {name=l217 lab=nf1}
+C {lab_pin.sym} 2820 1080 0 1 {name=l218 lab=VSS}
+T {minimum} 2860 1070 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 1080 0 0 {name=MNF1 L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 1050 0 1 {name=l219 lab=nf1}
+C {lab_pin.sym} 4180 1080 0 0 {name=l220 lab=ck}
+C {lab_pin.sym} 4220 1110 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 4220 1080 0 1 {name=l222 lab=VSS}
+T {latch feedback, on while ck is high; minimum} 4260 1070 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 1240 0 0 {name=MPK1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2820 1210 0 1 {name=l223 lab=VPUMP}
+C {lab_pin.sym} 2780 1240 0 0 {name=l224 lab=pg}
+C {lab_pin.sym} 2820 1270 0 1 {name=l225 lab=pgb}
+C {lab_pin.sym} 2820 1240 0 1 {name=l226 lab=VPUMP}
+T {pgb = NOT pg at VPUMP for the keeper; HVT and minimum, as every VPUMP PMOS here} 2860 1230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1240 0 0 {name=MNK1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 1210 0 1 {name=l227 lab=pgb}
+C {lab_pin.sym} 4180 1240 0 0 {name=l228 lab=pg}
+C {lab_pin.sym} 4220 1270 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} 4220 1240 0 1 {name=l230 lab=VSS}
+T {minimum} 4260 1230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 1400 0 0 {name=MPKS L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2820 1370 0 1 {name=l231 lab=VPUMP}
+C {lab_pin.sym} 2780 1400 0 0 {name=l232 lab=pgb}
+C {lab_pin.sym} 2820 1430 0 1 {name=l233 lab=s}
+C {lab_pin.sym} 2820 1400 0 1 {name=l234 lab=VPUMP}
+T {keeper: holds s at VPUMP while the clock is stopped, where MN1's leakage would trip the latch in 25 to 250 us at ff, 70 C; off whenever the clock runs, so MN1 never fights it} 2860 1390 0 0 0.15 0.15 {}
+C {capa.sym} 2800 1560 0 0 {name=Cw10 value=1f}
+C {lab_pin.sym} 2800 1530 0 1 {name=l235 lab=ckn}
+C {lab_pin.sym} 2800 1590 0 1 {name=l236 lab=VSS}
+T {wire load estimate} 2820 1560 0 0 0.15 0.15 {}
+C {capa.sym} 4200 1560 0 0 {name=Cw11 value=1f}
+C {lab_pin.sym} 4200 1530 0 1 {name=l237 lab=run}
+C {lab_pin.sym} 4200 1590 0 1 {name=l238 lab=VSS}
+T {wire load estimate} 4220 1560 0 0 0.15 0.15 {}
+C {capa.sym} 2800 1720 0 0 {name=Cw12 value=1f}
+C {lab_pin.sym} 2800 1690 0 1 {name=l239 lab=stop}
+C {lab_pin.sym} 2800 1750 0 1 {name=l240 lab=VSS}
+T {wire load estimate} 2820 1720 0 0 0.15 0.15 {}
+C {capa.sym} 4200 1720 0 0 {name=Cw13 value=1f}
+C {lab_pin.sym} 4200 1690 0 1 {name=l241 lab=pgb}
+C {lab_pin.sym} 4200 1750 0 1 {name=l242 lab=VSS}
+T {wire load estimate} 4220 1720 0 0 0.15 0.15 {}
+C {capa.sym} 2800 1880 0 0 {name=Cw14 value=2f}
+C {lab_pin.sym} 2800 1850 0 1 {name=l243 lab=pg}
+C {lab_pin.sym} 2800 1910 0 1 {name=l244 lab=VSS}
+T {wire load estimate} 2820 1880 0 0 0.15 0.15 {}

@@ -89,7 +89,12 @@ schematic runs at the corner named.
 | pump_reverse bench | no value on the extracted pump | extraction renumbers the switches; a sense at the pump's ports cannot serve, since the reservoir is inside the pump cell and the two halves conduct opposite ways at each crossing | four replicas of the pump's switches driven by copies of f1, f2, VIN and VPUMP, which extraction keeps: the same 3.94242 % as the device-name measure in one run on the schematic pump (tt); tests/test_pump_reverse_bench.py holds the replicas to pump.sch |
 | pump_reverse bench | the first replica version read 111 % at tt | series sense sources carried the replicas' capacitive currents, which ring under trapezoidal integration | [id] of each replica, its direction from the nets |
 | pump_reverse bench | the figure moved from 1.8 to 3.9 % at tt when probes were added | the NMOS pulses at the c1, c2 crossings last a few ns, and reltol 1e-3 resolves them differently as the deck changes | reltol 1e-4 in the deck: 2.42 %, and 2.41 % at 1e-5 |
-| ldo | PGOOD high with VOUT above 1.05 V: VOUT peaked at 1.066 V (ff_hot, VIN 0.60 V) and 1.060 V (0.55 V) about 2 us after PGOOD rose, decaying over 40 to 60 us | the VOUT-low sense tripped at 0.93 V (ff_hot), but its output s, a high-impedance node fed by a few nA, took about 2 us to swing below MBS's threshold while VOUT ramped at 75 mV/us; the boost was fully off only near 1.05 V, and the 8.7 kHz loop then took tens of us to pull the excess back | open. A boost that fades (s loaded by a diode MSN mirrored 76 times by MBS, sense mirror 2.5:1 at L 8 um) brought the peak to 1.003 to 1.009 V at every corner in scratch runs and in a CI run, but that run's ldo_dc put 4 of 40 mismatch samples at ss_cold at VOUT 0.68 to 0.73 V: the operating-point hint on s no longer matched the new node, and a transient from one such point stayed at 0.997 V. The change was taken out again until the bench's hints and the ss_cold mismatch are rerun |
+| ldo | PGOOD high with VOUT above 1.05 V: VOUT peaked at 1.066 V (ff_hot, VIN 0.60 V) and 1.060 V (0.55 V) about 2 us after PGOOD rose, decaying over 40 to 60 us | the VOUT-low sense tripped at 0.93 V (ff_hot), but its output s, a high-impedance node fed by a few nA, took about 2 us to swing below MBS's threshold while VOUT ramped at 75 mV/us; the boost was fully off only near 1.05 V, and the 8.7 kHz loop then took tens of us to pull the excess back | the boost fades: s is loaded by a diode MSN that MBS mirrors 76 times, and the sense mirror is 2.5:1 at L 8 um, so the boost falls off as VOUT nears 0.96 V; VOUT while PGOOD is high 0.986 to 1.006 V at ff_hot (wake waveforms, VIN 0.55 and 0.60 V), start-up peak at most 1.024 V with mismatch (ldo_dc) |
+| ldo_dc bench | with the faded boost, 4 of 40 mismatch samples at ss_cold settled at VOUT 0.68 to 0.73 V, and a transient from one such point regulated at 0.997 V | the operating point was hinted with fixed values of the regulated loop's inner nets (s, d, g and others); with the faded boost s sits a diode drop up, so the hint no longer matched and Newton settled on a point that no start reaches (the old deck put 6 of the same 40 samples at 0.64 to 0.75 V) | VOUT is taken where the LDO arrives from rest: ldo_start.sp starts it from 0 V with EN, the pump's fitted source and rdy in order, and reads VOUT once settled; ldo_ac and ldo_step take their operating point with the start's end state as the hint and fail if it lands more than 5 mV from the start: 120 of 120 samples regulated, 0.977 to 1.019 V, at the same CPU time a run |
+| ctrl, whole-circuit decks | under gear at the decks' 5 ns step the controller still went wrong at rising clock edges too: a stage that missed its tied-high D, a stage that rose with its D low, two stages that fell together with the clear released (load step at ss_cold, stages saved) | the same 1 to 5 fC nodes under the charge tolerance; a setting that step-controls them costs two to three times the CPU time of the whole-circuit decks, and ngspice applies it to the whole run | the controller's clock stops while pg is high, so it has no state to lose while PGOOD holds; the long decks run its routed netlist as logic (d_cosim with Icarus, spice/ctrl_cosim.spice); its transistors are judged on ctrl_hold's sixteen fills and the lshck bench under gear with reltol 1e-4 and trtol 1 |
+| lshck | parked with its input low, the set node s rested on about 3 fF with every device to it off; in the stop, with pg high for as long as PGOOD holds, leakage would move it | the shifter's pull-ups and pull-downs each act only in the state they end, so none holds s between edges | the keeper MPKS (HVT, gated by pg's inverse) holds s at VPUMP while the clock is stopped and is off whenever it runs: lshck_park at ff_hot gives s at 1.78 V from an operating point with no hint and no ckh edge over 500 us; with MPKS removed (scratch netlist) the same bench gave s at 0.95 V, ckh at 0.43 V, 2 edges and 2.7 uA from VPUMP |
+| lshck bench | with the clock stopped after pg, the running rows (edge, duty, VPUMP current over five cycles after pg) had no cycles to measure | the bench measured the running clock after the fill | three windows: running with the clear held (edge, duty, running current), the fill (edges to pg, none after it), the stop (VPUMP current), then a clear and a refill with the shortest pulse measured across them |
+| ctrl_hold bench | once the clock stops after pg, counting falls after pg reads 0 by construction, and the long decks no longer simulate the controller's transistors | the bench judged only the hold | sixteen releases of cmp, 6.3 us apart so that they walk through the clock's phase, each counted to pg (4 or 5 edges), with no stage falling while the clear is released, under gear with reltol 1e-4 and trtol 1 |
 | wake bench | vpump_7ua read 1.060 V at ss_cold once the settled window was moved to 65 us to save CPU time | the start-up into 7 uA at ss_cold is slow: VPUMP falls to about 0.95 V while VOUT starts and is still recovering at 65 us | the window stays at 80 to 105 us; EN falls at 110 us and the run ends at 120 us (it ended at 140 us) |
 | model | a chip bench using the module's defaults woke 22 % early at tt (31.3 against 40.2 us) | the defaults were typed in from an older fit and never followed later fits (t_ldo_delay 11.6 against 16.5 us, ldo_i_limit 16.5 against 7.5 uA) | `make model-params` writes the defaults block and model/params_CORNER.svh from the block runs; row model_defaults_wake runs the defaults against the tt transistor wake run |
 | model bench | the same wake deck gave PGOOD at 39.2 us when run by hand and 37.3 us inside signoff | signoff runs ngspice with its own .spiceinit through SPICE_USERINIT_DIR; without it the run is a different simulation | a deck is rerun by hand only with SPICE_USERINIT_DIR set to the run's spice/ folder |
@@ -118,6 +123,7 @@ Each attempt below is a schematic run of the bench named, at tt unless a corner 
 | lshck_ivpump | 1 | shifter logic in pfet_01v8 | the shifter alone 126 nA at ff_hot, 1.78 V (lshck bench) |
 | lshck_ivpump | 2 | hvt PMOS throughout, smaller output driver | 175.2 nA with ctrl at ff_hot, 1.78 V (shifter 88.8 nA), 145.4 nA at tt, 1.78 V; 57.6 to 96.3 nA at ss_cold |
 | lshck_ivpump | 3 | ctrl's clock stopped once pg is high: an integrated clock gate (dlclkp_1) enabled by pg's inverse ahead of its clock tree, in a scratch copy of the routed netlist | 105.5 nA at ff_hot, 1.78 V against 182.1 nA without the gate in the same setting (lshck bench, scratch); the controller's share falls from 86 to 9 nA and the shifter's 96.2 nA is left, so the row is still missed; not taken into the RTL |
+| lshck_ivpump | 4 | the clock stopped at the shifter's VIN-side input while pg is high (a latch transparent while ck is low and a NOR), a keeper on s | 0.29 to 1.25 nA at every corner with the clock stopped; 27 to 99 nA while it runs with the clear held (lshck bench): met |
 
 The floor of pump_reverse was measured with the pump alone driven by ideal complementary clocks
 (scratch runs, not in CI): 2.6 % with 1 ns edges and 8.1 % with 3 ns edges. The PMOS conducts
@@ -129,12 +135,8 @@ charge under 5 % at tt and ss_cold. At ff_hot the remainder is the PMOS off curr
 (about 60 nA/um at 70 C) from VPUMP into the low flying node, which no width removes without losing
 VPUMP at 7 uA at ss_cold.
 
-The clock shifter's row (lshck_ivpump, 100 nA, the plan's VPUMP budget for ctrl, lsh and por) is
-missed at 1.78 V at tt and ff_hot. The controller alone draws 76 nA at tt and 86 nA at ff_hot there:
-about 39 fF switched a cycle by four dfrtp_1 and three clkbuf_1, at 1 MHz and 1.78 V. The shifter's
-eight minimum nodes and its wire estimates switch another 30 to 42 fF. No sizing brings the sum under
-100 nA at 1.78 V; halving the controller's clock would, at the price of doubling its four-edge delay,
-which the plan does not allow.
-
-Stopping the controller's clock once PGOOD is high removes most of its share (attempt 3), but the
-shifter alone then draws 96 nA at ff_hot and 1.78 V.
+The clock shifter's row (lshck_ivpump, 100 nA, the plan's VPUMP budget for ctrl, lsh and por) was
+missed at 1.78 V while the controller's clock ran: about 39 fF switched a cycle by four dfrtp_1 and
+three clkbuf_1, and 30 to 42 fF by the shifter's own nodes. Stopping the controller's clock inside the
+routed netlist (attempt 3) left the shifter's share. Stopping it at the shifter's VIN-side input
+(attempt 4) leaves nothing on VPUMP switching while PGOOD holds, and the row is met with a wide margin.
