@@ -310,3 +310,115 @@ sample. Each finding is mended at its cause or listed in ``signoff/pending`` wit
      - the regenerated defaults wake within 7.0 to 7.7 % of the transistors at tt, the old ones 16 to 22 % off (model bench, scratch runs); 4.8 % in the last clean-clone CI run, after the parameter files were regenerated on this design (12.5 % with files fitted on the faded-boost LDO)
      - met
 
+
+Review of the third landing
+---------------------------
+
+A review of the third landing ran cases outside the rows (a load step, EN chatter and a rectifier step)
+with the controller's stages saved, and a reader then checked the change below before it was built
+(R1 to R4, in their own table). Figures are from the runs named; "CI" is the clean-clone ``.ci/run``
+of this design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - figure and run
+     - status
+   * - N1
+     - the controller's transistors went wrong at rising clock edges too under gear at the decks' 5 ns
+       step: a stage that missed its tied-high D, a stage that rose with its D low, two that fell with
+       the clear released (load step at ss_cold); 5, 14 and 10 PGOOD edges in review cases
+     - high
+     - the clock stops at the shifter's VIN-side input while pg is high; the long decks run the routed
+       netlist as logic (d_cosim with Icarus); its transistors are judged on ctrl_hold's sixteen fills
+       under gear with reltol 1e-4 and trtol 1
+     - rows pgood_fill_edges (wake, reenable, noload), ctrl_hold, ctrl_hold_fill, lshck_stop_edges,
+       pgood_once, reenable_edges, noload_edges, reenable_recovers
+     - ctrl_hold: 16 fills of 4 edges and 0 falls at tt, ss_cold and ff_hot (scratch runs); fill edges
+       4 in every enable of wake at three corners, reenable at ss_cold and noload at tt (scratch runs);
+       the CI figures are in the datasheet
+     - met
+   * - N2
+     - the faded LDO boost was withdrawn because ldo_dc read VOUT from an operating point hinted with
+       stale inner-node values (4 of 40 samples at 0.68 V at ss_cold)
+     - high
+     - ldo_dc takes VOUT from a start from rest in the same run (benches/ldo_start.sp); ldo_ac and
+       ldo_step take the start's end state as their hint and fail if it lands 5 mV away; the faded
+       boost is back
+     - rows vout_mismatch, ldo_start_settle, ldo_start_peak, vout_pgood_wake, vout_pgood_reenable
+     - 120 of 120 samples regulated, 0.977 to 1.019 V; 3 sigma 0.962 to 1.033 V; the old hinted deck
+       put 6 of the same 40 samples at ss_cold at 0.64 to 0.75 V (scratch runs of ldo_dc)
+     - met
+   * - N3
+     - the solver check ran at tt alone, while the state losses appeared at ss_cold and ff_hot
+     - medium
+     - ``make solver-check`` runs wake at tt, ss_cold and ff_hot and both ends of VIN with the
+       controller as logic and as transistors under the tight setting
+     - doc/solver.md
+     - see doc/solver.md
+     - done
+   * - N4
+     - review cases where the controller held (VIN ramped under EN, the model's wake against the
+       transistors at tt)
+     - none
+     - none needed
+     - kept as review cases
+     - ..
+     - none needed
+
+The change that answers N1 was read before it was built:
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - figure and run
+     - status
+   * - R1
+     - the stopped shifter is not static: its set node s rests on about 3 fF with every device to it off,
+       and leakage at ff_hot would trip the latch while PGOOD holds
+     - high
+     - a keeper MPKS (HVT, gated by pg's inverse) holds s at VPUMP while the clock is stopped and is off
+       whenever it runs
+     - rows lshck_park_s and lshck_park_edges (ff_hot)
+     - s at 1.78 V from an operating point with no hint, no ckh edge over 500 us, 0.1 nA from VPUMP
+       (lshck_park, ff_hot); with MPKS removed the same bench gave s at 0.95 V, ckh at 0.43 V, 2 edges
+       and 2.7 uA (scratch netlist)
+     - met
+   * - R2
+     - with the clock stopped after pg, the lshck bench's running rows had no cycles to measure
+     - high
+     - the bench measures in three windows: running with the clear held, the fill, the stop; then a
+       clear and a refill
+     - rows lshck_edge, lshck_duty (running), lshck_edges_to_pg, lshck_stop_edges (fill),
+       lshck_ivpump (stop), lshck_min_pulse
+     - at every corner and VPUMP 1.15 and 1.78 V: edges 0.24 to 1.50 ns, duty 47.8 to 59.4 %, 4 edges
+       to pg in both fills, 0 after pg, 0.12 to 1.25 nA stopped (179.6 nA before), shortest pulse 402
+       to 509 ns (lshck, scratch runs)
+     - met
+   * - R3
+     - ctrl_hold counted falls after pg, which read 0 by construction once the clock stops, and no
+       whole-circuit row would judge the transistor fill
+     - high
+     - ctrl_hold releases cmp sixteen times 6.3 us apart, walking through the clock's phase, and counts
+       each fill and any stage falling while the clear is released, VPUMP from the pump
+     - rows ctrl_hold and ctrl_hold_fill
+     - 16 fills of 4 edges, 0 falls at tt, ss_cold and ff_hot; 9 CPU-minutes a corner (scratch runs)
+     - met
+   * - R4
+     - the tight setting on the whole-circuit decks would cost two to three times their CPU time
+     - high
+     - the long decks run the controller as logic; the tight setting stays on ctrl_hold and lshck
+     - CI time printed by ``.ci/run``; the ci_time row
+     - a wake run at tt took 126 s of CPU with the controller as logic against 166 s as transistors,
+       both under gear at reltol 1e-3 (scratch pair)
+     - see the ci_time row

@@ -30,16 +30,25 @@ are the ones its own buffer makes into its own flying capacitors.
 
 The controller ctrl (rtl/ctrl.sv, SystemVerilog on sky130_fd_sc_hd) raises PGOOD once the
 comparator has been high for four clock edges and clears it at once when the comparator or rdy
-falls; its clock is the ring's, shifted into the VPUMP domain by lshck. It goes through the kit's
-OpenROAD flow (`flow/`), and every whole-circuit run simulates the flow's routed netlist as the kit's
-cell SPICE. A real-number SystemVerilog model of the macro (`model/`) takes its parameters from block
-runs at each corner and is compared with the transistors' wake-up.
-Every deck that holds the controller includes `spice/solver.spice`: gear integration at the decks'
-5 ns step limit. The kit's cell SPICE carries no junction areas, so the controller's nodes hold only a
+falls; its clock is the ring's, shifted into the VPUMP domain by lshck. While pg is high, a clock
+gate at the shifter's VIN-side input (a latch transparent while the ring's clock is low, and a NOR)
+holds the controller's clock low, so neither the shifter nor the flip-flops switch while PGOOD
+holds; a clear restarts the clock at the next whole rising edge, and the chain refills in four
+edges. The controller goes through the kit's OpenROAD flow (`flow/`). A real-number SystemVerilog
+model of the macro (`model/`) takes its parameters from block runs at each corner and is compared
+with the transistors' wake-up.
+
+The kit's cell SPICE carries no junction areas, so as transistors the controller's nodes hold only a
 few fC, under ngspice's charge tolerance, and its flip-flops can lose their state when a clock edge
-falls inside one step. The ctrl_hold bench (the clock chain, pump, lshck and the routed controller
-alone) shows the loss, which gear makes rarer but does not remove; `make solver-check` writes
-[doc/solver.md](doc/solver.md).
+falls inside one step. The long whole-circuit decks (wake, noload, reenable, pdown, line_step and the
+model bench's transistor runs) therefore run the flow's routed netlist as logic, in Icarus on the
+kit's cell models through ngspice's d_cosim (`spice/ctrl_cosim.spice`), with the cells' input
+capacitance on clk, rdy and cmp, input bridges that switch at 0.2 V so that the circuit decides as
+VPUMP sags, and pg driven through the kit's buf_1 on VPUMP. They keep `spice/solver.spice` (gear at
+the decks' 5 ns step), which damps ringing at the clock shifter's output. The routed netlist as
+transistors is judged on ctrl_hold (sixteen fills with the clock and VPUMP from the chain and pump)
+and lshck, under gear with reltol 1e-4 and trtol 1; `make solver-check` compares the two in wake runs
+at three corners and writes [doc/solver.md](doc/solver.md).
 The booster and the pump with its capacitors form the drawn core (`layout/`, Magic scripts run by
 `make layout`), 192,154 um2 in two cells.
 
@@ -108,7 +117,7 @@ While designing, run one bench at one corner:
 Longer runs stay outside CI, and each writes what it found into the repository:
 
     make crossings      # each block's bench at the corner crossings: doc/crossings.md
-    make solver-check   # ctrl_hold under four solver settings, wake tightened once more: doc/solver.md
+    make solver-check   # wake with the controller as logic against its transistors, three corners: doc/solver.md
     make model-params   # the model's parameter file at each corner and its defaults: model/
     make plots          # the datasheet's plots from their own runs: doc/plots/
     make duty           # a duty-cycled record of the model at tt: doc/duty.md
@@ -119,7 +128,7 @@ Longer runs stay outside CI, and each writes what it found into the repository:
 |---|---|
 | xschem/ | one schematic per leaf cell, each device with the reason for its size |
 | layout/ | Magic scripts that draw the boost and pump core with the kit's device generators |
-| spice/ | the top netlist `sieboost`, which only wires leaves, `front` (bias to pump) for block benches, and `solver.spice`, the solver setting of every deck that holds the controller |
+| spice/ | the top netlist `sieboost`, which only wires leaves, `front` (bias to pump) for block benches, `ctrl_cosim.spice`, the controller as logic for the long decks, and `solver.spice`, the decks' solver setting |
 | benches/ | one ngspice deck per bench, named as the rows name them |
 | rtl/ | the controller ctrl and its two Icarus benches (alone, and inside the model) |
 | flow/ | the controller's OpenROAD flow configuration and constraints |

@@ -4,12 +4,13 @@ sieboost regulates a 1.0 V rail for a sensor tag's sensing domain from the recti
 harvester, and flags the rail as good on PGOOD. You connect VIN to the rectifier, supply VREF and
 IBIAS from the host, and enable the macro with EN. The boost and pump core is drawn in Magic; every
 figure from a whole-circuit or core bench below simulates its extracted netlist (capacitance only),
-with every other block as a schematic, unless the figure says schematic. The controller ctrl is
-simulated as the routed netlist of its OpenROAD flow, in the kit's cell SPICE. Figures from the
-real-number model say so. Unless a row says otherwise, figures are from CI's run of the whole
-sign-off (`signoff run signoff/sieboost.toml` by `.ci/run` on a clean clone with an empty HOME, at
-the commit that added the clock shifter's VIN-side header). The plots were drawn from the sign-off
-run just before that change.
+with every other block as a schematic, unless the figure says schematic. In the long whole-circuit
+runs the controller ctrl is simulated as logic: the routed netlist of its OpenROAD flow in Icarus, on
+the kit's cell models, through ngspice's d_cosim. Its own benches (ctrl_hold, lshck) simulate that
+netlist as the kit's cell SPICE. Figures from the real-number model say so. Unless a row says
+otherwise, figures are from CI's run of the whole sign-off (`signoff run signoff/sieboost.toml` by
+`.ci/run` on a clean clone with an empty HOME) of this design. The plots predate this design (see the
+open rows).
 
 ## Pins
 
@@ -49,8 +50,10 @@ until VOUT nears 0.9 V, so the start-up does not depend on the PGOOD comparator,
 is limited by that sink over the 3.2 pF Miller capacitor. The comparator restarts in its not-good
 state after every EN-low pulse. It sees VOUT above 0.91 V; the controller ctrl then raises PGOOD
 after four rising edges of the ring's clock, which the clock shifter lshck brings into the VPUMP
-domain with edges of 0.2 to 1.4 ns (lshck bench). A fall of the comparator or of rdy clears PGOOD
-at once, without waiting for the clock. rdy (en_h, por and the bias) holds the controller cleared
+domain with edges of 0.2 to 1.5 ns (lshck bench). Once PGOOD is high the clock stops at the shifter's
+input, so nothing in the VPUMP domain switches while PGOOD holds (about 1 nA from VPUMP for shifter and
+controller). A fall of the comparator or of rdy clears PGOOD at once, without waiting for the clock,
+and the clock restarts at the next whole rising edge of the ring. rdy (en_h, por and the bias) holds the controller cleared
 and outbuf low, so the controller's state while VPUMP rises cannot reach PGOOD.
 
 After a re-enable the LDO's bias-ready hold keeps the pass gate at VPUMP until a unit sink of the

@@ -93,6 +93,9 @@ schematic runs at the corner named.
 | ldo_dc bench | with the faded boost, 4 of 40 mismatch samples at ss_cold settled at VOUT 0.68 to 0.73 V, and a transient from one such point regulated at 0.997 V | the operating point was hinted with fixed values of the regulated loop's inner nets (s, d, g and others); with the faded boost s sits a diode drop up, so the hint no longer matched and Newton settled on a point that no start reaches (the old deck put 6 of the same 40 samples at 0.64 to 0.75 V) | VOUT is taken where the LDO arrives from rest: ldo_start.sp starts it from 0 V with EN, the pump's fitted source and rdy in order, and reads VOUT once settled; ldo_ac and ldo_step take their operating point with the start's end state as the hint and fail if it lands more than 5 mV from the start: 120 of 120 samples regulated, 0.977 to 1.019 V, at the same CPU time a run |
 | ctrl, whole-circuit decks | under gear at the decks' 5 ns step the controller still went wrong at rising clock edges too: a stage that missed its tied-high D, a stage that rose with its D low, two stages that fell together with the clear released (load step at ss_cold, stages saved) | the same 1 to 5 fC nodes under the charge tolerance; a setting that step-controls them costs two to three times the CPU time of the whole-circuit decks, and ngspice applies it to the whole run | the controller's clock stops while pg is high, so it has no state to lose while PGOOD holds; the long decks run its routed netlist as logic (d_cosim with Icarus, spice/ctrl_cosim.spice); its transistors are judged on ctrl_hold's sixteen fills and the lshck bench under gear with reltol 1e-4 and trtol 1 |
 | lshck | parked with its input low, the set node s rested on about 3 fF with every device to it off; in the stop, with pg high for as long as PGOOD holds, leakage would move it | the shifter's pull-ups and pull-downs each act only in the state they end, so none holds s between edges | the keeper MPKS (HVT, gated by pg's inverse) holds s at VPUMP while the clock is stopped and is off whenever it runs: lshck_park at ff_hot gives s at 1.78 V from an operating point with no hint and no ckh edge over 500 us; with MPKS removed (scratch netlist) the same bench gave s at 0.95 V, ckh at 0.43 V, 2 edges and 2.7 uA from VPUMP |
+| whole-circuit decks | a wake run with the controller as logic took 208 s of CPU against 126 s | ngspice lowers trtol to 1 for the whole circuit once a deck holds an XSPICE A device | `set xtrtol=7` in the control block of every deck that includes the top |
+| ctrl_cosim | every co-simulated run at ss_cold failed with "time reversal" in Icarus's VPI shim | a d_cosim delay below the step limit cuts back an analog step that has passed pg's change, and ngspice then steps behind Icarus's time | d_cosim delay 5 ns, the decks' step limit; pg lags the logic by 5 ns |
+| whole-circuit decks | without gear, runt double edges a few ns apart on ckh (7 to 10 in a wake run at tt and ff_hot, one inside a fill) | trapezoidal integration rings at the clock shifter's output | gear kept in the long decks (0 to 2 such samples, all while the clear is asserted) |
 | lshck bench | with the clock stopped after pg, the running rows (edge, duty, VPUMP current over five cycles after pg) had no cycles to measure | the bench measured the running clock after the fill | three windows: running with the clear held (edge, duty, running current), the fill (edges to pg, none after it), the stop (VPUMP current), then a clear and a refill with the shortest pulse measured across them |
 | ctrl_hold bench | once the clock stops after pg, counting falls after pg reads 0 by construction, and the long decks no longer simulate the controller's transistors | the bench judged only the hold | sixteen releases of cmp, 6.3 us apart so that they walk through the clock's phase, each counted to pg (4 or 5 edges), with no stage falling while the clear is released, under gear with reltol 1e-4 and trtol 1 |
 | wake bench | vpump_7ua read 1.060 V at ss_cold once the settled window was moved to 65 us to save CPU time | the start-up into 7 uA at ss_cold is slow: VPUMP falls to about 0.95 V while VOUT starts and is still recovering at 65 us | the window stays at 80 to 105 us; EN falls at 110 us and the run ends at 120 us (it ended at 140 us) |

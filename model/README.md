@@ -4,7 +4,9 @@
 simulations. It is one module with the macro's pins, written as the equations below and integrated
 by forward Euler at a fixed step of 10 ns (`step_ns`). Real-valued ports are SystemVerilog variable
 ports (`input real`, `output real`), which Icarus 13 accepts with `-g2012`. The controller is the
-RTL itself (`rtl/ctrl.sv`), clocked by the model's own clock, so its four edges are the RTL's.
+RTL itself (`rtl/ctrl.sv`), clocked by the model's own clock through a model of the clock shifter's gate
+(a latch transparent while clk is low holding NOT pg, and an AND), so its clock stops while pg is high and
+its four edges are the RTL's.
 
 Every parameter is taken from a block run at the corner by `scripts/model_bench.py`, which also
 runs the transistors' and the model's wake-up and compares them (row model_wake). The module's
@@ -25,7 +27,7 @@ file beside the model (see "Parameters at each corner").
 | ivin | out | real | A | current the macro draws from VIN |
 | violation | out | logic | | VREF or IBIAS not settled when EN rose, or moved while EN is high |
 | vpump | out | real | V | VPUMP (observation) |
-| clk | out | logic | | the ring's clock, also the controller's (observation) |
+| clk | out | logic | | the ring's clock; the controller's is gated from it (observation) |
 | clk_first | out | logic | | high from the first clock after EN rises (observation) |
 | rdy | out | logic | | por released and EN high (observation) |
 | cmp | out | logic | | the PGOOD comparator (observation) |
@@ -94,7 +96,7 @@ Times are measured from EN's rise. f is in MHz where a coefficient says so.
 | LDO | from t_ldo_delay_s after rdy the target ramps at ldo_slew_v_per_s to ldo_k_reg VREF, and stays below VPUMP - (iload + VOUT / div_r_ohm) ldo_r_dropout_ohm; Ipass = c_out_f (target - VOUT) / ldo_tau_s + iload + VOUT / div_r_ohm, limited to 0 to ldo_i_limit_a |
 | VOUT | c_out_f dVOUT/dt = Ipass - iload - VOUT / div_r_ohm - VOUT / ldo_r_discharge_ohm (EN low) |
 | comparator | rises t_cmp_s after VOUT reaches pg_k_rise VREF, falls at once below pg_k_fall VREF; held low while rdy is low |
-| controller | rtl/ctrl.sv on clk, rdy and cmp; PGOOD = pg and EN |
+| controller | rtl/ctrl.sv on clk gated by NOT pg (latched while clk is low), rdy and cmp; PGOOD = pg and EN |
 
 Where a phenomenon has no block run behind it, the model says so here. `ldo_tau_s` (0.5 us) is a
 numerical follower time constant, not a fitted figure, because the LDO's loop dynamics belong to
