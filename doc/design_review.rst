@@ -339,9 +339,8 @@ of this design.
        under gear with reltol 1e-4 and trtol 1
      - rows pgood_fill_edges (wake, reenable, noload), ctrl_hold, ctrl_hold_fill, lshck_stop_edges,
        pgood_once, reenable_edges, noload_edges, reenable_recovers
-     - ctrl_hold: 16 fills of 4 edges and 0 falls at tt, ss_cold and ff_hot (scratch runs); fill edges
-       4 in every enable of wake at three corners, reenable at ss_cold and noload at tt (scratch runs);
-       the CI figures are in the datasheet
+     - ctrl_hold: 16 fills of 4 edges and 0 falls at tt, ss_cold and ff_hot; 4 fill edges in every
+       enable of wake, reenable and noload, and 2 PGOOD edges in every wake run, at every corner (CI)
      - met
    * - N2
      - the faded LDO boost was withdrawn because ldo_dc read VOUT from an operating point hinted with
@@ -420,5 +419,6 @@ The change that answers N1 was read before it was built:
      - the long decks run the controller as logic; the tight setting stays on ctrl_hold and lshck
      - CI time printed by ``.ci/run``; the ci_time row
      - a wake run at tt took 126 s of CPU with the controller as logic against 166 s as transistors,
-       both under gear at reltol 1e-3 (scratch pair)
-     - see the ci_time row
+       both under gear at reltol 1e-3 (scratch pair); CI took 195.9 CPU-minutes with ctrl_hold's
+       fills (about 30 of them) and other runs on the machine
+     - open: the ci_time row in the pending list

@@ -54,44 +54,44 @@ The booster and the pump with its capacitors form the drawn core (`layout/`, Mag
 
 ## Results
 
-Every figure below is from `signoff run signoff/sieboost.toml` as CI's `.ci/run` ran it on a clean clone, at the specification's corners: tt
-(0.575 V, 27 C), ss_cold (0.55 V, 0 C, low passives) and ff_hot (0.60 V, 70 C, high passives). The
-boost and pump core is drawn in Magic and simulated as its extracted netlist (capacitance only); the
-controller is its routed netlist of the kit's cells; every other block is a schematic. The model's
-row compares the real-number model with a transistor run. The datasheet,
+Every figure below is from `signoff run signoff/sieboost.toml` as CI's `.ci/run` ran it on a clean
+clone of this design, at the specification's corners: tt (0.575 V, 27 C), ss_cold (0.55 V, 0 C, low
+passives) and ff_hot (0.60 V, 70 C, high passives). The boost and pump core is drawn in Magic and
+simulated as its extracted netlist (capacitance only); the controller is its routed netlist, as logic
+in the whole-circuit runs and as the kit's cells in ctrl_hold and lshck; every other block is a
+schematic. The model's rows compare the real-number model with a transistor run. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), has every row.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.001 to 1.002 V | 1.000 to 1.001 V | 1.000 to 1.003 V | wake |
-| VOUT whenever PGOOD is high, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.000 to 1.041 V | 0.997 to 1.026 V | 0.999 to 1.069 V, not met | wake |
-| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 38.8 to 40.5 us | 42.3 to 45.9 us | 35.3 to 35.8 us | wake |
-| PGOOD edges in a wake run | at most 2 | 2 | 2 to 4, not met | 2 to 6, not met | wake |
-| efficiency at VIN 0.55 V | at least 10 % | 22.3 % | 24.4 % | 12.2 % | wake |
-| VIN current, no load | at most 12 uA | 11.71 uA | | | noload |
+| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.001 V | 1.000 to 1.001 V | 1.001 to 1.002 V | wake |
+| VOUT whenever PGOOD is high, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 0.985 to 1.006 V | 0.983 to 1.002 V | 0.986 to 1.009 V | wake |
+| VOUT at 2 uA with mismatch, 3 sigma | 0.95 to 1.05 V | 0.963 to 1.032 V | 0.962 to 1.032 V | 0.965 to 1.033 V | ldo_dc |
+| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 42.8 to 43.5 us | 45.6 to 50.4 us | 39.1 to 39.4 us | wake |
+| PGOOD edges in a wake run | at most 2 | 2 | 2 | 2 | wake |
+| clock edges from release to PGOOD, every enable | 4 or 5 | 4 | 4 | 4 | wake, reenable, noload |
+| efficiency at VIN 0.55 V | at least 10 % | 22.6 % | 24.7 % | 12.3 % | wake |
+| VIN current, no load | at most 12 uA | 11.40 uA | | | noload |
 | VIN current, EN low | at most 200 nA | | | 97.4 nA | pdown |
 | pump open circuit, VIN 0.60 V | at most 1.85 V | 1.76 V | 1.76 V | 1.69 V | pump_oc |
-| LDO phase margin, 2 to 7 uA | at least 45 deg | 78.0 to 78.3 deg | 77.9 to 78.3 deg | 78.1 to 78.4 deg | ldo_ac |
+| LDO phase margin, 2 to 7 uA | at least 45 deg | 77.9 to 78.3 deg | 77.9 to 78.3 deg | 77.9 to 78.2 deg | ldo_ac |
 | PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.896 to 0.924 V over the corners | | | pgood |
 | oscillator frequency | 0.6 to 1.6 MHz | 0.99 to 1.03 MHz | 0.91 to 0.92 MHz | 1.00 to 1.09 MHz | osc |
-| model's wake-up against the transistors | at most 15 % | 4.8 % | 6.5 % | 2.9 % | model |
-| the model's own defaults against the transistors | at most 15 % | 4.8 % | | | model |
+| model's wake-up against the transistors | at most 15 % | 0.2 % | 6.0 % | 2.6 % | model |
+| the model's own defaults against the transistors | at most 15 % | 7.1 % | | | model |
+| controller fills, sixteen releases: edges; stage falls | 4 or 5; 0 | 4; 0 | 4; 0 | 4; 0 | ctrl_hold |
+| shifter and controller VPUMP current, clock stopped | at most 100 nA | 0.30 to 0.59 nA | 0.12 to 0.24 nA | 0.33 to 1.25 nA | lshck |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | ctrl_tb (Icarus) |
 | controller routed: violations; slack slow, fast | 0; at least 0 ns | 0; 1.876, 0.202 ns | | | ctrl_flow (OpenROAD) |
-| VOUT over a 2-7-2 uA load step | 0.90 to 1.10 V | 0.970 to 1.035 V | 0.972 to 1.032 V | 0.965 to 1.038 V | ldo_step |
+| VOUT over a 2-7-2 uA load step | 0.90 to 1.10 V | 0.970 to 1.035 V | 0.972 to 1.032 V | 0.967 to 1.040 V | ldo_step |
 
-The rows that are not met, and what is not done, are listed with their figures and reasons in
-`signoff/pending`, which CI prints. PGOOD still falls and rises again with VOUT at 1.0 V in some
-whole-circuit runs and in ctrl_hold at ss_cold (pgood_once, reenable_edges, noload_edges, ctrl_hold,
-and reenable_recovers at ss_cold, where the cause is not yet shown): the
-controller's flip-flops lose their state in ngspice under gear integration now and then, and the
-setting that held every run costs about three times the CPU time. VOUT overshoots to 1.069 V with
-PGOOD high at ff_hot (vout_pgood_wake, vout_pgood_reenable). The other open items are the clock
-shifter's and controller's VPUMP current at 1.78 V, the pump's backward charge at ff_hot (10.9 %),
-the VIN pin's start-up sag, the corner crossings, CI's CPU time (166 to 180 CPU-minutes and 27 to 29 minutes
-of wall time for `.ci/run` on 8 cores, above the target of about 120) and plots not redrawn. The core's own configuration,
-`signoff/core.toml` (DRC, LVS and rows on the booster and pump alone, the lowest flying node among
-them), is signed off.
+The one row that is not met is the pump's backward charge at ff_hot (10.9 % against 5 %), with
+seven recorded attempts. The other open items, listed with their figures and reasons in
+`signoff/pending` (which CI prints), are the VIN pin's start-up sag, the corner crossings and the
+plots, which were not run on this design, and CI's CPU time: 195.9 CPU-minutes and 2186 s of wall
+time for `.ci/run` on 8 cores, with other simulations on the machine, above the target of about 120.
+The core's own configuration, `signoff/core.toml` (DRC, LVS and rows on the booster and pump alone,
+the lowest flying node among them), is signed off.
 
 ## Use
 

@@ -46,7 +46,7 @@ on the pump's own rising VPUMP; the plan's 1.1 V is not what was built) and EN h
 domain through the level shifter. After a re-enable, rdy also waits
 until the bias sink current has charged a 128 fF node in por, about 2 us. The LDO then starts: its
 own small comparator of fb against VREF switches a boost sink at the Miller capacitor's cascode node
-until VOUT nears 0.9 V, so the start-up does not depend on the PGOOD comparator, and the pass current
+until VOUT nears 0.96 V, so the start-up does not depend on the PGOOD comparator, and the pass current
 is limited by that sink over the 3.2 pF Miller capacitor. The comparator restarts in its not-good
 state after every EN-low pulse. It sees VOUT above 0.91 V; the controller ctrl then raises PGOOD
 after four rising edges of the ring's clock, which the clock shifter lshck brings into the VPUMP
@@ -69,90 +69,97 @@ sinks MS1/MS2 at its drains x1/x2 and the cascodes MC1/MC2 (gate nc) into the PM
 x2, the source of the cascode MC2, so the compensating current enters g through MC2 (cascode, or
 indirect, compensation) and the gate is not tied to VOUT. CG (0.2 pF) from g to VPUMP and CN
 (0.5 pF) on nc damp the cascode. A small comparator of fb against VREF (MSF, MSR) switches a boost
-sink (MBS, MBK) at x2 while VOUT is low, which sets the start-up slew.
+sink (MBS, MBK) at x2 while VOUT is low, which sets the start-up slew. The boost fades rather than
+switching off: the comparator's output s is loaded by a diode MSN that MBS mirrors 76 times, so the
+boost falls away as VOUT nears 0.96 V, and VOUT stays at or below 1.009 V while PGOOD is high at every
+corner (wake and reenable).
 
 With EN low, the mirrors are clamped, the oscillator stops with its clock low, the buffer and booster
 park so that only NMOS devices stand off VIN, the pass device is off and VOUT is discharged.
 
 ## Specification rows
 
-`signoff run signoff/sieboost.toml` in the clean-clone CI run of this design, extracted boost and
-pump core, controller as its routed netlist, other blocks schematic. The corners are tt (VIN 0.575 V open circuit, 27 C), ss_cold (0.55 V, 0 C,
-low resistors and capacitors) and ff_hot (0.60 V, 70 C, high resistors and capacitors).
+`signoff run signoff/sieboost.toml` in the clean-clone CI run of this design: extracted boost and
+pump core, the controller as logic in the whole-circuit runs and as the kit's cells in ctrl_hold and
+lshck, other blocks schematic. The corners are tt (VIN 0.575 V open circuit, 27 C), ss_cold (0.55 V,
+0 C, low resistors and capacitors) and ff_hot (0.60 V, 70 C, high resistors and capacitors).
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 1.001 to 1.002 | 1.000 to 1.001 | 1.000 to 1.003 | wake |
-| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.965 to 1.031 | 0.964 to 1.031 | 0.964 to 1.032 | ldo_dc (20 samples, schematic LDO through the pump fitted on the extracted core) |
-| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 38.8 to 40.5 | 42.3 to 45.9 | 35.3 to 35.8 | wake |
-| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.3 | 24.4 | 12.2 | wake |
+| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 1.001 | 1.000 to 1.001 | 1.001 to 1.002 | wake |
+| VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.963 to 1.032 | 0.962 to 1.032 | 0.965 to 1.033 | ldo_dc (20 samples, schematic LDO started from rest through the pump fitted on the extracted core) |
+| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 42.8 to 43.5 | 45.6 to 50.4 | 39.1 to 39.4 | wake |
+| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.6 | 24.7 | 12.3 | wake |
 | PGOOD rises after EN falls | | 0 | edges | 0 | 0 | 0 | wake |
-| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.71 | | | noload |
+| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.40 | | | noload |
 | VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 97.4 | pdown |
 | pump open circuit, VIN 0.60 V | | 1.85 | V | 1.76 | 1.76 | 1.69 | pump_oc |
 | oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.03 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
 | PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.896 to 0.924 over the corners | | | pgood (schematic) |
 | PGOOD hysteresis, 3 sigma | 20 | | mV | at least 28.3 over the corners | | | pgood (schematic) |
-| LDO phase margin, 2 to 7 uA | 45 | | deg | 78.0 to 78.3 | 77.9 to 78.3 | 78.1 to 78.4 | ldo_ac |
-| model's wake-up against the transistors' | | 15 | % | 4.8 | 6.5 | 2.9 | model (model and whole circuit) |
-| the model's own defaults against the transistors' | | 15 | % | 4.8 | | | model |
+| LDO phase margin, 2 to 7 uA | 45 | | deg | 77.9 to 78.3 | 77.9 to 78.3 | 77.9 to 78.2 | ldo_ac |
+| model's wake-up against the transistors' | | 15 | % | 0.2 | 6.0 | 2.6 | model (model and whole circuit) |
+| the model's own defaults against the transistors' | | 15 | % | 7.1 | | | model |
 | controller bench: failed checks | | 0 | checks | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller: unknown outputs after reset | | 0 | outputs | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller routed: violations | | 0 | violations | 0 | | | ctrl_flow (OpenROAD) |
 | controller slack, slow Liberty, 5 % derate | 0 | | ns | 1.876 (hold) | | | ctrl_flow |
 | controller slack, fast Liberty, 5 % derate | 0 | | ns | 0.202 (hold) | | | ctrl_flow |
-| efficiency at tt (stretch) | 20 | | % | 22.3 | | | wake |
-| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 1.000 to 1.002 | | | wake |
+| efficiency at tt (stretch) | 20 | | % | 22.6 | | | wake |
+| VOUT at 5 uA at tt (stretch) | 0.95 | | V | 1.000 | | | wake |
 
 The controller's rows are judged at the flow's Liberty corners (ss_n40C_1v28 and ff_n40C_1v95) and
 in Icarus, which no analog corner bears on. The kit's Liberty stops at 1.28 V while VPUMP falls to
 1.16 V at ss_cold with 7 uA drawn (row vpump_7ua): below 1.28 V the cells are judged only by the
-transistor runs of the whole circuit, which simulate the routed netlist at VPUMP.
+transistor benches ctrl_hold and lshck, which simulate the routed netlist at VPUMP from 1.15 V up.
 
 The project adds rows of its own for cases the specification implies:
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.002 to 1.003 | 1.001 to 1.003 | 1.005 to 1.008 | noload |
-| PGOOD edges beyond EN's one rise, load removed | 0 | 0 | edges | 0 | 6, not met | 0 | noload |
-| LDO phase margin, divider as the only load | 45 | | deg | 76.5 | 76.6 | 76.9 | ldo_ac |
-| VOUT over a 2-7-2 uA load step | 0.90 | 1.10 | V | 0.970 to 1.035 | 0.972 to 1.032 | 0.965 to 1.038 | ldo_step |
+| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.002 | 1.001 | 1.006 to 1.007 | noload |
+| PGOOD edges beyond EN's one rise, load removed | 0 | 0 | edges | 0 | 0 | 0 | noload |
+| LDO phase margin, divider as the only load | 45 | | deg | 76.4 | 76.6 | 76.6 | ldo_ac |
+| LDO from rest: time from rdy to within 10 mV, with mismatch | | 70 | us | 29 to 54 | 28 to 54 | 29 to 53 | ldo_dc |
+| LDO from rest: highest VOUT, with mismatch | | 1.05 | V | 1.021 | 1.019 | 1.024 | ldo_dc |
+| VOUT over a 2-7-2 uA load step | 0.90 | 1.10 | V | 0.970 to 1.035 | 0.972 to 1.032 | 0.967 to 1.040 | ldo_step |
 | comparator falls during that step | | 0 | falls | 0 | 0 | 0 | ldo_step |
-| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 1.027 to 1.031 | 0.999 to 1.003 | 1.041 to 1.046 | reenable |
-| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | 1.003 | 0.994 | 1.004 | reenable |
-| VOUT whenever PGOOD is high over those pulses | 0.95 | 1.05 | V | 1.003 to 1.036 | 0.993 to 1.013 | 1.004 to 1.069, not met | reenable |
-| PGOOD edges beyond the EN sequence's own over those pulses | 0 | 0 | edges | 0 | 2, not met | 0 | reenable |
-| enables with no PGOOD rise | | 0 | enables | 0 | 1, not met | 0 | reenable |
-| PGOOD edges in a wake run | | 2 | edges | 2 | 2 to 4, not met | 2 to 6, not met | wake |
-| VOUT whenever PGOOD is high in a wake run | 0.95 | 1.05 | V | 1.000 to 1.041 | 0.997 to 1.026 | 0.999 to 1.069, not met | wake |
-| falls of ctrl's stages with rdy and cmp high | | 0 | falls | 0 | 4, not met | 0 | ctrl_hold (clock chain, pump, lshck, routed ctrl; scratch run of the mended bench) |
-| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.156 | | wake |
+| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 0.991 to 0.994 | 0.987 to 0.990 | 0.991 to 0.995 | reenable |
+| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | 0.984 | 0.981 | 0.985 | reenable |
+| VOUT whenever PGOOD is high over those pulses | 0.95 | 1.05 | V | 0.984 to 1.004 | 0.981 to 1.000 | 0.985 to 1.009 | reenable |
+| PGOOD edges beyond the EN sequence's own over those pulses | 0 | 0 | edges | 0 | 0 | 0 | reenable |
+| enables with no PGOOD rise | | 0 | enables | 0 | 0 | 0 | reenable |
+| PGOOD edges in a wake run | | 2 | edges | 2 | 2 | 2 | wake |
+| VOUT whenever PGOOD is high in a wake run | 0.95 | 1.05 | V | 0.985 to 1.006 | 0.983 to 1.002 | 0.986 to 1.009 | wake |
+| clock edges from cmp and rdy high to PGOOD, every enable | 4 | 5 | edges | 4 | 4 | 4 | wake, reenable, noload |
+| controller fills: edges from each of sixteen releases to pg | 4 | 5 | edges | 4 | 4 | 4 | ctrl_hold (clock chain, pump, lshck, routed ctrl as the kit's cells, gear, reltol 1e-4, trtol 1) |
+| falls of ctrl's stages while cmp and rdy are high | | 0 | falls | 0 | 0 | 0 | ctrl_hold |
+| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.162 | | wake |
 | oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | 1.09 | 0.79 | 1.17 | osc |
 | the model's oscillator frequency | 0.6 | 1.6 | MHz | 1.007 | 0.908 | 1.018 | model_osc (block run of the model's fit) |
 | smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | 1.134 | 1.037 | 1.140 | boost |
-| clock shifter edge, 10-90 %, VPUMP 1.15 and 1.78 V | | 10 | ns | 0.37 to 0.64 | 0.84 to 1.46 | 0.24 to 0.38 | lshck |
-| clock shifter duty | 40 | 60 | % | 54.9 | 57.8 to 58.1 | 47.6 | lshck |
-| VPUMP current of shifter and controller | | 100 | nA | 83.2 to 147.1, not met at 1.78 V | 57.2 to 97.2 | 93.9 to 179.6, not met at 1.78 V | lshck |
-| clock edges from release to pg | 4 | 4 | edges | 4 | 4 | 4 | lshck (transistors of the routed netlist) |
+| clock shifter edge, 10-90 %, VPUMP 1.15 and 1.78 V, running | | 10 | ns | 0.37 to 0.64 | 0.86 to 1.50 | 0.24 to 0.38 | lshck |
+| clock shifter duty, running | 40 | 60 | % | 56.2 to 56.3 | 59.2 to 59.4 | 47.8 | lshck |
+| VPUMP current of shifter and controller, clock stopped | | 100 | nA | 0.30 to 0.59 | 0.12 to 0.24 | 0.33 to 1.25 | lshck |
+| clock edges from release to pg, fill and refill | 4 | 4 | edges | 4 | 4 | 4 | lshck (transistors of the routed netlist) |
+| clock edges after pg, until the clear | | 0 | edges | 0 | 0 | 0 | lshck |
+| shortest clock phase through fill, stop, clear and refill | 200 | | ns | 402 | 505 to 509 | 403 | lshck |
+| stopped shifter's set node, operating point with no hint | 1.6 | | V | | | 1.78 | lshck_park |
+| clock edges over 500 us stopped | | 0 | edges | | | 0 | lshck_park |
 | backward charge in the pump | | 5 | % | 2.88 | 1.36 | 10.90, not met | pump_reverse (replicas of the switches on the extracted pump's nets) |
 | fb tap noise at 1 kHz | 40 | 180 | nV/rtHz | 87.5 | 75.4 | 102.7 | divider_noise |
 
-The rows not met stand in `signoff/pending` with their reasons:
-- pgood_once and reenable_edges: PGOOD fell and rose again with VOUT at 1.0 V in some whole-circuit
-  runs (up to 8 edges in a wake run at tt with VIN 0.60 V, 8 extra over the re-enable pulses at
-  ss_cold). The controller's flip-flops lose their state in ngspice under gear integration now and
-  then; a tighter setting (reltol 1e-4, trtol 1) held every run tried at about three times the CPU
-  time. doc/solver.md and the failure notes have the runs.
-- The shifter's and controller's VPUMP current at 1.78 V: the controller's own clock load is most of it.
-- The pump's backward charge at ff_hot, mostly PMOS off current at L 0.35 um and 70 C.
+While the clock runs, with the clear held, the shifter and controller draw 27 to 99 nA from VPUMP
+(lshck bench, ivpump_run_na); that lasts only for the four edges of a fill.
 
-- vout_pgood_wake and vout_pgood_reenable: VOUT overshoots to 1.069 V with PGOOD high at ff_hot,
-  about 2 us after PGOOD rises, and decays at the pace of the 8 to 11 kHz loop.
-- noload_edges and reenable_recovers at ss_cold: the same flip-flop state loss as pgood_once.
+The one row not met stands in `signoff/pending` with its reason: the pump's backward charge at
+ff_hot, mostly PMOS off current at L 0.35 um and 70 C (seven recorded attempts in the failure notes).
+The corner crossings and the plots were not run on this design, and CI's CPU time is above its
+target; the pending list says so.
 
-The rejection from VPUMP to VOUT is plotted below (ldo_step bench). The no-load VIN current at
-ff_hot, outside the row's corner, is 30.0 uA (noload bench), most of it the pump's PMOS off current
-at L 0.35 um and 70 C.
+The rejection from VPUMP to VOUT is plotted below (ldo_step bench, an earlier design). The no-load VIN
+current at ff_hot, outside the row's corner, was 30.0 uA in the run before this design (noload bench),
+most of it the pump's PMOS off current at L 0.35 um and 70 C.
 
 ## Using the model in a chip simulation
 
@@ -211,16 +218,16 @@ parked with EN low so that only LVT NMOS devices stand off VIN.
 
 ## Plots
 
-Each plot is made by `make plots` (scripts/plots.py), which runs its own simulations; the ones
-below were drawn by `scripts/plots.py draw` from the run folders of the whole sign-off run, except
-the line step, which has a run of its own (`signoff sim` of benches/line_step.sp at tt, made before
-the clock shifter's VIN-side header). The load
-curves (efficiency, VIN current and VOUT against load) were not made in this state of the design.
+Each plot is made by `make plots` (scripts/plots.py), which runs its own simulations. The plots
+below predate this design: they were drawn from an earlier sign-off run, before the controller's clock
+stop, the controller run as logic in the whole-circuit decks and the faded LDO boost, and `make plots`
+was not run on this design. The load curves (efficiency, VIN current and VOUT against load) were not
+made.
 
 ![Start-up at three corners](plots/startup.png)
 
 Start-up with 2 uA at VOUT at tt, ss_cold (VIN 0.55 V) and ff_hot (VIN 0.60 V): wake bench,
-extracted core. The PGOOD dip at about 60 us at ss_cold is the flip-flop state loss listed above; the transistor runs' PGOOD times move by up to 2 us between runs of the same design (34.3 and 36.2 us at ff_hot), which the model rows show.
+extracted core, an earlier design. The PGOOD dip at about 60 us at ss_cold is the flip-flop state loss that the controller's clock stop and its run as logic removed; the transistor runs' PGOOD times move by up to 2 us between runs of the same design (34.3 and 36.2 us at ff_hot), which the model rows show.
 
 ![Against the rectifier voltage](plots/vin.png)
 
