@@ -359,7 +359,9 @@ of this design.
      - ``make solver-check`` runs wake at tt, ss_cold and ff_hot and both ends of VIN with the
        controller as logic and as transistors under the tight setting
      - doc/solver.md
-     - see doc/solver.md
+     - PGOOD edges and fill edges identical at all six points, EN to PGOOD within 0.024 us, VOUT within
+       0.1 mV; ctrl_hold at tt gave 9 stage falls under trapezoidal defaults and 47 under gear at
+       reltol 1e-3, 0 under its own setting (make solver-check)
      - done
    * - N4
      - review cases where the controller held (VIN ramped under EN, the model's wake against the
@@ -419,6 +421,6 @@ The change that answers N1 was read before it was built:
      - the long decks run the controller as logic; the tight setting stays on ctrl_hold and lshck
      - CI time printed by ``.ci/run``; the ci_time row
      - a wake run at tt took 126 s of CPU with the controller as logic against 166 s as transistors,
-       both under gear at reltol 1e-3 (scratch pair); CI took 195.9 CPU-minutes with ctrl_hold's
+       both under gear at reltol 1e-3 (scratch pair); CI took 179.3 CPU-minutes with ctrl_hold's
        fills (about 30 of them) and other runs on the machine
      - open: the ci_time row in the pending list

@@ -88,7 +88,7 @@ schematic. The model's rows compare the real-number model with a transistor run.
 The one row that is not met is the pump's backward charge at ff_hot (10.9 % against 5 %), with
 seven recorded attempts. The other open items, listed with their figures and reasons in
 `signoff/pending` (which CI prints), are the VIN pin's start-up sag, the corner crossings and the
-plots, which were not run on this design, and CI's CPU time: 195.9 CPU-minutes and 2186 s of wall
+plots, which were not run on this design, and CI's CPU time: 179.3 CPU-minutes and 1933 s of wall
 time for `.ci/run` on 8 cores, with other simulations on the machine, above the target of about 120.
 The core's own configuration, `signoff/core.toml` (DRC, LVS and rows on the booster and pump alone,
 the lowest flying node among them), is signed off.
