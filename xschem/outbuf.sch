@@ -53,7 +53,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l17 lab=PGOOD}
 C {lab_pin.sym} -20 180 0 0 {name=l18 lab=nandb}
-C {lab_pin.sym} 20 150 0 1 {name=l19 lab=VOUT}
+C {lab_pin.sym} 20 150 0 1 {name=l19 lab=vs}
 C {lab_pin.sym} 20 180 0 1 {name=l20 lab=VOUT}
 T {2 um: PGOOD rises in under 10 ns into 0.5 pF; off while nandb sits at VPUMP above VOUT} 60 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1
@@ -82,3 +82,48 @@ C {capa.sym} 600 100 0 0 {name=Cw2 value=5f}
 C {lab_pin.sym} 600 70 0 1 {name=l31 lab=PGOOD}
 C {lab_pin.sym} 600 130 0 1 {name=l32 lab=VSS}
 T {wire load estimate, to the macro's pin} 620 100 0 0 0.2 0.2 {}
+T {VPUMP collapse sense: PGOOD held low from VOUT whatever the VPUMP domain says} 0 440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 540 0 0 {name=MSP L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l101 lab=VOUT}
+C {lab_pin.sym} -20 540 0 0 {name=l102 lab=VPUMP}
+C {lab_pin.sym} 20 570 0 1 {name=l103 lab=sn}
+C {lab_pin.sym} 20 540 0 1 {name=l104 lab=VOUT}
+T {LVT, gate at VPUMP: off in regulation (VPUMP 0.15 V or more above VOUT), conducts once VPUMP is 0.2 to 0.5 V under VOUT} 60 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 540 0 0 {name=MSN L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 510 0 1 {name=l105 lab=sn}
+C {lab_pin.sym} 680 540 0 0 {name=l106 lab=VPUMP}
+C {lab_pin.sym} 720 570 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 720 540 0 1 {name=l108 lab=VSS}
+T {0.42/4 um standard: holds sn low in regulation with no current, loses to MSP once VPUMP has collapsed} 760 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCP L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l109 lab=VOUT}
+C {lab_pin.sym} -20 800 0 0 {name=l110 lab=sn}
+C {lab_pin.sym} 20 830 0 1 {name=l111 lab=vs}
+C {lab_pin.sym} 20 800 0 1 {name=l112 lab=VOUT}
+T {2/0.35 um LVT in series with M5: gate at VSS in regulation (1 V of drive), cut when sn rises} 60 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 800 0 0 {name=MCN L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 770 0 1 {name=l113 lab=PGOOD}
+C {lab_pin.sym} 680 800 0 0 {name=l114 lab=sn}
+C {lab_pin.sym} 720 830 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 720 800 0 1 {name=l116 lab=VSS}
+T {1/0.5 um LVT: pulls PGOOD low from sn while VPUMP has collapsed} 760 790 0 0 0.2 0.2 {}
+C {capa.sym} 1400 540 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 1400 510 0 1 {name=l117 lab=sn}
+C {lab_pin.sym} 1400 570 0 1 {name=l118 lab=VSS}
+T {wire load estimate} 1440 530 0 0 0.2 0.2 {}

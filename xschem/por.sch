@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {por: VPUMP power-on detector, released only with en_h and the bias current} -400 -400 0 0 0.4 0.4 {}
+T {por: VPUMP power-on and brown-out detector, released only with en_h and the bias current} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VPUMP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=en_h}
@@ -20,24 +20,6 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_por}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ib_por}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VPUMP}
 T {diode against the 25 nA sink: ib_por follows VPUMP less 0.8 V, release near 1.2 V (1.03 to 1.34 V over corners)} 60 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPH L=0.5 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l5 lab=VPUMP}
-C {lab_pin.sym} 680 0 0 0 {name=l6 lab=rdyb}
-C {lab_pin.sym} 720 30 0 1 {name=l7 lab=h}
-C {lab_pin.sym} 720 0 0 1 {name=l8 lab=VPUMP}
-T {hysteresis: on only while rdy, so a re-enable starts from the high threshold} 760 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MNH L=1 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=l9 lab=h}
-C {lab_pin.sym} 1380 0 0 0 {name=l10 lab=h}
-C {lab_pin.sym} 1420 30 0 1 {name=l11 lab=ib_por}
-C {lab_pin.sym} 1420 0 0 1 {name=l12 lab=VSS}
-T {0.33 to 0.44 V at 25 nA: falls near 0.75 V} 1460 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP1 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -140,10 +122,10 @@ C {capa.sym} 1400 800 0 0 {name=Cw3 value=5f}
 C {lab_pin.sym} 1400 770 0 1 {name=l57 lab=rdyb}
 C {lab_pin.sym} 1400 830 0 1 {name=l58 lab=VSS}
 T {wire load estimate, to ldo} 1420 800 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CD W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CD W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=lc1 lab=ib_por}
 C {lab_pin.sym} 0 1430 0 1 {name=lc2 lab=VSS}
-T {200 fF: holds ib_por near VSS while VPUMP rises before the 25 nA sink has started, which would release rdy at 0.4 V at ff, 70 C} 40 1390 0 0 0.15 0.15 {}
+T {50 fF: holds ib_por near VSS while VPUMP rises before the 25 nA sink has started (bok holds rdy low until the sink runs); small, so ib_por follows VPUMP falling at 45 mV/us with 2 nA of the sink and the brown-out reference stays put} 40 1390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1400 0 0 {name=CU W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1370 0 1 {name=lc3 lab=detb}
 C {lab_pin.sym} 700 1430 0 1 {name=lc4 lab=VPUMP}
@@ -229,3 +211,82 @@ C {capa.sym} 420 2210 0 0 {name=Cw7 m=1 value=1.6f}
 C {lab_pin.sym} 420 2180 0 1 {name=l89 lab=bok}
 C {lab_pin.sym} 420 2240 0 1 {name=l90 lab=VSS}
 T {bottom plate of CB: 64 um2 and 32 um of edge at the kit's figures} 460 2190 0 0 0.2 0.2 {}
+T {brown-out level: rdy falls when VPUMP can no longer carry the reference through an HVT PMOS, so PGOOD clears while the VPUMP domain still acts} 0 2400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MPN L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 1 {name=l201 lab=VPUMP}
+C {lab_pin.sym} -20 2500 0 0 {name=l202 lab=ib_por}
+C {lab_pin.sym} 20 2530 0 1 {name=l203 lab=nb}
+C {lab_pin.sym} 20 2500 0 1 {name=l204 lab=VPUMP}
+T {mirror of MPD at 0.21: a 5 nA reference, built on the 25 nA sink, so the level costs no new bias} 60 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2500 0 0 {name=MNN L=2 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 2470 0 1 {name=l205 lab=nb}
+C {lab_pin.sym} 680 2500 0 0 {name=l206 lab=nb}
+C {lab_pin.sym} 720 2530 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 720 2500 0 1 {name=l208 lab=VSS}
+T {diode of the reference; L 2 um for matching with MNX and MNB} 760 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2500 0 0 {name=MNX L=2 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 2470 0 1 {name=l209 lab=x}
+C {lab_pin.sym} 1380 2500 0 0 {name=l210 lab=nb}
+C {lab_pin.sym} 1420 2530 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 1420 2500 0 1 {name=l212 lab=VSS}
+T {three units of MNN: 15 nA pulls x down; enough current to move x within 0.3 us at 45 mV/us} 1460 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2760 0 0 {name=MH L=1 W=2.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 2730 0 1 {name=l213 lab=VPUMP}
+C {lab_pin.sym} -20 2760 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 20 2790 0 1 {name=l215 lab=x}
+C {lab_pin.sym} 20 2760 0 1 {name=l216 lab=VPUMP}
+T {gate at VSS: carries 15 nA at VPUMP 0.86 (ff, 70 C), 0.97 (tt), 1.05 V (ss, 0 C), under the 1.156 V of regulation at ss, 0 C less 3 sigma; HVT for the least spread over corners; below that x falls} 60 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 2760 0 0 {name=MPX L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 2730 0 1 {name=l217 lab=VPUMP}
+C {lab_pin.sym} 680 2760 0 0 {name=l218 lab=x}
+C {lab_pin.sym} 720 2790 0 1 {name=l219 lab=detb}
+C {lab_pin.sym} 720 2760 0 1 {name=l220 lab=VPUMP}
+T {x low sets detb over the hold, so rdy falls and the release detector must release again; 1/1 um: its leakage at ff, 70 C (0.5 nA) stays under the hold} 760 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2760 0 0 {name=MNB L=2 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 2730 0 1 {name=l221 lab=detb}
+C {lab_pin.sym} 1380 2760 0 0 {name=l222 lab=nb}
+C {lab_pin.sym} 1420 2790 0 1 {name=l223 lab=hs}
+C {lab_pin.sym} 1420 2760 0 1 {name=l224 lab=VSS}
+T {hold: 15 nA holds detb low while rdy, over MP1 (1.3 nA) once VPUMP is under the release; weak, so MPX wins at once} 1460 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3020 0 0 {name=MNS L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2990 0 1 {name=l225 lab=hs}
+C {lab_pin.sym} -20 3020 0 0 {name=l226 lab=rdy}
+C {lab_pin.sym} 20 3050 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 20 3020 0 1 {name=l228 lab=VSS}
+T {hold on only while rdy: the release keeps its high threshold} 60 3010 0 0 0.2 0.2 {}
+C {capa.sym} 700 3020 0 0 {name=Cwx m=1 value=1f}
+C {lab_pin.sym} 700 2990 0 1 {name=l229 lab=x}
+C {lab_pin.sym} 700 3050 0 1 {name=l230 lab=VSS}
+T {wire load estimate} 740 3010 0 0 0.2 0.2 {}
+C {capa.sym} 1400 3020 0 0 {name=Cwn m=1 value=1f}
+C {lab_pin.sym} 1400 2990 0 1 {name=l231 lab=nb}
+C {lab_pin.sym} 1400 3050 0 1 {name=l232 lab=VSS}
+T {wire load estimate} 1440 3010 0 0 0.2 0.2 {}
