@@ -4,7 +4,7 @@
 * en_h follows VPUMP (EN high); ib_por is one 25 nA unit of the bias block's mirror from the host's IBIAS
 * rdy loaded by the gates it drives (ldo, pgood, outbuf, ctrl) and their wire
 * prints release_v, level_v and hyst_mv (static), level_fast_v (V at rdy's fall at 45 mV/us),
-* delay_us (from VPUMP crossing the static level to rdy's fall at 45 mV/us), release_fast_v
+* delay_us (from VPUMP crossing the static level to rdy's fall at 45 mV/us), release_fast_v, ivpump_na (nA from VPUMP, released, at 1.7 V; the 25 nA sink included)
 
 .param vdd=0.575 vref=0.5 ibias=100n iload=2u
 .param t1=8u t2={t1+650u} t3={t2+650u} t4={t3+32.5u} t5={t4+10u} t6={t5+33.3u}
@@ -36,7 +36,7 @@ Crdy rdy 0 10f
 bdiff diff 0 v = v(rdy) - v(vpump) / 2
 
 .tran 0.1u {t6}
-.save v(vpump) v(rdy) v(diff) v(t1n) v(t2n) v(t3n) v(t5n)
+.save v(vpump) v(rdy) v(diff) i(vpump) v(t1n) v(t2n) v(t3n) v(t5n)
 
 .control
 set num_threads=1
@@ -53,11 +53,15 @@ meas tran lev_f find v(vpump) when v(diff)=0 fall=1 from=$&t5
 let hyst = (rel_s - lev_s) * 1e3
 let t_cross = t5 + (1.7 - lev_s) / 45e3
 let delay = (t_fall - t_cross) * 1e6
+let t_hold = t5 - 5e-6
+meas tran ivp avg i(vpump) from=$&t_hold to=$&t5
+let ivp_na = -ivp * 1e9
 echo "release_v = $&rel_s"
 echo "level_v = $&lev_s"
 echo "hyst_mv = $&hyst"
 echo "release_fast_v = $&rel_f"
 echo "level_fast_v = $&lev_f"
 echo "delay_us = $&delay"
+echo "ivpump_na = $&ivp_na"
 .endc
 .end

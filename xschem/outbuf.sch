@@ -11,24 +11,24 @@ C {ipin.sym} -400 -210 0 0 {name=p4 lab=cmp}
 C {ipin.sym} -400 -180 0 0 {name=p5 lab=rdy}
 C {ipin.sym} -400 -150 0 0 {name=p6 lab=enb}
 C {opin.sym} -400 -120 0 0 {name=p7 lab=PGOOD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l1 lab=nandb}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=cmp}
 C {lab_pin.sym} 20 -230 0 1 {name=l3 lab=VPUMP}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VPUMP}
-T {0.42/1 um: static NAND, only edge rate to meet, 1 us scale} 60 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M2 L=1 W=0.42 nf=1 mult=1
+T {0.42/1 um LVT: static NAND, only edge rate to meet; LVT so nandb follows VPUMP down to 0.45 V at ss, 0 C and M5 stays off while VPUMP collapses} 60 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M2 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 1 {name=l5 lab=nandb}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=rdy}
 C {lab_pin.sym} 320 -230 0 1 {name=l7 lab=VPUMP}
 C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=VPUMP}
-T {0.42/1 um: as M1} 360 -210 0 0 0.2 0.2 {}
+T {0.42/1 um LVT: as M1} 360 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M3 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

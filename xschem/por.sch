@@ -212,7 +212,7 @@ C {lab_pin.sym} 420 2180 0 1 {name=l89 lab=bok}
 C {lab_pin.sym} 420 2240 0 1 {name=l90 lab=VSS}
 T {bottom plate of CB: 64 um2 and 32 um of edge at the kit's figures} 460 2190 0 0 0.2 0.2 {}
 T {brown-out level: rdy falls when VPUMP can no longer carry the reference through an HVT PMOS, so PGOOD clears while the VPUMP domain still acts} 0 2400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MPN L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MPN L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -221,7 +221,7 @@ C {lab_pin.sym} 20 2470 0 1 {name=l201 lab=VPUMP}
 C {lab_pin.sym} -20 2500 0 0 {name=l202 lab=ib_por}
 C {lab_pin.sym} 20 2530 0 1 {name=l203 lab=nb}
 C {lab_pin.sym} 20 2500 0 1 {name=l204 lab=VPUMP}
-T {mirror of MPD at 0.21: a 5 nA reference, built on the 25 nA sink, so the level costs no new bias} 60 2490 0 0 0.2 0.2 {}
+T {mirror of MPD at 1/9.5, about 5 nA with its higher drain voltage at L 2 um: the reference is built on the 25 nA sink, so the level needs no new bias} 60 2490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2500 0 0 {name=MNN L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -241,8 +241,8 @@ C {lab_pin.sym} 1420 2470 0 1 {name=l209 lab=x}
 C {lab_pin.sym} 1380 2500 0 0 {name=l210 lab=nb}
 C {lab_pin.sym} 1420 2530 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 1420 2500 0 1 {name=l212 lab=VSS}
-T {three units of MNN: 15 nA pulls x down; enough current to move x within 0.3 us at 45 mV/us} 1460 2490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2760 0 0 {name=MH L=1 W=2.5 nf=1 mult=1
+T {three units of MNN: 20 to 30 nA pulls x down (drain at VPUMP), enough to move x within 0.4 us at 45 mV/us} 1460 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2760 0 0 {name=MH L=1 W=1.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -251,7 +251,7 @@ C {lab_pin.sym} 20 2730 0 1 {name=l213 lab=VPUMP}
 C {lab_pin.sym} -20 2760 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} 20 2790 0 1 {name=l215 lab=x}
 C {lab_pin.sym} 20 2760 0 1 {name=l216 lab=VPUMP}
-T {gate at VSS: carries 15 nA at VPUMP 0.86 (ff, 70 C), 0.97 (tt), 1.05 V (ss, 0 C), under the 1.156 V of regulation at ss, 0 C less 3 sigma; HVT for the least spread over corners; below that x falls} 60 2750 0 0 0.2 0.2 {}
+T {gate at VSS: carries the reference at VPUMP 0.84 (ff, 70 C), 0.96 (tt), 1.06 V (ss, 0 C), under the 1.156 V of regulation at ss, 0 C less 3 sigma; HVT for the least spread over corners; below that x falls} 60 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 2760 0 0 {name=MPX L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
