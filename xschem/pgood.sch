@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pgood: VOUT comparator with a switched tap} -400 -700 0 0 0.5 0.5 {}
+T {pgood: VOUT comparator on the fixed rising tap pg, hysteresis by positive feedback; pgl is not used} -400 -700 0 0 0.5 0.5 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VPUMP}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=VREF}
@@ -71,10 +71,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 -430 0 1 {name=l21 lab=o1}
-C {lab_pin.sym} 400 -400 0 0 {name=l22 lab=sel}
+C {lab_pin.sym} 400 -400 0 0 {name=l22 lab=pg}
 C {lab_pin.sym} 440 -370 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 440 -400 0 1 {name=l24 lab=VSS}
-T {matches M1} 480 -420 0 0 0.2 0.2 {}
+T {matches M1; its gate on the rising tap at all times, so no switch or held node lies between VOUT and the pair} 480 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -400 0 0 {name=M3 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -96,16 +96,16 @@ C {lab_pin.sym} 1280 -430 0 1 {name=l31 lab=VPUMP}
 C {lab_pin.sym} 1280 -400 0 1 {name=l32 lab=VPUMP}
 T {matches M3} 1320 -420 0 0 0.2 0.2 {}
 T {second stage and output} 0 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M5 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
+model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l33 lab=o2}
 C {lab_pin.sym} -20 -200 0 0 {name=l34 lab=o1}
 C {lab_pin.sym} 20 -230 0 1 {name=l35 lab=VPUMP}
 C {lab_pin.sym} 20 -200 0 1 {name=l36 lab=VPUMP}
-T {same W/L as M4 at twice the width: 25 nA at the trip point; small, so o1 stays fast} 60 -220 0 0 0.2 0.2 {}
+T {standard Vt, 1/0.5: outdoes M6 only with o1 about 0.8 V below VPUMP, so o2 trips just above o1's low level and cmp falls as VPUMP falls below about 0.96 V (ss, 0 C), 0.94 V (tt), 0.90 V (ff, 70 C); 4 fF of gate on o1} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -200 0 0 {name=M6 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -176,27 +176,27 @@ C {lab_pin.sym} 1240 0 0 0 {name=l62 lab=cmpb}
 C {lab_pin.sym} 1280 30 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1280 0 0 1 {name=l64 lab=VSS}
 T {L 1 limits crowbar current} 1320 -20 0 0 0.2 0.2 {}
-T {tap switch and enable} 0 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MS1 L=0.5 W=0.42 nf=1 mult=1
+T {hysteresis and enable} 0 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MHY1 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l65 lab=pg}
-C {lab_pin.sym} -20 200 0 0 {name=l66 lab=cmpb}
-C {lab_pin.sym} 20 230 0 1 {name=l67 lab=sel}
+C {lab_pin.sym} 20 170 0 1 {name=l65 lab=o1}
+C {lab_pin.sym} -20 200 0 0 {name=l66 lab=cmp}
+C {lab_pin.sym} 20 230 0 1 {name=l67 lab=hx}
 C {lab_pin.sym} 20 200 0 1 {name=l68 lab=VSS}
-T {rising tap while cmp is low; drives only a gate} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 200 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1
+T {steers MHY2's sink onto o1 while cmp is high; its gate swings to VPUMP and its source sits near VSS, so it conducts at any VPUMP that can hold cmp high} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 200 0 0 {name=MHY2 L=16 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 170 0 1 {name=l69 lab=pgl}
-C {lab_pin.sym} 400 200 0 0 {name=l70 lab=cmp}
-C {lab_pin.sym} 440 230 0 1 {name=l71 lab=sel}
+C {lab_pin.sym} 440 170 0 1 {name=l69 lab=hx}
+C {lab_pin.sym} 400 200 0 0 {name=l70 lab=nb}
+C {lab_pin.sym} 440 230 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 440 200 0 1 {name=l72 lab=VSS}
-T {falling tap while cmp is high} 480 180 0 0 0.2 0.2 {}
+T {about a fifth of the tail, taken from o1 while cmp is high: the pair must unbalance by that much before o1 rises, which moves the falling threshold 30 to 36 mV (at VOUT) below the rising one; 16 um2, as its mismatch sets the hysteresis spread} 480 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 200 0 0 {name=MEN L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -215,14 +215,10 @@ C {capa.sym} 0 400 0 0 {name=Cw2 m=1 value=2f}
 C {lab_pin.sym} 0 370 0 1 {name=l79 lab=o2}
 C {lab_pin.sym} 0 430 0 1 {name=l80 lab=VSS}
 T {wire load estimate} 40 380 0 0 0.2 0.2 {}
-C {capa.sym} 420 400 0 0 {name=Cw3 m=1 value=3f}
-C {lab_pin.sym} 420 370 0 1 {name=l81 lab=sel}
+C {capa.sym} 420 400 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 420 370 0 1 {name=l81 lab=hx}
 C {lab_pin.sym} 420 430 0 1 {name=l82 lab=VSS}
 T {wire load estimate} 460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 400 0 0 {name=CS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 370 0 1 {name=l83 lab=sel}
-C {lab_pin.sym} 840 430 0 1 {name=l84 lab=VSS}
-T {0.2 pF: the switches inject about 1 fC, under 10 mV here} 880 380 0 0 0.2 0.2 {}
 T {output snap} 0 520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MHP L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
