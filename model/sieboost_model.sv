@@ -41,35 +41,38 @@ module sieboost_model #(
     parameter real pump_r_edge_ohm_v_per_mhz = 806.001347,
     parameter real pump_v_knee_v = 0.38,
     parameter real pump_t_start_s = 1.08384924e-06,
-    parameter real pump_tau_fill_s = 2.13148549e-06,
-    parameter real pump_c_fill_f = 8.69667826e-11,
+    parameter real pump_tau_fill_s = 2.33305901e-06,
+    parameter real pump_c_fill_f = 8.72089137e-11,
     parameter real pump_isw0_a = 1.57575569e-06,
     parameter real pump_isw_a_per_v_mhz = 1.02842975e-05,
     parameter real pump_gain = 3,
-    parameter real c_res_f = 3.11503552e-11,
+    parameter real c_res_f = 3.1119308e-11,
 
     // por and the VPUMP domain
-    parameter real por_rise_v = 1.41400611,
-    parameter real por_fall_v = 0.295256742,
-    parameter real t_rdy_bias_s = 7.55975676e-06,
-    parameter real vpump_r_off_ohm = 8221723.04,
+    parameter real por_rise_v = 1.37590956,
+    parameter real por_fall_v = 0.954399,
+    parameter real t_por_fall_s = 4.31098e-07,
+    parameter real t_rdy_bias_s = 6.05455288e-06,
+    parameter real vpump_r_off_ohm = 8078153.29,
 
     // LDO, divider and the load's capacitance
-    parameter real ldo_k_reg = 2.02602466,
-    parameter real t_ldo_delay_s = 1.65034223e-05,
-    parameter real ldo_slew_v_per_s = 79006.9667,
-    parameter real ldo_i_limit_a = 7.47281706e-06,
-    parameter real ldo_r_dropout_ohm = 40659.8218,
-    parameter real ldo_iq_a = 6.81912659e-07,
-    parameter real ldo_r_discharge_ohm = 467564.491,
+    parameter real ldo_k_reg = 1.99903179,
+    parameter real t_ldo_delay_s = 1.6725037e-05,
+    parameter real t_ldo_restart_s = 1.04879944e-05,
+    parameter real ldo_slew_v_per_s = 62192.7321,
+    parameter real ldo_i_limit_a = 6.42113303e-06,
+    parameter real ldo_r_dropout_ohm = 10791.5908,
+    parameter real ldo_iq_a = 6.78976671e-07,
+    parameter real ldo_i_discharge_a = 1.12015913e-06,
+    parameter real ldo_g_discharge_s = 2.64899959e-07,
     parameter real ldo_tau_s = 5e-07,
-    parameter real div_r_ohm = 1848771.57,
+    parameter real div_r_ohm = 1848746.53,
     parameter real c_out_f = 5e-11,
 
     // PGOOD comparator: thresholds as multiples of VREF, rising delay
-    parameter real pg_k_rise = 1.82980948,
-    parameter real pg_k_fall = 1.73717122,
-    parameter real t_cmp_s = 1.35924876e-06,
+    parameter real pg_k_rise = 1.83966183,
+    parameter real pg_k_fall = 1.75335133,
+    parameter real t_cmp_s = 1.57271544e-06,
     // end defaults
 
     // host inputs: settled within this share over this time before EN rises
@@ -94,17 +97,19 @@ module sieboost_model #(
   localparam real DT = step_ns * 1e-9;
   localparam int HISTORY = 4096;
   localparam int WINDOW = (settle_window_s / DT) < HISTORY ? int'(settle_window_s / DT) : HISTORY;
+  // the LDO's pull-down leaves saturation near 0 V: its current is rounded off below about this VOUT
+  localparam real DISCHARGE_KNEE_V = 0.05;
 
   // state
   real osc_vin_v[0:7];
   real osc_f_hz[0:7];
-  real t_now, t_en, t_rdy, t_above;
-  real f_hz, bias_scale, phase, fill, fill_step, voc, rout, i_pump, i_pass, v_ramp, v_target;
+  real t_now, t_en, t_rdy, t_above, t_below;
+  real f_hz, bias_scale, phase, fill, fill_step, voc, rout, i_pump, i_pass, i_discharge, v_ramp, v_target;
   real vpump_step, vref_at_en, ibias_at_en, vref_low, vref_high, ibias_low, ibias_high;
   real vref_seen[0:HISTORY-1];
   real ibias_seen[0:HISTORY-1];
   int seen_count, seen_next;
-  logic running, pumping, warm, en_before, ready, por_ok, ldo_on, cmp_raw, en_last, pg, ctrl_run, ctrl_clk;
+  logic running, pumping, warm, en_before, ready, below, por_ok, ldo_on, cmp_raw, en_last, pg, ctrl_run, ctrl_clk;
 
   initial begin
     osc_vin_v = '{osc_vin0_v, osc_vin1_v, osc_vin2_v, osc_vin3_v, osc_vin4_v, osc_vin5_v, osc_vin6_v, osc_vin7_v};
@@ -118,6 +123,8 @@ module sieboost_model #(
     t_en = 0.0;
     t_rdy = 0.0;
     t_above = 0.0;
+    t_below = 0.0;
+    below = 1'b0;
     seen_count = 0;
     seen_next = 0;
     {clk, clk_first, rdy, cmp, running, por_ok, ldo_on, cmp_raw, violation, pgood} = '0;
@@ -217,8 +224,10 @@ module sieboost_model #(
       end
     end
 
-    // pump: charge state, Voc = (a0 + a1 VIN + a2 f) state, Rout = r_ssl / f + r_edge f / (VIN - v_knee)
-    fill_step = pumping ? (1.0 - fill) * DT / pump_tau_fill_s : (en ? 0.0 : -fill * DT / pump_tau_fill_s);
+    // pump: charge state, Voc = (a0 + a1 VIN + a2 f) state, Rout = r_ssl / f + r_edge f / (VIN - v_knee). The
+    // state fills while the pump runs, holds while EN is high and the clock has stopped, and with EN low
+    // decays as the reservoir does through its off-state load
+    fill_step = pumping ? (1.0 - fill) * DT / pump_tau_fill_s : (en ? 0.0 : -fill * DT / (vpump_r_off_ohm * c_res_f));
     fill = fill + fill_step;
     if (pumping) begin
       voc = (pump_voc0_v + pump_voc_per_vin * vin + pump_voc_per_mhz_v * f_hz * 1e-6) * fill;
@@ -228,23 +237,30 @@ module sieboost_model #(
       i_pump = 0.0;
     end
 
-    // por: releases on a rising VPUMP, holds down to its fall level. When EN rises with VPUMP already
-    // above the release level, rdy also waits t_rdy_bias for the bias mirrors; from a cold start
-    // VPUMP is the later of the two
-    if (en && !en_before) warm = vpump >= por_rise_v;
-    en_before = en;
-    if (!en || vpump < por_fall_v) por_ok = 1'b0;
+    // por: its comparator on VPUMP holds its state whatever EN does. It releases when VPUMP reaches
+    // por_rise_v, and its brown-out level drops it once VPUMP has stayed below por_fall_v for t_por_fall_s.
+    // rdy is EN and the released comparator; when EN rises with it already released (a warm start), rdy
+    // also waits t_rdy_bias for the bias mirrors; from a cold start VPUMP is the later of the two
+    if (vpump >= por_fall_v) below = 1'b0;
+    else if (!below) begin
+      below = 1'b1;
+      t_below = t_now;
+    end
+    if (below && t_now - t_below >= t_por_fall_s) por_ok = 1'b0;
     else if (vpump >= por_rise_v) por_ok = 1'b1;
+    if (en && !en_before) warm = por_ok;
+    en_before = en;
     ready = en && por_ok && (!warm || t_now - t_en >= t_rdy_bias_s);
     if (!rdy && ready) t_rdy = t_now;
     rdy = ready;
 
-    // LDO: after its delay the target ramps at the slew to VREF times k_reg, and stays below VPUMP less
-    // the output current times r_dropout; the pass current is limited
+    // LDO: after its delay (t_ldo_restart when EN rose warm, else t_ldo_delay) the target ramps at the slew
+    // from VOUT to VREF times k_reg, and stays below VPUMP less the output current times r_dropout; the
+    // pass current is limited
     if (!rdy) begin
       ldo_on = 1'b0;
       v_ramp = 0.0;
-    end else if (!ldo_on && t_now - t_rdy >= t_ldo_delay_s) begin
+    end else if (!ldo_on && t_now - t_rdy >= (warm ? t_ldo_restart_s : t_ldo_delay_s)) begin
       ldo_on = 1'b1;
       v_ramp = vout;
     end
@@ -258,11 +274,12 @@ module sieboost_model #(
       i_pass = 0.0;
     end
 
-    // VPUMP and VOUT
+    // VPUMP and VOUT; with EN low the LDO's pull-down draws i0 + g VOUT from VOUT, rounded off near 0 V
     vpump_step = (i_pump - i_pass - (en ? ldo_iq_a : vpump / vpump_r_off_ohm)) * DT / c_res_f;
     vpump = clamp(vpump + vpump_step, 0.0, 10.0);
-    vout = clamp(vout + (i_pass - iload - vout / div_r_ohm - (en ? 0.0 : vout / ldo_r_discharge_ohm)) * DT / c_out_f,
-                 0.0, 10.0);
+    i_discharge = en ? 0.0 : clamp(ldo_i_discharge_a + ldo_g_discharge_s * vout, 0.0, 1.0) *
+                             (1.0 - $exp(-clamp(vout, 0.0, 10.0) / DISCHARGE_KNEE_V));
+    vout = clamp(vout + (i_pass - iload - vout / div_r_ohm - i_discharge) * DT / c_out_f, 0.0, 10.0);
 
     // VIN current: the pump's gain times its output, switching, and the charge that follows VPUMP
     ivin = pumping ? pump_gain * i_pump + pump_isw0_a + pump_isw_a_per_v_mhz * vin * f_hz * 1e-6 +

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ldo_bench import BenchError, environment, simulate  # noqa: E402
+from ldo_bench import BenchError, environment, figures, simulate  # noqa: E402
 from thevenin import FitError, fit  # noqa: E402
 from wake_post import WaveError, read_columns  # noqa: E402
 
@@ -54,6 +54,10 @@ VPUMP_DOWN = 40e-6
 VPUMP_LOW = 0.2
 RESERVOIR_LEVELS = (0.3, 0.9)
 DROPOUT_MV = 20
+# the LDO's restart: the model's ramp from VOUT's lowest meets the run's VOUT this far above it
+RESTART_RISE_V = 0.3
+# VOUT's fall with EN low: the LDO's pull-down is measured in these two windows (V, from and to)
+DISCHARGE_WINDOWS = ((0.95, 0.80), (0.75, 0.60))
 
 # VOUT levels: the LDO has started, PGOOD's nominal threshold; the bench's load capacitance
 LDO_START_V = 0.05
@@ -62,11 +66,25 @@ LOAD_C = 50e-12
 PGOOD_RISE_V = 0.5
 LDO_TAU = 0.5e-6
 
-# wake-up: EN rises at WAKE_EN, the run lasts WAKE_SPAN after it at most; the transistor run stops
-# WAKE_AFTER_PGOOD after PGOOD passes PGOOD_RISE_V, since only the intervals up to PGOOD are compared
+# wake-up: EN rises at WAKE_EN, the run lasts WAKE_SPAN after it at most. Then a quick re-enable in the
+# same run: REENABLE_AFTER after PGOOD first passes PGOOD_RISE_V (regulated), EN falls for REENABLE_WIDTH;
+# the run lasts REENABLE_SPAN after EN's return at most, and the transistor run stops WAKE_AFTER_PGOOD
+# after PGOOD's second rise, since only the intervals up to PGOOD are compared
 WAKE_EN = 5e-6
 WAKE_SPAN = 70e-6
 WAKE_AFTER_PGOOD = 3e-6
+REENABLE_AFTER = 8e-6
+REENABLE_WIDTH = 2e-6
+REENABLE_SPAN = 60e-6
+
+# the whole-circuit brown-out bench, whose fade the model runs; its .param lines give the times and levels
+BROWNOUT_DECK = ROOT / "benches" / "brownout.sp"
+BROWNOUT_PARAMS = ("t_en", "t_fade", "t_back", "t_stop", "v_fade")
+
+# por's block run: the project's por bench (static release and brown-out levels, the fall's delay at 45 mV/us)
+POR_DECK = ROOT / "benches" / "por.sp"
+# the header sets these, as signoff does for a deck bench
+HEADER_PARAMS = ("vdd", "vref", "ibias", "iload")
 
 # the module's parameter defaults are this corner's fit (make model-params)
 DEFAULTS_CORNER = "tt"
@@ -166,8 +184,10 @@ def pwl(points):
     return "pwl(" + " ".join(words) + ")"
 
 
-def host_lines(rectifier="{vdd}", ibias="{ibias}", en_at=EN_AT):
-    """Rectifier model, EN from the harvester rail at en_at, IBIAS from a host rail."""
+def host_lines(rectifier="{vdd}", ibias="{ibias}", en_at=EN_AT, gate=None):
+    """Rectifier model, EN from the harvester rail at en_at (and while the node gate is high, if given),
+    IBIAS from a host rail."""
+    gated = f" * v({gate})" if gate else ""
     return f"""* rectifier model
 vrect rect 0 {rectifier}
 rrect rect vin 1k
@@ -175,7 +195,7 @@ cvin vin 0 200p
 vpin vin vin_pin 0
 
 * host: EN follows the pin, IBIAS from a host rail
-ben_host en_host 0 v = v(vin) * v(en_wave)
+ben_host en_host 0 v = v(vin) * v(en_wave){gated}
 ven_wave en_wave 0 pwl(0 0 {en_at:g} 0 {en_at + 20e-9:g} 1)
 ren en_host en 10k
 vhost host_rail 0 1.2
@@ -705,35 +725,77 @@ def vpump_analysis(corner, times, waves, divider_ohm, vth_rise):
     passing = np.interp(moments, time, source) - quiescent
     limit = float(np.max(np.convolve(passing, np.ones(5) / 5, mode="valid")))
 
-    # EN low: VPUMP-domain current, and VOUT's discharge through 0.7 and 0.5 V
+    # EN low: VPUMP-domain current, and the LDO's pull-down on VOUT in two windows of its fall
     off_from, off_to = times["off"] + 0.5 * VPUMP_OFF, times["on"] - 0.5e-6
     off_ohm = window_mean(time, vpump, off_from, off_to) / window_mean(time, source, off_from, off_to)
-    upper = crossing(time, vout, 0.7, times["off"], -1, "VOUT")
-    lower = crossing(time, vout, 0.5, upper, -1, "VOUT")
-    total = LOAD_C * 0.2 / (lower - upper)
-    discharge = total - window_mean(time, load, upper, lower) - 0.6 / divider_ohm
-    if discharge <= 0:
-        raise BenchError("VOUT fell no faster than its load and divider draw with EN low")
+    discharge = discharge_fit(time, vout, load, times["off"], times["on"], divider_ohm)
 
-    # EN high again with VPUMP high: rdy waits for the bias
+    # EN high again with VPUMP high: rdy waits for the bias, then the LDO restarts from where VOUT has
+    # fallen to
     en_again = crossing(time, enable, 0.5 * corner.vdd, times["on"] - 0.1e-6, +1, "EN")
     ready_again = crossing(time, ready, half, en_again, +1, "rdy")
+    slew = (PGOOD_LEVEL_V - LDO_START_V) / (vout_good - vout_start)
+    restart = ldo_restart(time, vout, ready_again, slew)
 
     # dropout, then por's fall, as the source ramps down
     down_level = float(np.interp(times["down"], time, vout))
     dropped = crossing(time, vout, down_level - DROPOUT_MV / 1e3, times["down"], -1, "VOUT")
     out_current = float(np.interp(dropped, time, load)) + (down_level - DROPOUT_MV / 1e3) / divider_ohm
     dropout_ohm = (float(np.interp(dropped, time, vpump)) - down_level + DROPOUT_MV / 1e3) / out_current
-    # rdy may hold down to the run's lowest VPUMP, which is then the fall level
+    # por's brown-out as the source ramps down: the model's level and delay come from por's own run, and
+    # this one shows the same fall inside the domain; a por whose rdy holds fails the run
     ready_fall = first_after(falling(time, ready, half), times["down"])
-    por_fall = float(np.interp(ready_fall, time, vpump)) if ready_fall is not None else VPUMP_LOW
+    if ready_fall is None:
+        raise BenchError(f"rdy never fell as VPUMP ramped down to {VPUMP_LOW:g} V in the VPUMP-domain run: "
+                         "por has no brown-out level")
+    fall_slope = float(np.interp(ready_fall - 0.5e-6, time, vpump) - np.interp(ready_fall + 0.5e-6, time, vpump)) / 1e-6
 
     return {"c_res_f": reservoir, "por_rise_v": float(np.interp(ready_rise, time, vpump)),
-            "por_fall_v": por_fall, "t_rdy_bias_s": ready_again - en_again,
-            "t_ldo_delay_s": vout_start - ready_rise, "ldo_slew_v_per_s": (PGOOD_LEVEL_V - LDO_START_V) / (vout_good - vout_start),
+            "por_fall_ramp_v": float(np.interp(ready_fall, time, vpump)), "por_fall_ramp_v_per_s": fall_slope,
+            "t_rdy_bias_s": ready_again - en_again, "t_ldo_restart_s": restart - ready_again,
+            "t_ldo_delay_s": vout_start - ready_rise, "ldo_slew_v_per_s": slew,
             "ldo_i_limit_a": limit, "ldo_k_reg": regulated / corner.vref, "ldo_iq_a": quiescent,
-            "ldo_r_dropout_ohm": dropout_ohm, "vpump_r_off_ohm": off_ohm, "ldo_r_discharge_ohm": 0.6 / discharge,
+            "ldo_r_dropout_ohm": dropout_ohm, "vpump_r_off_ohm": off_ohm, "ldo_i_discharge_a": discharge[0],
+            "ldo_g_discharge_s": discharge[1],
             "t_cmp_s": compare_rise - vout_threshold}
+
+
+def discharge_fit(time, vout, load, off, on, divider_ohm):
+    """The LDO's pull-down with EN low, as i0 + g VOUT: the current in each window of DISCHARGE_WINDOWS is
+    VOUT's fall through it times LOAD_C, less the load's mean current and the divider's at its middle; g is
+    the line through the two (none below zero), i0 its value at 0 V. Each window must end before EN returns."""
+    points = []
+    start = off
+    for high, low in DISCHARGE_WINDOWS:
+        upper = crossing(time, vout, high, start, -1, "VOUT with EN low")
+        lower = crossing(time, vout, low, upper, -1, "VOUT with EN low")
+        if lower > on:
+            raise BenchError(f"VOUT did not fall to {low:g} V while EN was low")
+        middle = (high + low) / 2
+        current = LOAD_C * (high - low) / (lower - upper) - window_mean(time, load, upper, lower) - middle / divider_ohm
+        if current <= 0:
+            raise BenchError(f"VOUT fell no faster than its load and divider draw with EN low, from {high:g} to {low:g} V")
+        points.append((middle, current))
+        start = lower
+    (v_high, i_high), (v_low, i_low) = points
+    slope = max(0.0, (i_high - i_low) / (v_high - v_low))
+    return i_high - slope * v_high, slope
+
+
+def ldo_restart(time, vout, ready, slew):
+    """The LDO's start after rdy rises with VOUT already charged, as the model's ramp sees it: VOUT's lowest
+    value between rdy and its next rise through PGOOD_LEVEL_V, then the time at which a ramp at slew from
+    that lowest value reaches RESTART_RISE_V above it when VOUT does. The step VOUT takes as the LDO
+    restarts is so part of the delay, as the start from rest's is part of its mean slope."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    good = crossing(time, vout, PGOOD_LEVEL_V, ready, +1, "VOUT after rdy's return")
+    inside = np.nonzero((time >= ready) & (time <= good))[0]
+    lowest = inside[np.argmin(vout[inside])]
+    if vout[lowest] + RESTART_RISE_V > PGOOD_LEVEL_V:
+        raise BenchError(f"VOUT fell only to {vout[lowest]:.3f} V before the LDO restarted")
+    up = crossing(time, vout, vout[lowest] + RESTART_RISE_V, time[lowest], +1, "VOUT after rdy's return")
+    return up - RESTART_RISE_V / slew
 
 
 def run_vpump(corner, osc, pump, pgood):
@@ -806,9 +868,88 @@ def run_pgood(corner, osc, pump):
     return pgood_analysis(corner, time, *waves)
 
 
+# ---------------------------------------------------------------- por
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (5u, 100n, 1meg, 0.40); None for anything else."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not found:
+        return None
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+
+
+def deck_parameters(text, names):
+    """The values of the named plain-number .param assignments of a deck; a missing one fails."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for word in words[1:]:
+                name, _, value = word.partition("=")
+                if name.lower() in names:
+                    found[name.lower()] = spice_number(value)
+    missing = [name for name in names if found.get(name) is None]
+    if missing:
+        raise BenchError(f"the deck sets no plain value for {', '.join(missing)}")
+    return found
+
+
+def por_deck(corner, text):
+    """The por bench's deck at the corner: the header and the netlist first, then the deck without the
+    .param values the header sets, as signoff runs it."""
+    lines = ["* por block run for the model: benches/por.sp at the corner",
+             f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            kept = [word for word in words[1:] if word.partition("=")[0].lower() not in HEADER_PARAMS]
+            if not kept:
+                continue
+            line = " ".join([words[0]] + kept)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def por_figures(text):
+    """release_v, level_v (V) and delay_us from the por run's log: the last value of each (the deck's
+    echo after its measure). A missing level or delay means rdy never fell, and fails the run."""
+    found = figures(text)
+    missing = [name for name in ("level_v", "delay_us") if name not in found]
+    if missing:
+        raise BenchError(f"rdy never fell in the por run (benches/por.sp): no {' or '.join(missing)}; "
+                         "por has no brown-out level")
+    if "release_v" not in found:
+        raise BenchError("rdy never rose in the por run (benches/por.sp): no release_v")
+    release, level, delay = found["release_v"][-1], found["level_v"][-1], found["delay_us"][-1] * 1e-6
+    if not 0 < level < release:
+        raise BenchError(f"the por run's brown-out level {level:g} V is not between 0 and its release {release:g} V")
+    if not 0 <= delay < 20e-6:
+        raise BenchError(f"the por run's brown-out delay {delay * 1e6:g} us is outside 0 to 20 us")
+    return {"por_release_static_v": release, "por_fall_v": level, "t_por_fall_s": delay}
+
+
+def run_por(corner):
+    """por's brown-out level and its delay, from the project's por bench at the corner."""
+    try:
+        text = POR_DECK.read_text()
+    except OSError as error:
+        raise BenchError(f"{POR_DECK}: {error}") from None
+    try:
+        log = simulate(por_deck(corner, text), corner.folder, "por_run")
+    except BenchError as error:
+        # the deck's measures failing leave its echoes empty: a por whose rdy never fell
+        log = (corner.folder / "por_run.log").read_text() if (corner.folder / "por_run.log").is_file() else ""
+        if re.search(r"^\s*(level_v|delay_us)\s*=\s*$", log, re.M):
+            raise BenchError(f"rdy never fell in the por run (benches/por.sp), so por has no brown-out level: "
+                             f"{error}") from None
+        raise
+    return por_figures(log)
+
+
 # ---------------------------------------------------------------- parameters
 
-def model_parameters(corner, osc, pump, pgood, vpump):
+def model_parameters(corner, osc, pump, pgood, vpump, por):
     """The model's parameters by name, in its own units."""
     table = list(osc["table"])[:OSC_SLOTS]
     table += [table[-1]] * (OSC_SLOTS - len(table))
@@ -825,11 +966,14 @@ def model_parameters(corner, osc, pump, pgood, vpump):
         "pump_r_edge_ohm_v_per_mhz": pump["r_edge_ohm_v_per_mhz"], "pump_v_knee_v": pump["v_knee_v"],
         "pump_t_start_s": pump["t_start_s"], "pump_tau_fill_s": pump["tau_fill_s"], "pump_c_fill_f": pump["c_fill_f"], "pump_isw0_a": pump["isw0_a"],
         "pump_isw_a_per_v_mhz": pump["isw_a_per_v_mhz"], "pump_gain": float(PUMP_GAIN), "c_res_f": vpump["c_res_f"],
-        "por_rise_v": vpump["por_rise_v"], "por_fall_v": vpump["por_fall_v"], "t_rdy_bias_s": vpump["t_rdy_bias_s"],
+        "por_rise_v": vpump["por_rise_v"], "por_fall_v": por["por_fall_v"], "t_por_fall_s": por["t_por_fall_s"],
+        "t_rdy_bias_s": vpump["t_rdy_bias_s"],
         "vpump_r_off_ohm": vpump["vpump_r_off_ohm"], "ldo_k_reg": vpump["ldo_k_reg"],
-        "t_ldo_delay_s": vpump["t_ldo_delay_s"], "ldo_slew_v_per_s": vpump["ldo_slew_v_per_s"],
+        "t_ldo_delay_s": vpump["t_ldo_delay_s"], "t_ldo_restart_s": vpump["t_ldo_restart_s"],
+        "ldo_slew_v_per_s": vpump["ldo_slew_v_per_s"],
         "ldo_i_limit_a": vpump["ldo_i_limit_a"], "ldo_r_dropout_ohm": vpump["ldo_r_dropout_ohm"],
-        "ldo_iq_a": vpump["ldo_iq_a"], "ldo_r_discharge_ohm": vpump["ldo_r_discharge_ohm"], "ldo_tau_s": LDO_TAU,
+        "ldo_iq_a": vpump["ldo_iq_a"], "ldo_i_discharge_a": vpump["ldo_i_discharge_a"],
+        "ldo_g_discharge_s": vpump["ldo_g_discharge_s"], "ldo_tau_s": LDO_TAU,
         "div_r_ohm": pgood["div_r_ohm"], "c_out_f": LOAD_C, "pg_k_rise": pgood["vth_rise_v"] / corner.vref,
         "pg_k_fall": pgood["vth_fall_v"] / corner.vref, "t_cmp_s": vpump["t_cmp_s"]})
     for name, value in values.items():
@@ -849,14 +993,19 @@ def block_runs(corner):
     pump, cold = run_pump(corner, osc)
     pgood = run_pgood(corner, osc, pump)
     vpump = run_vpump(corner, osc, pump, pgood)
+    por = run_por(corner)
     pump["c_res_f"] = vpump["c_res_f"]
     pump["t_start_s"], pump["tau_fill_s"], pump["c_fill_f"] = fill_fit(pump, osc, corner, cold, vpump["por_rise_v"])
-    values = model_parameters(corner, osc, pump, pgood, vpump)
+    values = model_parameters(corner, osc, pump, pgood, vpump, por)
     (corner.folder / "model_params.svh").write_text(parameter_file(values))
     print(f"osc_fit_resid_pct = {osc['residual_pct']:.4g}")
     print(f"pump_fit_resid_mv = {1e3 * pump['residual_v']:.4g}")
     print(f"pump_isw_resid_ua = {1e6 * pump['isw_residual_a']:.4g}")
     print(f"pump_fit_points = {pump['used']}")
+    # por's fall in the VPUMP-domain run's ramp, and where its static level and delay put it at that slope
+    print(f"por_release_static_v = {por['por_release_static_v']:.4g}")
+    print(f"por_fall_ramp_v = {vpump['por_fall_ramp_v']:.4g}")
+    print(f"por_fall_ramp_predicted_v = {por['por_fall_v'] - vpump['por_fall_ramp_v_per_s'] * por['t_por_fall_s']:.4g}")
     for name, value in values.items():
         print(f"param_{name} = {value:.6g}")
     return values
@@ -865,26 +1014,37 @@ def block_runs(corner):
 # ---------------------------------------------------------------- wake-up, transistors and model
 
 def wake_deck(corner):
-    return f"""* whole-circuit wake-up for the model's comparison
+    after, width = REENABLE_AFTER * 1e6, REENABLE_WIDTH * 1e6
+    return f"""* whole-circuit wake-up and quick re-enable for the model's comparison
 .include "{corner.header}"
 .include "{corner.netlist}"
 {top_netlist()}
-{host_lines(en_at=WAKE_EN)}
+{host_lines(en_at=WAKE_EN, gate="en_gate")}
 vref_host vref_host 0 {{vref}}
 rref vref_host vref 10k
+
+* EN low for {width:g} us from {after:g} us after PGOOD first rises: a timer (1 V a us) runs while PGOOD is
+* high, and on from EN's fall, so the pulse ends on time while PGOOD is low
+ctimer timer 0 1p
+rtimer timer 0 1e12
+btimer 0 timer i = ((v(pgood) > {PGOOD_RISE_V:g}) || (v(timer) > {after:g})) ? 1u : 0
+ben_gate en_gate 0 v = 1 - min(max((v(timer) - {after:g}) / 0.02, 0), 1) + min(max((v(timer) - {after + width:g}) / 0.02, 0), 1)
 
 xdut vin_pin 0 vout en vref ibias pgood sieboost
 
 {load_lines()}
 {CTRL_SOLVER}
-.tran 5n {WAKE_EN + WAKE_SPAN:.6g}
+.tran 5n {WAKE_EN + WAKE_SPAN + REENABLE_AFTER + REENABLE_WIDTH + REENABLE_SPAN:.6g}
 .control
 set num_threads=1
 * ctrl runs as logic: keep trtol at its default (spice/ctrl_cosim.spice)
 set xtrtol=7
-* halt once PGOOD has risen, then go on for {WAKE_AFTER_PGOOD * 1e6:g} us
-stop when v(pgood) > {PGOOD_RISE_V:g}
+* halt once EN is back, then once PGOOD has risen again, then go on for {WAKE_AFTER_PGOOD * 1e6:g} us
+stop when v(timer) > {after + width + 0.1:g}
 run
+delete all
+stop when v(pgood) > {PGOOD_RISE_V:g}
+resume
 let t_halt = time[length(time) - 1] + {WAKE_AFTER_PGOOD:g}
 delete all
 stop when time > $&t_halt
@@ -909,6 +1069,21 @@ def wake_intervals(time, enable, clock, ready, compare, vout, pgood, vpump, vin,
         "pgood": crossing(time, pgood, PGOOD_RISE_V, en_rise, +1, "PGOOD") - en_rise}
 
 
+def reenable_interval(time, enable, pgood, start):
+    """EN's fall after start, its return, and the time from the return to PGOOD's next rise through
+    PGOOD_RISE_V; PGOOD must have risen between start and EN's fall. EN is read at half its highest level."""
+    time = np.asarray(time, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    half = 0.5 * float(np.max(enable))
+    fall = crossing(time, enable, half, start, -1, "EN")
+    first = first_after(rising(time, pgood, PGOOD_RISE_V), start)
+    if first is None or first > fall:
+        raise BenchError(f"PGOOD had not risen when EN fell at {fall * 1e6:.4g} us: the re-enable does not start "
+                         "from regulation")
+    back = crossing(time, enable, half, fall, +1, "EN after its fall")
+    return fall, back, crossing(time, pgood, PGOOD_RISE_V, back, +1, "PGOOD after EN's return") - back
+
+
 def read_model_waves(path):
     """The model testbench's rows: time, EN, clock, rdy, cmp, VOUT, PGOOD, VPUMP, VIN, VIN current, violation."""
     try:
@@ -922,11 +1097,12 @@ def read_model_waves(path):
     return rows.T
 
 
-def run_model(folder, testbench, parameters, out, extra=(), model=ROOT / "model" / "sieboost_model.sv"):
-    """Compile and run a model testbench with Icarus; the model's parameters come from folder."""
+def run_model(folder, testbench, parameters, out, extra=(), model=ROOT / "model" / "sieboost_model.sv", source=None):
+    """Compile and run a model testbench with Icarus (model/TESTBENCH.sv, or source); the model's parameters
+    come from folder."""
     folder = Path(folder).resolve()
     image = folder / f"{testbench}.vvp"
-    sources = [ROOT / "model" / f"{testbench}.sv", Path(model).resolve(),
+    sources = [Path(source).resolve() if source else ROOT / "model" / f"{testbench}.sv", Path(model).resolve(),
                ROOT / "model" / "rectifier.sv", ROOT / "rtl" / "ctrl.sv"]
     command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(image)]
     command += [f"-P{testbench}.{name}={value:.9g}" for name, value in parameters.items()]
@@ -940,6 +1116,94 @@ def run_model(folder, testbench, parameters, out, extra=(), model=ROOT / "model"
         if done.returncode != 0 or re.search(r"\berror\b|sorry:", done.stdout + done.stderr, re.I):
             raise BenchError(f"{step[0]} failed on {testbench}; see {folder / f'{testbench}.{step[0]}.log'}")
     return done.stdout
+
+
+def stimulus_testbench(name, settings, en_edges, voc_points, t_stop):
+    """A model testbench, module name, for a stimulus of this bench's own: EN set at each (time, 0 or 1)
+    of en_edges, the rectifier's open-circuit voltage linear between the (time, V) of voc_points and held
+    beyond them. The source (1 kOhm, 200 pF), the load and the rows are model/rectifier.sv's and
+    model/wake_tb.sv's; the model's parameters come from model_params.svh on the include path."""
+    if not voc_points or any(later[0] <= earlier[0] for earlier, later in zip(voc_points, voc_points[1:])):
+        raise BenchError("the open-circuit voltage's points must be given in increasing time")
+    if any(later[0] < earlier[0] for earlier, later in zip(en_edges, en_edges[1:])) or (en_edges and en_edges[0][0] < 0):
+        raise BenchError("EN's edges must be given in increasing time from 0")
+    (t_first, v_first), v_last = voc_points[0], voc_points[-1][1]
+    segments = [f"    if (t < {t_first:.9g}) voc_at = {v_first:.9g};"]
+    for (t0, v0), (t1, v1) in zip(voc_points, voc_points[1:]):
+        segments.append(f"    else if (t < {t1:.9g}) voc_at = {v0:.9g} + ({v1 - v0:.9g}) * (t - {t0:.9g}) / {t1 - t0:.9g};")
+    segments.append(f"    else voc_at = {v_last:.9g};")
+    steps, now = [], 0.0
+    for moment, level in en_edges:
+        steps.append(f"    #({(moment - now) * 1e9:.6f}) en = 1'b{1 if level else 0};")
+        now = moment
+    if t_stop <= now:
+        raise BenchError("the model's run must end after EN's last edge")
+    return f"""// {name}: generated by scripts/model_bench.py for one run of the model; do not edit
+`timescale 1ns / 1ps
+
+module {name};
+  localparam real STEP_NS = 10.0;
+  localparam real IBIAS_A = {settings["ibias_a"]:.9g};
+  localparam real ILOAD_A = {settings["iload_a"]:.9g};
+  real vin, voc, vref, ibias, iload, vout, ivin, vpump;
+  logic en, pgood, violation, clk, clk_first, rdy, cmp;
+  integer file;
+
+  sieboost_model #(
+`include "model_params.svh"
+  ) dut (
+      .vin(vin), .en(en), .vref(vref), .ibias(ibias), .iload(iload), .vout(vout), .pgood(pgood), .ivin(ivin),
+      .violation(violation), .vpump(vpump), .clk(clk), .clk_first(clk_first), .rdy(rdy), .cmp(cmp)
+  );
+
+  // the rectifier's open-circuit voltage (V) at t (s)
+  function automatic real voc_at(input real t);
+{chr(10).join(segments)}
+  endfunction
+
+  // the source as model/rectifier.sv: voc behind 1 kOhm, 200 pF on the pin
+  initial vin = voc_at(0.0);
+  always #(STEP_NS) begin
+    voc = voc_at($realtime * 1e-9);
+    vin = vin + ((voc - vin) / 1e3 - ivin) * STEP_NS * 1e-9 / 200e-12;
+  end
+
+  // load on VOUT, as model/wake_tb.sv
+  always @(vout) iload = vout / 1e6 + (ILOAD_A - 1e-6) * (1.0 - $exp(-(vout > 0.0 ? vout : 0.0) / 0.05));
+
+  initial begin
+    string name;
+    if (!$value$plusargs("out=%s", name)) name = "{name}_wave.txt";
+    file = $fopen(name, "w");
+    vref = {settings["vref_v"]:.9g};
+    ibias = IBIAS_A;
+    en = 1'b0;
+    iload = 0.0;
+{chr(10).join(steps)}
+    #({(t_stop - now) * 1e9:.6f});
+    $fclose(file);
+    $finish;
+  end
+
+  // one row a step, as model/wake_tb.sv
+  always #(STEP_NS) begin
+    $fwrite(file, "%e %d %e %e %e %e %e %e %e %e %d\\n", $realtime * 1e-9, en, clk ? vin : 0.0, rdy ? vpump : 0.0,
+            cmp ? vpump : 0.0, vout, pgood ? vout : 0.0, vpump, vin, ivin, violation);
+  end
+endmodule
+"""
+
+
+def model_stimulus(folder, name, settings, en_edges, voc_points, t_stop, model=ROOT / "model" / "sieboost_model.sv"):
+    """The model's rows under a stimulus of stimulus_testbench, its parameters from folder's model_params.svh."""
+    folder = Path(folder)
+    source = folder / f"{name}.sv"
+    source.write_text(stimulus_testbench(name, settings, en_edges, voc_points, t_stop))
+    run_model(folder, name, {}, folder / f"{name}_wave.txt", model=model, source=source)
+    rows = read_model_waves(folder / f"{name}_wave.txt")
+    if np.any(rows[10] > 0.5):
+        raise BenchError(f"the model reported a violation in {name}")
+    return rows
 
 
 def wake_settings(corner):
@@ -968,20 +1232,50 @@ def defaults_wake(folder, settings, model=ROOT / "model" / "sieboost_model.sv"):
 
 
 def compare_wakes(corner):
-    """The transistors' and the model's wake-up at the corner, their intervals, and the transistor run's
-    CPU seconds."""
+    """The transistors' and the model's wake-up and quick re-enable at the corner, their intervals, and
+    the transistor run's CPU seconds."""
     used = cpu_seconds()
     simulate(wake_deck(corner), corner.folder, "wake_run")
     used = cpu_seconds() - used
     time, (enable, clock, ready, compare, vout, pgood, vpump, vin) = read_waves(corner.folder / "wake_wave.txt", 8)
-    _, transistors = wake_intervals(time, enable, clock, ready, compare, vout, pgood, vpump, vin)
-    return transistors, model_wake(corner.folder, wake_settings(corner)), used
+    en_rise, transistors = wake_intervals(time, enable, clock, ready, compare, vout, pgood, vpump, vin)
+    fall, back, transistors["reenable"] = reenable_interval(time, enable, pgood, en_rise)
+    transistors.update(reenable_levels(time, vout, vpump, fall, back, transistors["reenable"]))
+    model = model_wake(corner.folder, wake_settings(corner))
+    model.update(model_reenable(corner.folder, wake_settings(corner), fall, back))
+    return transistors, model, used
+
+
+def reenable_levels(time, vout, vpump, fall, back, interval):
+    """VOUT's lowest from EN's fall to PGOOD's rise after its return, and VPUMP at the return."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= fall) & (time <= back + interval)
+    return {"reenable_vout_min": float(np.min(np.asarray(vout)[inside])),
+            "reenable_vpump": float(np.interp(back, time, vpump))}
+
+
+def model_reenable(folder, settings, fall, back, model=ROOT / "model" / "sieboost_model.sv"):
+    """The model's quick re-enable: EN high at the wake's time, low from fall to back (the transistor run's
+    edges), the source at the corner's VIN; EN's return to PGOOD's rise, and the levels around it."""
+    edges = [(settings["t_en_s"], 1), (fall, 0), (back, 1)]
+    rows = model_stimulus(folder, "reenable_tb", settings, edges, [(0.0, settings["voc_v"])], back + REENABLE_SPAN, model)
+    time, enable, _, _, _, vout, pgood, vpump, _, _, _ = rows
+    start = crossing(time, enable, 0.5, 0.0, +1, "the model's EN")
+    model_fall, model_back, interval = reenable_interval(time, enable, pgood, start)
+    found = {"reenable": interval}
+    found.update(reenable_levels(time, vout, vpump, model_fall, model_back, interval))
+    return found
 
 
 def wake_error_pct(transistors, model):
-    if not transistors["pgood"] > 0:
-        raise BenchError(f"the transistors' EN to PGOOD is {transistors['pgood']}")
-    return 100 * abs(model["pgood"] - transistors["pgood"]) / transistors["pgood"]
+    return interval_error_pct(transistors["pgood"], model["pgood"], "EN to PGOOD")
+
+
+def interval_error_pct(transistors, model, what):
+    """The model's interval against the transistors', in percent of theirs."""
+    if not transistors > 0:
+        raise BenchError(f"the transistors' {what} is {transistors}")
+    return 100 * abs(model - transistors) / transistors
 
 
 def print_wakes(transistors, model):
@@ -989,6 +1283,121 @@ def print_wakes(transistors, model):
         print(f"tr_{name}_us = {transistors[name] * 1e6:.4g}")
         print(f"model_{name}_us = {model[name] * 1e6:.4g}")
     print(f"wake_err_pct = {wake_error_pct(transistors, model):.4g}")
+    # the quick re-enable: EN's return to PGOOD's rise, VOUT's lowest and VPUMP at the return
+    print(f"tr_reenable_us = {transistors['reenable'] * 1e6:.4g}")
+    print(f"model_reenable_us = {model['reenable'] * 1e6:.4g}")
+    print(f"tr_reenable_vout_min_v = {transistors['reenable_vout_min']:.4g}")
+    print(f"model_reenable_vout_min_v = {model['reenable_vout_min']:.4g}")
+    print(f"tr_reenable_vpump_v = {transistors['reenable_vpump']:.4g}")
+    print(f"model_reenable_vpump_v = {model['reenable_vpump']:.4g}")
+    print(f"reenable_err_pct = {interval_error_pct(transistors['reenable'], model['reenable'], 'EN return to PGOOD'):.4g}")
+
+
+# ---------------------------------------------------------------- brown-out: the model in the brown-out bench's fade
+
+def deck_expression(text, values):
+    """A deck value: a SPICE number, or {a +/- b ...} of parameter names and SPICE numbers."""
+    text = text.strip()
+    if not (text.startswith("{") and text.endswith("}")):
+        found = spice_number(text)
+        if found is None:
+            raise BenchError(f"not a number: {text!r}")
+        return found
+    total, place, body = 0.0, 0, text[1:-1].replace(" ", "")
+    term = re.compile(r"([+-]?)([a-z_]\w*|(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[fpnumkgt])?)", re.I)
+    while place < len(body):
+        found = term.match(body, place)
+        if not found or found.end() == place or (place and not found.group(1)):
+            raise BenchError(f"not a sum of parameters and numbers: {text!r}")
+        word = found.group(2).lower()
+        value = values.get(word) if re.match(r"[a-z_]", word) else spice_number(word)
+        if value is None:
+            raise BenchError(f"{word} in {text!r} is not set")
+        total += -value if found.group(1) == "-" else value
+        place = found.end()
+    if not body:
+        raise BenchError(f"an empty expression: {text!r}")
+    return total
+
+
+def deck_pwl(text, element, values):
+    """(time, value) points of an element's pwl() in a deck, its braces evaluated with values."""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == element:
+            found = re.search(r"pwl\s*\((.*)\)", line, re.I)
+            if not found:
+                break
+            numbers = [deck_expression(word, values) for word in found.group(1).split()]
+            if len(numbers) < 2 or len(numbers) % 2:
+                raise BenchError(f"the pwl of {element} holds {len(numbers)} numbers, not time and value pairs")
+            return list(zip(numbers[::2], numbers[1::2]))
+    raise BenchError(f"the deck has no {element} with a pwl()")
+
+
+def brownout_stimulus(corner, text):
+    """The brown-out bench's times and levels at the corner: the open-circuit voltage's points, EN's edges
+    (its wave's crossings of one half), the run's end, the fade's start and the field's return."""
+    values = deck_parameters(text, BROWNOUT_PARAMS)
+    values.update({"vdd": corner.vdd, "vref": corner.vref, "ibias": corner.ibias, "iload": corner.iload})
+    voc = deck_pwl(text, "vrect", values)
+    wave = deck_pwl(text, "ven_wave", values)
+    edges = []
+    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
+        if (v0 - 0.5) * (v1 - 0.5) < 0:
+            edges.append((t0 + (0.5 - v0) / (v1 - v0) * (t1 - t0), int(v1 > v0)))
+    if not edges or edges[0][1] != 1:
+        raise BenchError("EN never rises in the brown-out deck")
+    return {"voc": voc, "en": edges, "stop": values["t_stop"], "fade": values["t_fade"], "back": values["t_back"],
+            "v_fade": values["v_fade"]}
+
+
+def brownout_figures(time, vout, pgood, vpump, fade, back):
+    """From the model's rows in the fade: the lowest VOUT while PGOOD reads high (above half of VOUT) from the
+    fade on, VOUT and VPUMP at PGOOD's fall, and the time from the field's return to PGOOD's rise (0 if PGOOD
+    held through the fade). PGOOD must be high when the fade starts and rise again after the return."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    margin = np.asarray(pgood, dtype=float) - 0.5 * vout
+    good = margin > 0
+    before = np.nonzero(time < fade)[0]
+    if not len(before) or not good[before[-1]]:
+        raise BenchError(f"the model's PGOOD was not high when the fade started at {fade * 1e6:.4g} us")
+    after = time >= fade
+    lowest = float(np.min(vout[after & good]))
+    fall = first_after(falling(time, margin, 0.0), fade)
+    if fall is None:
+        print("brownout: the model's PGOOD held through the fade")
+        return {"vout": lowest, "recover": 0.0, "fall_vout": None, "fall_vpump": None}
+    rise = first_after(rising(time, margin, 0.0), max(fall, back))
+    if rise is None:
+        raise BenchError("the model's PGOOD did not rise again after the field's return")
+    return {"vout": lowest, "recover": rise - back, "fall_vout": float(np.interp(fall, time, vout)),
+            "fall_vpump": float(np.interp(fall, time, vpump))}
+
+
+def model_brownout(folder, corner, model=ROOT / "model" / "sieboost_model.sv"):
+    """The model in the brown-out bench's fade, its parameters from folder's model_params.svh."""
+    try:
+        text = BROWNOUT_DECK.read_text()
+    except OSError as error:
+        raise BenchError(f"{BROWNOUT_DECK}: {error}") from None
+    stimulus = brownout_stimulus(corner, text)
+    rows = model_stimulus(folder, "brownout_tb", wake_settings(corner), stimulus["en"], stimulus["voc"],
+                          stimulus["stop"], model)
+    time, _, _, _, _, vout, pgood, vpump, _, _, _ = rows
+    found = brownout_figures(time, vout, pgood, vpump, stimulus["fade"], stimulus["back"])
+    found["vpump_min"] = float(np.min(vpump[time >= stimulus["fade"]]))
+    return found
+
+
+def print_brownout(found):
+    print(f"brownout_vout_v = {found['vout']:.4g}")
+    print(f"brownout_recover_us = {found['recover'] * 1e6:.4g}")
+    if found["fall_vout"] is not None:
+        print(f"brownout_fall_vout_v = {found['fall_vout']:.4g}")
+        print(f"brownout_fall_vpump_v = {found['fall_vpump']:.4g}")
+    print(f"brownout_vpump_min_v = {found['vpump_min']:.4g}")
 
 
 def cpu_seconds():
@@ -1006,7 +1415,7 @@ DEFAULTS_END = "// end defaults"
 PARAM_GROUPS = (
     ("oscillator: frequency against VIN at osc_ibias_ref_a, lowest VIN first", ("osc_", "t_first_clock")),
     ("pump: Thevenin source of the charged pump, charge state, VIN current", ("pump_", "c_res_f")),
-    ("por and the VPUMP domain", ("por_", "t_rdy_bias", "vpump_")),
+    ("por and the VPUMP domain", ("por_", "t_por_", "t_rdy_bias", "vpump_")),
     ("LDO, divider and the load's capacitance", ("ldo_", "t_ldo_", "div_", "c_out_")),
     ("PGOOD comparator: thresholds as multiples of VREF, rising delay", ("pg_", "t_cmp")))
 
@@ -1134,6 +1543,7 @@ def main(argv):
         defaults = defaults_wake(corner.folder / "defaults", wake_settings(corner))
         print(f"defaults_pgood_us = {defaults['pgood'] * 1e6:.4g}")
         print(f"defaults_wake_err_pct = {wake_error_pct(transistors, defaults):.4g}")
+        print_brownout(model_brownout(corner.folder, corner))
     print(f"model_cpu_s = {cpu_seconds():.4g}")
     return 0
 

@@ -1,6 +1,7 @@
 """Tests of the model bench's measurements and fits"""
 
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -82,6 +83,10 @@ class FakeCorner:
     vdd = 0.575
     ibias = 100e-9
     vref = 0.5
+
+
+class BrownoutCorner(FakeCorner):
+    iload = 2e-6
 
 
 def osc_measured(k_ibias=0.9, stop=0.45):
@@ -352,11 +357,26 @@ def model_defaults(text=None):
              if "parameter real " in line)}
 
 
+def case_parameters(case):
+    """A parameter case in the model's names and order. The cases predate the LDO's pull-down as i0 + g VOUT
+    (a resistor R is i0 = 0, g = 1 / R), por's brown-out delay and the LDO's restart delay; a wake-up from
+    rest uses neither delay, so they take the model's defaults."""
+    values = model_bench.read_parameter_file(case)
+    if "ldo_r_discharge_ohm" in values:
+        values["ldo_i_discharge_a"] = 0.0
+        values["ldo_g_discharge_s"] = 1 / values.pop("ldo_r_discharge_ohm")
+    defaults = model_defaults()
+    return {name: values.get(name, defaults[name]) for name in defaults if name in values or name in LATER_PARAMETERS}
+
+
+LATER_PARAMETERS = ("t_por_fall_s", "t_ldo_restart_s")
+
+
 def test_read_parameter_file_known_answer(tmp_path):
     path = tmp_path / "p.svh"
     path.write_text("// header\n\n    .c_res_f(3.13e-11),\n    .ldo_k_reg(2)\n")
     assert model_bench.read_parameter_file(path) == {"c_res_f": 3.13e-11, "ldo_k_reg": 2.0}
-    stale = model_bench.read_parameter_file(CASES / "model_params_stale.svh")
+    stale = case_parameters(CASES / "model_params_stale.svh")
     assert stale["t_ldo_delay_s"] == pytest.approx(11.6e-6)
     assert list(stale) == list(model_defaults())
 
@@ -455,13 +475,19 @@ class DeckCorner(FakeCorner):
     netlist = "/cells/netlist.spice"
 
 
-def test_wake_deck_halts_after_pgood():
+def test_wake_deck_halts_after_the_second_pgood():
     deck = model_bench.wake_deck(DeckCorner)
     control = [line.split()[0] for line in deck.split(".control", 1)[1].splitlines() if line.strip()]
-    assert control[control.index("stop"):] == ["stop", "run", "let", "delete", "stop", "resume", "wrdata", ".endc", ".end"]
+    assert control[control.index("stop"):] == ["stop", "run", "delete", "stop", "resume", "let", "delete", "stop",
+                                               "resume", "wrdata", ".endc", ".end"]
+    # EN's pulse: 8 us after PGOOD's first rise, 2 us long; the run halts once EN is back, then 3 us after PGOOD
+    assert "stop when v(timer) > 10.1\n" in deck
     assert "stop when v(pgood) > 0.5\n" in deck
+    assert "btimer 0 timer i = ((v(pgood) > 0.5) || (v(timer) > 8)) ? 1u : 0\n" in deck
+    assert "(v(timer) - 8) / 0.02" in deck and "(v(timer) - 10) / 0.02" in deck
+    assert "v(en_wave) * v(en_gate)\n" in deck
     assert "let t_halt = time[length(time) - 1] + 3e-06\n" in deck
-    assert ".tran 5n 7.5e-05" in deck
+    assert ".tran 5n 0.000145" in deck
 
 
 def test_runs_with_the_controller_share_one_solver_setting():
@@ -483,7 +509,7 @@ TT_TRANSISTOR_PGOOD = 40.17e-6
 def model_with_defaults(tmp_path, case):
     """A copy of the model whose defaults block holds a case's parameters."""
     model = tmp_path / f"{case.stem}.sv"
-    model.write_text(model_bench.replace_defaults(MODEL.read_text(), model_bench.read_parameter_file(case), "tt"))
+    model.write_text(model_bench.replace_defaults(MODEL.read_text(), case_parameters(case), "tt"))
     return model
 
 
@@ -519,3 +545,251 @@ def test_defaults_wake_without_a_model_or_a_transistor_time_fails(tmp_path):
         model_bench.defaults_wake(tmp_path / "none", TT_SETTINGS, tmp_path / "missing.sv")
     with pytest.raises(BenchError, match="EN to PGOOD"):
         model_bench.wake_error_pct({"pgood": 0.0}, {"pgood": 30e-6})
+
+
+# ---------------------------------------------------------------- por's block run
+
+def test_por_figures_known_answer():
+    found = model_bench.por_figures((CASES / "model_por_run.log").read_text())
+    assert found["por_fall_v"] == pytest.approx(0.985158)
+    assert found["t_por_fall_s"] == pytest.approx(0.814627e-6)
+    assert found["por_release_static_v"] == pytest.approx(1.22017)
+
+
+def test_por_figures_take_the_echo_after_the_measure():
+    text = "level_v             =  9.0e-01\nrelease_v = 1.2\nlevel_v = 0.95\ndelay_us = 0.5\n"
+    assert model_bench.por_figures(text)["por_fall_v"] == pytest.approx(0.95)
+
+
+def test_por_without_a_fall_fails():
+    # a por whose rdy follows VPUMP: the deck's measures find nothing and its echoes print no value
+    with pytest.raises(BenchError, match="rdy never fell"):
+        model_bench.por_figures((CASES / "model_por_no_fall.log").read_text())
+    with pytest.raises(BenchError, match="rdy never fell"):
+        model_bench.por_figures("release_v = 1.2\nlevel_v = 0.95\n")
+
+
+def test_por_level_above_release_or_negative_delay_fails():
+    with pytest.raises(BenchError, match="not between"):
+        model_bench.por_figures("release_v = 0.9\nlevel_v = 0.95\ndelay_us = 0.5\n")
+    with pytest.raises(BenchError, match="outside"):
+        model_bench.por_figures("release_v = 1.2\nlevel_v = 0.95\ndelay_us = -0.5\n")
+
+
+def test_por_deck_leaves_the_header_values_to_the_header():
+    deck = model_bench.por_deck(DeckCorner, ".param vdd=0.575 vref=0.5 t1=8u\n.param ibias=100n iload=2u\nvpump vpump 0 1\n")
+    lines = deck.splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1:3] == ['.include "/kit/header.spice"', '.include "/cells/netlist.spice"']
+    assert lines[3:] == [".param t1=8u", "vpump vpump 0 1"]
+
+
+# ---------------------------------------------------------------- deck values
+
+def test_spice_numbers_and_sums():
+    assert model_bench.spice_number("5u") == pytest.approx(5e-6)
+    assert model_bench.spice_number("1meg") == pytest.approx(1e6)
+    assert model_bench.spice_number("2m") == pytest.approx(2e-3)
+    assert model_bench.spice_number("0.40") == pytest.approx(0.4)
+    assert model_bench.spice_number("{t1}") is None
+    values = {"t_back": 131e-6, "vdd": 0.55}
+    assert model_bench.deck_expression("{t_back-1u}", values) == pytest.approx(130e-6)
+    assert model_bench.deck_expression("{t_back + 20n}", values) == pytest.approx(131.02e-6)
+    assert model_bench.deck_expression("{vdd}", values) == pytest.approx(0.55)
+    for bad in ("{t_back*2}", "{t_fade}", "{}", "x1"):
+        with pytest.raises(BenchError):
+            model_bench.deck_expression(bad, values)
+
+
+def test_brownout_stimulus_from_the_deck():
+    found = model_bench.brownout_stimulus(BrownoutCorner, model_bench.BROWNOUT_DECK.read_text())
+    times = [moment for moment, _ in found["voc"]]
+    levels = [level for _, level in found["voc"]]
+    assert times == pytest.approx([0, 90e-6, 91e-6, 130e-6, 131e-6])
+    assert levels == pytest.approx([0.575, 0.575, 0.40, 0.40, 0.575])
+    assert found["en"] == [(pytest.approx(5.01e-6), 1)]
+    assert (found["fade"], found["back"], found["stop"]) == pytest.approx((90e-6, 131e-6, 241e-6))
+
+
+def test_brownout_stimulus_without_a_value_fails():
+    text = model_bench.BROWNOUT_DECK.read_text()
+    with pytest.raises(BenchError, match="t_back"):
+        model_bench.brownout_stimulus(BrownoutCorner, text.replace("t_back=131u", "t_back={t_fade+41u}"))
+    with pytest.raises(BenchError, match="vrect"):
+        model_bench.brownout_stimulus(BrownoutCorner, text.replace("vrect rect 0 pwl", "vrect rect 0 dc"))
+
+
+# ---------------------------------------------------------------- re-enable, LDO restart and pull-down
+
+def reenable_waves(back_to_pgood=30e-6, pgood_first=40e-6):
+    time = np.arange(0, 120e-6, 10e-9)
+    enable = np.where((time >= 5e-6) & ~((time >= 60e-6) & (time < 62e-6)), 0.55, 0.0)
+    pgood = np.where(((time >= 5e-6 + pgood_first) & (time < 60e-6)) | (time >= 62e-6 + back_to_pgood), 1.0, 0.0)
+    return time, enable, pgood
+
+
+def test_reenable_interval_known_answer():
+    time, enable, pgood = reenable_waves()
+    fall, back, interval = model_bench.reenable_interval(time, enable, pgood, 5e-6)
+    assert fall == pytest.approx(60e-6, abs=10e-9)
+    assert back == pytest.approx(62e-6, abs=10e-9)
+    assert interval == pytest.approx(30e-6, abs=20e-9)
+
+
+def test_reenable_needs_regulation_first_and_a_second_pgood():
+    time, enable, pgood = reenable_waves(pgood_first=70e-6)
+    with pytest.raises(BenchError, match="had not risen"):
+        model_bench.reenable_interval(time, enable, pgood, 5e-6)
+    time, enable, pgood = reenable_waves(back_to_pgood=80e-6)
+    with pytest.raises(BenchError, match="PGOOD after EN's return"):
+        model_bench.reenable_interval(time, enable, pgood, 5e-6)
+
+
+def test_interval_error_in_both_orders():
+    assert model_bench.interval_error_pct(30e-6, 33e-6, "x") == pytest.approx(10.0)
+    assert model_bench.interval_error_pct(33e-6, 30e-6, "x") == pytest.approx(100 * 3 / 33)
+    with pytest.raises(BenchError):
+        model_bench.interval_error_pct(0.0, 30e-6, "x")
+
+
+def test_ldo_restart_from_a_charged_vout():
+    # rdy at 10 us; VOUT falls from 0.6 V at 30 mV/us until 20 us, then rises at 60 mV/us
+    time = np.arange(0, 40e-6, 10e-9)
+    vout = np.where(time < 20e-6, 0.6 - 0.03e6 * time, 0.0 + 0.06e6 * (time - 20e-6))
+    assert model_bench.ldo_restart(time, vout, 10e-6, 0.06e6) == pytest.approx(20e-6, abs=20e-9)
+    # a step of 0.1 V as the LDO restarts is part of the delay: the ramp at the slew starts earlier
+    stepped = vout + np.where(time >= 20e-6, 0.1, 0.0)
+    assert model_bench.ldo_restart(time, stepped, 10e-6, 0.06e6) == pytest.approx(20e-6 - 0.1 / 0.06e6, abs=20e-9)
+    # a slower ramp than the slew starts later
+    assert model_bench.ldo_restart(time, vout, 10e-6, 0.12e6) == pytest.approx(20e-6 + 2.5e-6, abs=20e-9)
+    with pytest.raises(BenchError):
+        model_bench.ldo_restart(time, np.minimum(vout, 0.5), 10e-6, 0.06e6)
+
+
+def discharge_wave(i0, g, stop=14e-6):
+    """VOUT with EN low from 1 us: the bench's load, a divider of 2 MOhm and a pull-down of i0 + g VOUT."""
+    step = 2e-9
+    time = np.arange(0, stop, step)
+    vout, load, level = [], [], 1.0
+    for moment in time:
+        drawn = level / 1e6 + 1e-6 * (1 - math.exp(-level / 0.05))
+        pulled = (i0 + g * level) if moment >= 1e-6 else 0.0
+        if moment < 1e-6:
+            drawn = 0.0
+        level -= (drawn + level / 2e6 + pulled) * step / model_bench.LOAD_C
+        vout.append(level)
+        load.append(drawn)
+    return time, np.array(vout), np.array(load)
+
+
+def test_discharge_fit_recovers_a_known_pull_down():
+    time, vout, load = discharge_wave(1.0e-6, 0.3e-6)
+    i0, g = model_bench.discharge_fit(time, vout, load, 1e-6, 13e-6, 2e6)
+    assert i0 == pytest.approx(1.0e-6, rel=0.03)
+    assert g == pytest.approx(0.3e-6, rel=0.1)
+
+
+def test_discharge_fit_fails_when_en_returns_too_soon():
+    time, vout, load = discharge_wave(1.0e-6, 0.3e-6)
+    with pytest.raises(BenchError, match="while EN was low"):
+        model_bench.discharge_fit(time, vout, load, 1e-6, 4e-6, 2e6)
+
+
+# ---------------------------------------------------------------- brown-out figures
+
+def brownout_waves(fall_at=100e-6, rise_at=160e-6):
+    time = np.arange(0, 240e-6, 10e-9)
+    vout = np.clip(1.0 - np.clip(time - 95e-6, 0, None) * 0.04e6, 0, 1) * (time < 150e-6) + \
+        np.clip((time - 150e-6) * 0.1e6, 0, 1) * (time >= 150e-6)
+    vpump = vout + 0.1
+    pgood = np.where(((time >= 40e-6) & (time < fall_at)) | (time >= rise_at), vout, 0.0)
+    return time, vout, pgood, vpump
+
+
+def test_brownout_figures_known_answer():
+    time, vout, pgood, vpump = brownout_waves()
+    found = model_bench.brownout_figures(time, vout, pgood, vpump, 90e-6, 131e-6)
+    assert found["vout"] == pytest.approx(0.8, abs=1e-3)
+    assert found["fall_vout"] == pytest.approx(0.8, abs=1e-3)
+    assert found["fall_vpump"] == pytest.approx(0.9, abs=1e-3)
+    assert found["recover"] == pytest.approx(29e-6, abs=20e-9)
+
+
+def test_brownout_figures_fail_without_regulation_or_recovery():
+    time, vout, pgood, vpump = brownout_waves()
+    with pytest.raises(BenchError, match="not high when the fade started"):
+        model_bench.brownout_figures(time, vout, np.where(time < 95e-6, 0.0, pgood), vpump, 90e-6, 131e-6)
+    with pytest.raises(BenchError, match="did not rise again"):
+        model_bench.brownout_figures(time, vout, np.where(time < 100e-6, pgood, 0.0), vpump, 90e-6, 131e-6)
+
+
+# ---------------------------------------------------------------- the model in a re-enable and a fade, Icarus
+
+def test_stimulus_testbench_rejects_unordered_points(tmp_path):
+    with pytest.raises(BenchError):
+        model_bench.stimulus_testbench("x_tb", TT_SETTINGS, [(5e-6, 1)], [(1e-6, 0.5), (0.5e-6, 0.4)], 10e-6)
+    with pytest.raises(BenchError):
+        model_bench.stimulus_testbench("x_tb", TT_SETTINGS, [(5e-6, 1), (2e-6, 0)], [(0, 0.5)], 10e-6)
+
+
+def test_model_keeps_its_state_through_a_short_en_low(tmp_path):
+    folder = tmp_path / "reenable"
+    folder.mkdir()
+    (folder / "model_params.svh").write_text("// no overrides: the module's own defaults\n")
+    defaults = model_defaults()
+    found = model_bench.model_reenable(folder, TT_SETTINGS, 60e-6, 62e-6)
+    # VPUMP held through the pulse, and PGOOD back in about rdy's bias wait, the LDO's restart, the ramp
+    # from where VOUT fell to, the comparator and four clock edges: far less than a start from rest
+    assert found["reenable_vpump"] > defaults["por_rise_v"]
+    ramp = (0.91 - found["reenable_vout_min"]) / defaults["ldo_slew_v_per_s"]
+    expected = defaults["t_rdy_bias_s"] + defaults["t_ldo_restart_s"] + ramp + defaults["t_cmp_s"] + 3.5e-6
+    assert found["reenable"] == pytest.approx(expected, abs=1.5e-6)
+
+
+def test_model_pgood_falls_in_the_fade_and_returns(tmp_path):
+    folder = tmp_path / "fade"
+    folder.mkdir()
+    (folder / "model_params.svh").write_text("// no overrides: the module's own defaults\n")
+    defaults = model_defaults()
+    found = model_bench.model_brownout(folder, BrownoutCorner)
+    # PGOOD falls by the comparator's falling threshold or by por's brown-out, whichever comes first
+    assert found["fall_vout"] >= defaults["pg_k_fall"] * 0.5 - 0.005
+    assert found["vout"] == pytest.approx(found["fall_vout"], abs=0.005)
+    assert found["fall_vpump"] >= defaults["por_fall_v"] - 0.06
+    assert 10e-6 < found["recover"] < 100e-6
+    assert found["vpump_min"] < defaults["por_fall_v"]
+
+
+def test_model_brownout_level_and_delay(tmp_path):
+    # por's level set above the VPUMP that regulation needs: rdy, so PGOOD, falls while VOUT still holds,
+    # once VPUMP has been below the level for the delay
+    for delay in (0.5e-6, 2.5e-6):
+        folder = tmp_path / f"delay_{delay * 1e6:g}"
+        folder.mkdir()
+        (folder / "model_params.svh").write_text(model_bench.parameter_file({"por_fall_v": 1.2, "t_por_fall_s": delay}))
+        found = model_bench.model_brownout(folder, BrownoutCorner)
+        time, _, _, _, _, vout, pgood, vpump, _, _, _ = model_bench.read_model_waves(folder / "brownout_tb_wave.txt")
+        below = model_bench.first_after(model_bench.falling(time, vpump, 1.2), 90e-6)
+        fall = model_bench.first_after(model_bench.falling(time, pgood - vout / 2, 0.0), 90e-6)
+        assert fall - below == pytest.approx(delay, abs=50e-9)
+        # PGOOD fell by por, well above the comparator's falling threshold
+        assert found["fall_vout"] > model_defaults()["pg_k_fall"] * 0.5 + 0.05
+        assert found["fall_vpump"] == pytest.approx(float(np.interp(fall, time, vpump)), abs=1e-3)
+
+
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+@pytest.mark.skipif(not KIT_LIB.is_file(), reason="the sky130 kit is not installed here")
+def test_por_run_with_a_por_that_never_falls_fails(tmp_path):
+    # the project's por deck through ngspice, on a por whose rdy follows VPUMP
+    header = tmp_path / "header.spice"
+    header.write_text(f'* kit\n.lib "{KIT_LIB}" tt\n.param vdd=0.575 vref=0.5 ibias=1e-07 iload=2e-06\n')
+
+    class Corner:
+        netlist = str(CASES / "model_por_never_falls.spice")
+        folder = tmp_path
+
+    Corner.header = str(header)
+    with pytest.raises(BenchError, match="rdy never fell in the por run"):
+        model_bench.run_por(Corner)
