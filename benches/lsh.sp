@@ -22,7 +22,8 @@ vpump vpump 0 {vpump}
 * cells: bias makes en_i and enb, lsh shifts them, por loads en_h
 xbias vin 0 en ibias en_i enb pbias ib_ldo ib_pg ib_por bias
 xlsh vpump 0 en_i enb ibias en_h enb_h lsh
-xpor vpump 0 en_h ib_por rdy rdyb por
+* por's brown-out level disarmed (pg at VSS), as before PGOOD has risen
+xpor vpump 0 en_h ib_por 0 rdy rdyb por
 vldo vpump ib_ldo 0
 vpg vpump ib_pg 0
 

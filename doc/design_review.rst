@@ -424,3 +424,109 @@ The change that answers N1 was read before it was built:
        both under gear at reltol 1e-3 (scratch pair); CI took 179.3 CPU-minutes with ctrl_hold's
        fills (about 30 of them) and other runs on the machine
      - open: the ci_time row in the pending list
+
+PGOOD in a brown-out
+--------------------
+
+The same review had seen PGOOD stay asserted through a fading field (N5) and the model late on a quick
+re-enable (N6). A reader then checked the brown-out change before it was built (B1 to B5, in their own
+table). Figures are from ``signoff sim`` runs of the benches named, on the schematics with the extracted
+core, unless a scratch run is named; "CI" is the clean-clone ``.ci/run`` of this design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - figure and run
+     - status
+   * - N5
+     - PGOOD stayed asserted through a brown-out: with the rectifier's open circuit at 0.40 V for 40 us
+       while regulated at 2 uA, VPUMP fell and VOUT followed it down while PGOOD followed VOUT; cmp and
+       rdy stayed high down to VPUMP 0.4 V
+     - high
+     - por gains a brown-out level on VPUMP that acts through rdy (an HVT PMOS with its gate at VSS
+       against a reference mirrored from por's 25 nA sink; a hold on the release detector while rdy is
+       high; the level's trip resets the release detector, so a restart waits for the release; the level
+       is armed once pg is high with VPUMP above it, since with 7 uA at ss_cold VPUMP was still below
+       it, recovering from the LDO's start, as pg rose, and a level armed by pg alone restarted the
+       macro there); the
+       comparator's tap is fixed and its output falls to not good as VPUMP falls; outbuf's NAND
+       pull-ups are LVT and a sense from VOUT, gated by VPUMP, cuts the pull-up and pulls PGOOD low
+       once VPUMP has collapsed
+     - rows pgood_brownout_vout, brownout_recovers, brownout_vout_good, brownout_edges (brownout
+       bench, every corner); por_level, por_release, por_hyst, por_delay; brownout_chain_margin;
+       outbuf_hold; fault por_level_std_pmos
+     - before the change PGOOD read high down to VOUT 0.147 V at ss_cold (brownout bench, scratch
+       run of the earlier cells); after it, see the datasheet's brown-out table (CI)
+     - met
+   * - N6
+     - the model raised PGOOD 32 % late after EN low for 2 us while regulated (tt), because it did not
+       keep VPUMP's and VOUT's state through the pulse
+     - medium
+     - the model keeps por's state and VPUMP through a short EN-low, discharges VOUT as the LDO's
+       pull-down does (a current and a conductance fitted from the block run) and restarts the LDO
+       with a warm-start delay taken from the block run; the model bench's whole-circuit run drops
+       EN for 2 us after PGOOD's rise and compares both
+     - row model_reenable (every corner)
+     - EN's return to PGOOD, transistors against model: 31.45 / 32.39 us at tt, 32.18 / 33.87 at
+       ss_cold, 31.89 / 32.98 at ff_hot (model bench, scratch runs); 43.2 against 33.3 us before the
+       change at tt
+     - met
+
+The change that answers N5 was read before it was built:
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - finding
+     - fix
+     - shown by
+     - figure and run
+     - status
+   * - B1
+     - the comparator's tap switch is gated by cmp at VPUMP, so as VPUMP falls it freezes sel above
+       VREF and cmp stays high
+     - no tap switch: the rising tap feeds the pair directly and the hysteresis is positive feedback
+       (a cmp-gated unit of the tail bias onto the first stage), so nothing between VOUT and the pair
+       hangs on VPUMP; with VPUMP falling, the output falls to not good
+     - rows pgood_fade_fall and pgood_fade_stays (pgood bench, two falling-supply windows)
+     - VOUT at cmp's fall 0.912 / 0.900 V (tt), 0.931 / 0.916 (ss_cold), 0.881 / 0.870 (ff_hot) at
+       25 / 45 mV/us, no rise after the fall (pgood bench); with mismatch the lowest of 20 samples was
+       0.841 V at ff_hot, which the row, judged without samples, does not see
+     - met
+   * - B2
+     - a separate brown-out signal released at por's release would never re-arm under the loaded VPUMP
+     - the level acts through rdy: a trip is a full restart with the LDO off while VPUMP recovers, and
+       the restart waits for por's release
+     - rows brownout_recovers and brownout_edges
+     - one fall and one rise at every corner, PGOOD back 31 to 43 us after the field returns (brownout
+       bench)
+     - met
+   * - B3
+     - with the controller co-simulated, bridge thresholds could decide instead of the circuit
+     - the long decks' bridges switch at 0.2 V, near VSS; the brownout_chain bench runs por, the
+       comparator, the clock shifter, the routed controller as transistors and outbuf under ctrl_hold's
+       setting with VPUMP falling through the level
+     - row brownout_chain_margin
+     - PGOOD low 33 to 42 mV before VPUMP reaches the level less 50 mV at 25 and 45 mV/us, every corner
+       (brownout_chain)
+     - met
+   * - B4
+     - a detector with its own reference would not fit the no-load margin
+     - the level's reference is mirrored from por's 25 nA sink; por draws 107 nA at tt, 144 nA at
+       ss_cold and 95 nA at ff_hot from VPUMP held at 1.7 V, the sink included (por bench), against 63
+       and 29 nA for the previous cell at tt and ss_cold in the same bench (scratch run)
+     - row iq_noload
+     - see the datasheet's current budget (noload, CI)
+     - met
+   * - B5
+     - with the comparator unable to act, PGOOD must fall within about 5 us at 45 mV/us
+     - a 20 to 30 nA reference on a small node, and a release detector that the trip overrides at once
+     - row por_delay (45 mV/us)
+     - rdy falls 0.38 to 0.49 us after VPUMP crosses the static level (por bench)
+     - met

@@ -109,7 +109,7 @@ module sieboost_model #(
   real vref_seen[0:HISTORY-1];
   real ibias_seen[0:HISTORY-1];
   int seen_count, seen_next;
-  logic running, pumping, warm, en_before, ready, below, por_ok, ldo_on, cmp_raw, en_last, pg, ctrl_run, ctrl_clk;
+  logic running, pumping, warm, en_before, ready, below, armed, por_ok, ldo_on, cmp_raw, en_last, pg, ctrl_run, ctrl_clk;
 
   initial begin
     osc_vin_v = '{osc_vin0_v, osc_vin1_v, osc_vin2_v, osc_vin3_v, osc_vin4_v, osc_vin5_v, osc_vin6_v, osc_vin7_v};
@@ -127,7 +127,7 @@ module sieboost_model #(
     below = 1'b0;
     seen_count = 0;
     seen_next = 0;
-    {clk, clk_first, rdy, cmp, running, por_ok, ldo_on, cmp_raw, violation, pgood} = '0;
+    {clk, clk_first, rdy, cmp, running, armed, por_ok, ldo_on, cmp_raw, violation, pgood} = '0;
     en_last = 1'b0;
     en_before = 1'b0;
     warm = 1'b0;
@@ -239,6 +239,8 @@ module sieboost_model #(
 
     // por: its comparator on VPUMP holds its state whatever EN does. It releases when VPUMP reaches
     // por_rise_v, and its brown-out level drops it once VPUMP has stayed below por_fall_v for t_por_fall_s.
+    // The level is armed once pg is high with VPUMP above it, and stays armed until rdy is low with VPUMP
+    // back above it.
     // rdy is EN and the released comparator; when EN rises with it already released (a warm start), rdy
     // also waits t_rdy_bias for the bias mirrors; from a cold start VPUMP is the later of the two
     if (vpump >= por_fall_v) below = 1'b0;
@@ -246,7 +248,8 @@ module sieboost_model #(
       below = 1'b1;
       t_below = t_now;
     end
-    if (below && t_now - t_below >= t_por_fall_s) por_ok = 1'b0;
+    armed = (pg && vpump >= por_fall_v) || (armed && (rdy || vpump < por_fall_v));
+    if (below && armed && t_now - t_below >= t_por_fall_s) por_ok = 1'b0;
     else if (vpump >= por_rise_v) por_ok = 1'b1;
     if (en && !en_before) warm = por_ok;
     en_before = en;

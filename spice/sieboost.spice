@@ -13,7 +13,7 @@ xpump VIN VSS c1 c2 VPUMP pump
 
 * VPUMP domain
 xlsh VPUMP VSS en_i enb IBIAS en_h enb_h lsh
-xpor VPUMP VSS en_h ib_por rdy rdyb por
+xpor VPUMP VSS en_h ib_por pgq rdy rdyb por
 xldo VPUMP VSS VREF fb rdy rdyb enb ib_ldo VOUT ldo
 xdivider VOUT VSS fb pg pgl divider
 xpgood VPUMP VSS VREF pg rdy ib_pg cmp pgl pgood

@@ -9,6 +9,7 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=VPUMP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=en_h}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=ib_por}
+C {ipin.sym} -400 -195 0 0 {name=p7 lab=pg}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=rdy}
 C {opin.sym} -400 -150 0 0 {name=p6 lab=rdyb}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD L=1 W=2 nf=1 mult=1
@@ -212,7 +213,7 @@ C {lab_pin.sym} 420 2180 0 1 {name=l89 lab=bok}
 C {lab_pin.sym} 420 2240 0 1 {name=l90 lab=VSS}
 T {bottom plate of CB: 64 um2 and 32 um of edge at the kit's figures} 460 2190 0 0 0.2 0.2 {}
 T {brown-out level: rdy falls when VPUMP can no longer carry the reference through an HVT PMOS, so PGOOD clears while the VPUMP domain still acts} 0 2400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MPN L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MPN L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -221,7 +222,7 @@ C {lab_pin.sym} 20 2470 0 1 {name=l201 lab=VPUMP}
 C {lab_pin.sym} -20 2500 0 0 {name=l202 lab=ib_por}
 C {lab_pin.sym} 20 2530 0 1 {name=l203 lab=nb}
 C {lab_pin.sym} 20 2500 0 1 {name=l204 lab=VPUMP}
-T {mirror of MPD at 1/9.5, about 5 nA with its higher drain voltage at L 2 um: the reference is built on the 25 nA sink, so the level needs no new bias} 60 2490 0 0 0.2 0.2 {}
+T {mirror of MPD at 1/19, about 2 nA with its higher drain voltage at L 4 um: the reference is built on the 25 nA sink, so the level needs no new bias, and por draws about 50 nA from VPUMP near 1.2 V at ss, 0 C} 60 2490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2500 0 0 {name=MNN L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -241,8 +242,8 @@ C {lab_pin.sym} 1420 2470 0 1 {name=l209 lab=x}
 C {lab_pin.sym} 1380 2500 0 0 {name=l210 lab=nb}
 C {lab_pin.sym} 1420 2530 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 1420 2500 0 1 {name=l212 lab=VSS}
-T {three units of MNN: 20 to 30 nA pulls x down (drain at VPUMP), enough to move x within 0.4 us at 45 mV/us} 1460 2490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2760 0 0 {name=MH L=1 W=1.2 nf=1 mult=1
+T {three units of MNN: about 10 nA pulls x down (drain at VPUMP), enough to move x within 0.6 us at 45 mV/us} 1460 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2760 0 0 {name=MH L=1.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -257,7 +258,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 2730 0 1 {name=l217 lab=VPUMP}
+C {lab_pin.sym} 720 2730 0 1 {name=l217 lab=xa}
 C {lab_pin.sym} 680 2760 0 0 {name=l218 lab=x}
 C {lab_pin.sym} 720 2790 0 1 {name=l219 lab=detb}
 C {lab_pin.sym} 720 2760 0 1 {name=l220 lab=VPUMP}
@@ -290,3 +291,194 @@ C {capa.sym} 1400 3020 0 0 {name=Cwn m=1 value=1f}
 C {lab_pin.sym} 1400 2990 0 1 {name=l231 lab=nb}
 C {lab_pin.sym} 1400 3050 0 1 {name=l232 lab=VSS}
 T {wire load estimate} 1440 3010 0 0 0.2 0.2 {}
+T {armed once pg is high with VPUMP clear of the level (x2 high, about 40 mV above it), disarmed once rdy is low with VPUMP back above the arming level: the LDO's start-up dip of VPUMP (to 0.96 V with 7 uA at ss, 0 C, still recovering with its ripple as PGOOD rises) cannot trip it; a trip clears pg and resets the release detector} 0 3180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3280 0 0 {name=MPA L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3250 0 1 {name=l301 lab=VPUMP}
+C {lab_pin.sym} -20 3280 0 0 {name=l302 lab=armb}
+C {lab_pin.sym} 20 3310 0 1 {name=l303 lab=xa}
+C {lab_pin.sym} 20 3280 0 1 {name=l304 lab=VPUMP}
+T {in series with MPX, on while armed; 2/0.35 um so it adds little to MPX} 60 3270 0 0 0.2 0.2 {}
+C {capa.sym} 2100 3540 0 0 {name=Cwp m=1 value=2f}
+C {lab_pin.sym} 2100 3510 0 1 {name=l313 lab=pg}
+C {lab_pin.sym} 2100 3570 0 1 {name=l314 lab=VSS}
+T {wire load estimate, from ctrl} 2140 3530 0 0 0.2 0.2 {}
+T {arming latch: armb = NOT((pg AND x2) OR (arm AND (rdy OR NOT x2))), static CMOS, LVT so it switches with VPUMP down to 0.7 V; it holds through a trip, and resets once rdy is low with VPUMP back above the arming level} 700 3180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3280 0 0 {name=MA1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 3250 0 1 {name=l401 lab=armb}
+C {lab_pin.sym} 680 3280 0 0 {name=l402 lab=pg}
+C {lab_pin.sym} 720 3310 0 1 {name=l403 lab=a1}
+C {lab_pin.sym} 720 3280 0 1 {name=l404 lab=VSS}
+T {pull-down: pg in series, minimum} 760 3270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3280 0 0 {name=MA2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 3250 0 1 {name=l405 lab=a1}
+C {lab_pin.sym} 1380 3280 0 0 {name=l406 lab=x2}
+C {lab_pin.sym} 1420 3310 0 1 {name=l407 lab=VSS}
+C {lab_pin.sym} 1420 3280 0 1 {name=l408 lab=VSS}
+T {set: x2 high (VPUMP clear of the level), minimum} 1460 3270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3540 0 0 {name=MA3 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3510 0 1 {name=l409 lab=armb}
+C {lab_pin.sym} -20 3540 0 0 {name=l410 lab=arm}
+C {lab_pin.sym} 20 3570 0 1 {name=l411 lab=a3}
+C {lab_pin.sym} 20 3540 0 1 {name=l412 lab=VSS}
+T {hold: arm and rdy, minimum} 60 3530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 3540 0 0 {name=MA4 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 3510 0 1 {name=l413 lab=VPUMP}
+C {lab_pin.sym} 680 3540 0 0 {name=l414 lab=pg}
+C {lab_pin.sym} 720 3570 0 1 {name=l415 lab=a2}
+C {lab_pin.sym} 720 3540 0 1 {name=l416 lab=VPUMP}
+T {pull-up: pg or x2 low, minimum} 760 3530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 3540 0 0 {name=MA5 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 3510 0 1 {name=l417 lab=VPUMP}
+C {lab_pin.sym} 1380 3540 0 0 {name=l418 lab=x2}
+C {lab_pin.sym} 1420 3570 0 1 {name=l419 lab=a2}
+C {lab_pin.sym} 1420 3540 0 1 {name=l420 lab=VPUMP}
+T {as MA4} 1460 3530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3800 0 0 {name=MA6 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 1 {name=l421 lab=a2}
+C {lab_pin.sym} -20 3800 0 0 {name=l422 lab=arm}
+C {lab_pin.sym} 20 3830 0 1 {name=l423 lab=armb}
+C {lab_pin.sym} 20 3800 0 1 {name=l424 lab=VPUMP}
+T {pull-up: arm or rdy low disarms, minimum} 60 3790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 3800 0 0 {name=MA7 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 3770 0 1 {name=l425 lab=VPUMP}
+C {lab_pin.sym} 680 3800 0 0 {name=l426 lab=armb}
+C {lab_pin.sym} 720 3830 0 1 {name=l427 lab=arm}
+C {lab_pin.sym} 720 3800 0 1 {name=l428 lab=VPUMP}
+T {arm inverter, minimum} 760 3790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3800 0 0 {name=MA8 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 3770 0 1 {name=l429 lab=arm}
+C {lab_pin.sym} 1380 3800 0 0 {name=l430 lab=armb}
+C {lab_pin.sym} 1420 3830 0 1 {name=l431 lab=VSS}
+C {lab_pin.sym} 1420 3800 0 1 {name=l432 lab=VSS}
+T {arm inverter, minimum} 1460 3790 0 0 0.2 0.2 {}
+T {arming level: x2 rises about 40 mV above the brown-out level} 0 3980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4080 0 0 {name=MH2 L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 4050 0 1 {name=l501 lab=VPUMP}
+C {lab_pin.sym} -20 4080 0 0 {name=l502 lab=VSS}
+C {lab_pin.sym} 20 4110 0 1 {name=l503 lab=x2m}
+C {lab_pin.sym} 20 4080 0 1 {name=l504 lab=VPUMP}
+T {with MH2B, 0.42/8 um HVT against MH's 0.42/1.5 um (two 4 um devices in series: the kit's 8 um bin fails its parameter check at ss), on two thirds of MNX's current: x2 rises about 40 mV above the level} 60 4070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 4080 0 0 {name=MNX2 L=2 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 4050 0 1 {name=l505 lab=x2}
+C {lab_pin.sym} 680 4080 0 0 {name=l506 lab=nb}
+C {lab_pin.sym} 720 4110 0 1 {name=l507 lab=VSS}
+C {lab_pin.sym} 720 4080 0 1 {name=l508 lab=VSS}
+T {two units of MNN} 760 4070 0 0 0.2 0.2 {}
+C {capa.sym} 1400 4080 0 0 {name=Cwx2 m=1 value=1f}
+C {lab_pin.sym} 1400 4050 0 1 {name=l509 lab=x2}
+C {lab_pin.sym} 1400 4110 0 1 {name=l510 lab=VSS}
+T {wire load estimate} 1440 4070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4340 0 0 {name=MH2B L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 4310 0 1 {name=l601 lab=x2m}
+C {lab_pin.sym} -20 4340 0 0 {name=l602 lab=VSS}
+C {lab_pin.sym} 20 4370 0 1 {name=l603 lab=x2}
+C {lab_pin.sym} 20 4340 0 1 {name=l604 lab=VPUMP}
+T {second half of the arming device, as MH2} 60 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 4340 0 0 {name=MA9 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 4310 0 1 {name=l701 lab=a3}
+C {lab_pin.sym} 680 4340 0 0 {name=l702 lab=rdy}
+C {lab_pin.sym} 720 4370 0 1 {name=l703 lab=VSS}
+C {lab_pin.sym} 720 4340 0 1 {name=l704 lab=VSS}
+T {hold: rdy, in series with MA3, minimum} 760 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 4340 0 0 {name=MA10 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 4310 0 1 {name=l705 lab=a2}
+C {lab_pin.sym} 1380 4340 0 0 {name=l706 lab=rdy}
+C {lab_pin.sym} 1420 4370 0 1 {name=l707 lab=a4}
+C {lab_pin.sym} 1420 4340 0 1 {name=l708 lab=VPUMP}
+T {pull-up: rdy, in series with MA12, minimum} 1460 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4600 0 0 {name=MA11 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 4570 0 1 {name=l801 lab=a3}
+C {lab_pin.sym} -20 4600 0 0 {name=l802 lab=x2b}
+C {lab_pin.sym} 20 4630 0 1 {name=l803 lab=VSS}
+C {lab_pin.sym} 20 4600 0 1 {name=l804 lab=VSS}
+T {hold: NOT x2, beside MA9, minimum} 60 4590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 4600 0 0 {name=MA12 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 4570 0 1 {name=l805 lab=a4}
+C {lab_pin.sym} 680 4600 0 0 {name=l806 lab=x2b}
+C {lab_pin.sym} 720 4630 0 1 {name=l807 lab=armb}
+C {lab_pin.sym} 720 4600 0 1 {name=l808 lab=VPUMP}
+T {pull-up: NOT x2, in series with MA10, minimum} 760 4590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 4600 0 0 {name=MXP L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 4570 0 1 {name=l809 lab=VPUMP}
+C {lab_pin.sym} 1380 4600 0 0 {name=l810 lab=x2}
+C {lab_pin.sym} 1420 4630 0 1 {name=l811 lab=x2b}
+C {lab_pin.sym} 1420 4600 0 1 {name=l812 lab=VPUMP}
+T {x2 inverter, minimum: x2 falls about 40 mV before x, so x2b is high before the trip starts and the latch holds through it} 1460 4590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4860 0 0 {name=MXN L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 4830 0 1 {name=l813 lab=x2b}
+C {lab_pin.sym} -20 4860 0 0 {name=l814 lab=x2}
+C {lab_pin.sym} 20 4890 0 1 {name=l815 lab=VSS}
+C {lab_pin.sym} 20 4860 0 1 {name=l816 lab=VSS}
+T {as MXP} 60 4850 0 0 0.2 0.2 {}

@@ -22,10 +22,11 @@ are the ones its own buffer makes into its own flying capacitors.
                                         |                                  [VPUMP domain]
  VREF 0.5 V -----> ldo (OTA, cascode Miller 3.2 pF, PMOS pass) -- VOUT (50 pF, 2 uA)
              |        ^ fb = VOUT/2           |
-             |      divider (60 x res_high_po) +-- pg, pgl taps
+             |      divider (60 x res_high_po) +-- pg tap
              +-----> pgood (comparator, hysteresis) -- cmp --> ctrl (4 edges) -- pgq --> outbuf -- PGOOD
  ck -----------> lshck (clock shifter, ns edges) -- ckh ------^            [VOUT domain: outbuf]
- en_i, enb -> lsh -> en_h --> por (VPUMP above about 1.3 V) -> rdy: ldo, pgood, ctrl clear, outbuf enable
+ en_i, enb -> lsh -> en_h --> por (released above 1.05 to 1.35 V, brown-out below 0.83 to 1.06 V) -> rdy: ldo, pgood, ctrl clear, outbuf enable
+ VOUT, VPUMP --> outbuf's collapse sense: PGOOD held low from VOUT once VPUMP has collapsed
 ```
 
 The controller ctrl (rtl/ctrl.sv, SystemVerilog on sky130_fd_sc_hd) raises PGOOD once the
@@ -34,7 +35,16 @@ falls; its clock is the ring's, shifted into the VPUMP domain by lshck. While pg
 gate at the shifter's VIN-side input (a latch transparent while the ring's clock is low, and a NOR)
 holds the controller's clock low, so neither the shifter nor the flip-flops switch while PGOOD
 holds; a clear restarts the clock at the next whole rising edge, and the chain refills in four
-edges. The controller goes through the kit's OpenROAD flow (`flow/`). A real-number SystemVerilog
+edges. The controller goes through the kit's OpenROAD flow (`flow/`).
+
+PGOOD falls in a brown-out. A fading field collapses VPUMP first and VOUT follows it down through the
+LDO's dropout, so PGOOD's deassertion cannot rest on the VPUMP domain alone. por's brown-out level
+(an HVT PMOS with its gate at VSS against a reference mirrored from por's 25 nA sink) takes rdy low
+while VPUMP still carries the comparator, the controller and outbuf: a trip clears PGOOD, turns the
+LDO off and waits for por's release, a full restart. The level is armed once PGOOD is high with VPUMP
+above it, so the LDO's start-up dip of VPUMP cannot trip it. The comparator has no tap switch (hysteresis by
+positive feedback), so its output falls to not good as its supply falls, and outbuf holds PGOOD low
+from VOUT once VPUMP has collapsed. A real-number SystemVerilog
 model of the macro (`model/`) takes its parameters from block runs at each corner and is compared
 with the transistors' wake-up.
 

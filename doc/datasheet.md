@@ -60,6 +60,41 @@ After a re-enable the LDO's bias-ready hold keeps the pass gate at VPUMP until a
 bias mirror carries current and an 18 fF node has charged (about 4.5 us at ss_cold), so the cascode
 bias has settled before the loop takes the gate.
 
+### PGOOD in a brown-out and in an overload
+
+A fading field collapses VPUMP first; the LDO then drops out and VOUT follows VPUMP down. Three parts
+of the macro make PGOOD fall in time and stay low:
+
+- por's brown-out level. Once PGOOD is high, an HVT PMOS with its gate at VSS, against a reference
+  mirrored from por's 25 nA sink, takes rdy low when VPUMP falls below BO_LEVELS (por bench,
+  static, with 3 sigma of mismatch BO_SIGMA), within BO_DELAY of crossing it at 45 mV/us. rdy low
+  clears the controller at once, turns the LDO off and resets por's release detector, so the macro
+  restarts as from power-up once VPUMP has recovered above the release (BO_RELEASE). The level is
+  armed once PGOOD is high with VPUMP above it, and disarmed when PGOOD falls: with 7 uA at ss_cold
+  the LDO's start pulls VPUMP down to about 0.96 V, and VPUMP is still below the level, recovering,
+  when PGOOD rises (wake bench, vpump_7ua's run), so a level armed by PGOOD alone restarted the macro
+  there. It sits under the lowest VPUMP of regulation (1.156 V with 7 uA at
+  ss_cold) and over the VPUMP at which the comparator, the controller and outbuf still act
+  (brownout_chain bench).
+- The comparator has no tap switch: its input is the rising tap, and the hysteresis is positive
+  feedback, so its output falls to not good as VPUMP falls (VOUT 0.87 to 0.93 V at cmp's fall with
+  VPUMP and VOUT falling together at 25 and 45 mV/us, pgood bench) and never rises again in the fade.
+- outbuf holds PGOOD low from VOUT whatever VPUMP does: with the VPUMP domain's outputs low and VPUMP
+  swept from 0 to 1.8 V, PGOOD stays under OB_MAX (outbuf bench, VOUT held at 1.0 and 0.85 V).
+
+In the brown-out bench (regulated at 2 uA, the rectifier's open circuit stepped to 0.40 V for 40 us
+and back, whole circuit):
+
+BO_TABLE
+
+An overload behaves the same way. A scratch run of the same deck at tt with the rectifier held and
+the load stepped from 2 to 30 uA for 40 us: PGOOD fell at 93.5 us, 2.5 us after the step, with VOUT at
+0.821 V (VOUT falls at about 0.6 V/us into 50 pF, faster than the comparator follows); while the load
+stayed, the LDO restarted twice and each restart took VPUMP under the level again (rdy fell at 93.5,
+109.5 and 125.7 us), and PGOOD stayed low; PGOOD rose again 27.7 us after the load returned to 2 uA,
+with VOUT at 1.00 V. With 15 uA in the same run the macro stayed regulated (VPUMP down to 1.13 V,
+VOUT 0.98 V or more) and PGOOD stayed high.
+
 ### The LDO's structure
 
 The error amplifier's first stage is the NMOS pair M1/M2 (20/4 um, LVT) on the tail MT, with NMOS

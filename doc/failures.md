@@ -102,6 +102,14 @@ schematic runs at the corner named.
 | model | a chip bench using the module's defaults woke 22 % early at tt (31.3 against 40.2 us) | the defaults were typed in from an older fit and never followed later fits (t_ldo_delay 11.6 against 16.5 us, ldo_i_limit 16.5 against 7.5 uA) | `make model-params` writes the defaults block and model/params_CORNER.svh from the block runs; row model_defaults_wake runs the defaults against the tt transistor wake run |
 | model bench | the same wake deck gave PGOOD at 39.2 us when run by hand and 37.3 us inside signoff | signoff runs ngspice with its own .spiceinit through SPICE_USERINIT_DIR; without it the run is a different simulation | a deck is rerun by hand only with SPICE_USERINIT_DIR set to the run's spice/ folder |
 | ctrl_hold bench | the bench held at every corner in CI's run, yet whole-circuit runs lost states at ss_cold | rdy and cmp rose as an ideal step behind 10 kOhm and 5 fF, and ckh carried no wire load, unlike the top | 20 ns edges on rdy and cmp and 5 fF on ckh, as in the lshck bench: 4 falls of the stages at ss_cold (gear at 5 ns), 0 at tt and ff_hot; row ctrl_hold stands in the pending list |
+| por, pgood, outbuf | PGOOD followed VOUT down to 0.147 V in a brown-out at ss_cold (rectifier at 0.40 V for 40 us while regulated, brownout bench) | por's falling level rested on a hysteresis path whose pull-up on detb was about 0.1 pA into 50 fF coupled to VPUMP, so rdy stayed high down to VPUMP 0.4 V; the comparator's tap switch, gated by cmp at VPUMP, froze sel above VREF | a brown-out level in por (HVT PMOS against a reference from its sink), a comparator with a fixed tap and positive-feedback hysteresis, outbuf's collapse sense; 0.89 to 0.98 V (brownout bench) |
+| por | the first brown-out level took 3.2 us to act at 45 mV/us | the 200 fF on ib_por took 9 nA of the 25 nA sink as VPUMP fell, so the mirrored reference dropped by a third, and a hold on detb gated by rdy alone sank microamps against the trip | 50 fF on ib_por (bok already holds rdy low until the sink runs) and a hold of one reference unit; 0.37 to 0.49 us (por bench) |
+| por | the level's mirrors carried about four times their ratio, 124 nA from VPUMP at tt | L 1 um mirrors with 1.3 V of drain against their diode's 0.85 V: drain-induced barrier lowering in weak inversion | the PMOS mirror at L 2 um; 107 nA for the whole cell at tt, sink included |
+| por | with 7 uA at ss_cold the macro restarted in a loop and PGOOD never rose (wake, vpump_7ua's run) | the LDO's start pulls VPUMP to about 0.96 V, under the level; armed by rdy, then by pg alone, the level tripped, since VPUMP is still recovering as pg rises | the level is armed once pg is high with VPUMP above it (a latch on pg and x) |
+| outbuf | with cmp and rdy low and VPUMP at 0.56 V, PGOOD rose to VOUT at ss_cold (outbuf bench) | the NAND's standard PMOS pull-ups cannot lift nandb below about 0.9 V of VPUMP, so M5's gate sat low | LVT pull-ups, and a sense from VOUT gated by VPUMP that cuts M5's source and pulls PGOOD low; under 10 mV at every corner |
+| pgood | with the tap fixed, cmp fell only at VOUT 0.82 to 0.84 V at 45 mV/us | the second stage's LVT PMOS (2/2 um) tripped far from o1's resting low level, so o1 had to slew far | a standard PMOS of 1/0.5 um in the second stage; 0.87 to 0.92 V (pgood bench) |
+| brownout_chain bench | the level was not measured at tt | the comparator cleared PGOOD first, which disarmed the chain's por, so its rdy never fell in the slow window | the level is read from a copy of por armed by its own rdy in the same deck |
+| model | PGOOD 32 % late after EN low for 2 us at tt (43.2 against 33.3 us) | the model restarted por and the pump from rest and discharged VOUT through a resistor that drew too much near 1 V | por's and the pump's state kept through EN low, a current-and-conductance pull-down and a warm LDO restart, each from a block run; 3.0 to 5.3 % (model bench) |
 
 ## Attempts on rows still missed
 

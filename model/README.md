@@ -95,7 +95,7 @@ Times are measured from EN's rise. f is in MHz where a coefficient says so.
 | pump source | Voc = x (pump_voc0_v + pump_voc_per_vin VIN + pump_voc_per_mhz_v f), Rout = pump_r_ssl_ohm_mhz / f + pump_r_edge_ohm_v_per_mhz f / (VIN - pump_v_knee_v), Ipump = max(0, (Voc - VPUMP) / Rout) |
 | VIN current | ivin = pump_gain Ipump + pump_isw0_a + pump_isw_a_per_v_mhz VIN f + pump_c_fill_f dVPUMP/dt (rising only), while the pump runs, else 0 |
 | VPUMP | c_res_f dVPUMP/dt = Ipump - Ipass - ldo_iq_a (EN high) or - VPUMP / vpump_r_off_ohm (EN low) |
-| por | its comparator on VPUMP keeps its state whatever EN does: released when VPUMP reaches por_rise_v, dropped once VPUMP has stayed below the brown-out level por_fall_v for t_por_fall_s. rdy = EN and released; if it was already released when EN rose (a warm start), rdy also waits t_rdy_bias_s |
+| por | its comparator on VPUMP keeps its state whatever EN does: released when VPUMP reaches por_rise_v, dropped once VPUMP has stayed below the brown-out level por_fall_v for t_por_fall_s while the level is armed. The level is armed once pg is high with VPUMP at or above por_fall_v, and stays armed until rdy is low with VPUMP back above the level; the cell arms about 40 mV above its level (a second HVT branch), which the model leaves out, so the model can trip where the cell would not while VPUMP recovers under load just after PGOOD's rise (with 7 uA at ss_cold; no model row runs that case). rdy = EN and released; if it was already released when EN rose (a warm start), rdy also waits t_rdy_bias_s |
 | LDO | off while rdy is low; from t_ldo_delay_s after rdy (t_ldo_restart_s after a warm start) the target ramps from VOUT at ldo_slew_v_per_s to ldo_k_reg VREF, and stays below VPUMP - (iload + VOUT / div_r_ohm) ldo_r_dropout_ohm; Ipass = c_out_f (target - VOUT) / ldo_tau_s + iload + VOUT / div_r_ohm, limited to 0 to ldo_i_limit_a |
 | VOUT | c_out_f dVOUT/dt = Ipass - iload - VOUT / div_r_ohm - Idis; with EN low the LDO's pull-down draws Idis = max(0, ldo_i_discharge_a + ldo_g_discharge_s VOUT) (1 - exp(-VOUT / 0.05 V)), else Idis = 0 |
 | comparator | rises t_cmp_s after VOUT reaches pg_k_rise VREF, falls at once below pg_k_fall VREF; held low while rdy is low |
