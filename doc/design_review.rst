@@ -461,8 +461,10 @@ core, unless a scratch run is named; "CI" is the clean-clone ``.ci/run`` of this
        bench, every corner); por_level, por_release, por_hyst, por_delay; brownout_chain_margin;
        outbuf_hold; fault por_level_std_pmos
      - before the change PGOOD read high down to VOUT 0.147 V at ss_cold (brownout bench, scratch
-       run of the earlier cells); after it, see the datasheet's brown-out table (CI)
-     - met
+       run of the earlier cells); after it 0.931, 0.978 and 0.893 V at tt, ss_cold and ff_hot, one
+       fall and one rise, PGOOD back 32 to 37 us after the field returns (CI)
+     - met in the brown-out rows; por_level, por_release and por_hyst open: one mismatch sample at
+       ss_cold gives no level (pending list)
    * - N6
      - the model raised PGOOD 32 % late after EN low for 2 us while regulated (tt), because it did not
        keep VPUMP's and VOUT's state through the pulse
@@ -472,9 +474,8 @@ core, unless a scratch run is named; "CI" is the clean-clone ``.ci/run`` of this
        with a warm-start delay taken from the block run; the model bench's whole-circuit run drops
        EN for 2 us after PGOOD's rise and compares both
      - row model_reenable (every corner)
-     - EN's return to PGOOD, transistors against model: 31.45 / 32.39 us at tt, 32.18 / 33.87 at
-       ss_cold, 31.89 / 32.98 at ff_hot (model bench, scratch runs); 43.2 against 33.3 us before the
-       change at tt
+     - model_reenable 3.0 % at tt, 5.3 % at ss_cold, 3.4 % at ff_hot (CI); 43.2 against 33.3 us before
+       the change at tt (model bench, scratch run)
      - met
 
 The change that answers N5 was read before it was built:
@@ -496,7 +497,7 @@ The change that answers N5 was read before it was built:
        hangs on VPUMP; with VPUMP falling, the output falls to not good
      - rows pgood_fade_fall and pgood_fade_stays (pgood bench, two falling-supply windows)
      - VOUT at cmp's fall 0.912 / 0.900 V (tt), 0.931 / 0.916 (ss_cold), 0.881 / 0.870 (ff_hot) at
-       25 / 45 mV/us, no rise after the fall (pgood bench); with mismatch the lowest of 20 samples was
+       25 / 45 mV/us, no rise after the fall (pgood bench, CI); with mismatch the lowest of 20 samples was
        0.841 V at ff_hot, which the row, judged without samples, does not see
      - met
    * - B2
@@ -504,8 +505,8 @@ The change that answers N5 was read before it was built:
      - the level acts through rdy: a trip is a full restart with the LDO off while VPUMP recovers, and
        the restart waits for por's release
      - rows brownout_recovers and brownout_edges
-     - one fall and one rise at every corner, PGOOD back 31 to 43 us after the field returns (brownout
-       bench)
+     - one fall and one rise at every corner, PGOOD back 32 to 37 us after the field returns (brownout
+       bench, CI)
      - met
    * - B3
      - with the controller co-simulated, bridge thresholds could decide instead of the circuit
@@ -513,20 +514,20 @@ The change that answers N5 was read before it was built:
        comparator, the clock shifter, the routed controller as transistors and outbuf under ctrl_hold's
        setting with VPUMP falling through the level
      - row brownout_chain_margin
-     - PGOOD low 33 to 42 mV before VPUMP reaches the level less 50 mV at 25 and 45 mV/us, every corner
-       (brownout_chain)
+     - PGOOD low 24 to 151 mV before VPUMP reaches the level less 50 mV at 25 and 45 mV/us, every
+       corner (brownout_chain, CI)
      - met
    * - B4
      - a detector with its own reference would not fit the no-load margin
-     - the level's reference is mirrored from por's 25 nA sink; por draws 107 nA at tt, 144 nA at
-       ss_cold and 95 nA at ff_hot from VPUMP held at 1.7 V, the sink included (por bench), against 63
+     - the level's reference is mirrored from por's 25 nA sink; por draws 90.7 nA at tt, 109.8 nA at
+       ss_cold and 83 nA at ff_hot from VPUMP held at 1.7 V, the sink included (por bench), against 63
        and 29 nA for the previous cell at tt and ss_cold in the same bench (scratch run)
      - row iq_noload
-     - see the datasheet's current budget (noload, CI)
+     - 11.29 uA with the level in, 11.40 uA before (noload, CI)
      - met
    * - B5
      - with the comparator unable to act, PGOOD must fall within about 5 us at 45 mV/us
      - a 20 to 30 nA reference on a small node, and a release detector that the trip overrides at once
      - row por_delay (45 mV/us)
-     - rdy falls 0.38 to 0.49 us after VPUMP crosses the static level (por bench)
+     - rdy falls 0.57 to 0.73 us after VPUMP crosses the static level (por bench, CI)
      - met

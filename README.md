@@ -81,7 +81,7 @@ schematic. The model's rows compare the real-number model with a transistor run.
 | PGOOD edges in a wake run | at most 2 | 2 | 2 | 2 | wake |
 | clock edges from release to PGOOD, every enable | 4 or 5 | 4 | 4 | 4 | wake, reenable, noload |
 | efficiency at VIN 0.55 V | at least 10 % | 22.6 % | 24.7 % | 12.3 % | wake |
-| VIN current, no load | at most 12 uA | 11.40 uA | | | noload |
+| VIN current, no load | at most 12 uA | 11.29 uA | | | noload |
 | VIN current, EN low | at most 200 nA | | | 97.4 nA | pdown |
 | pump open circuit, VIN 0.60 V | at most 1.85 V | 1.76 V | 1.76 V | 1.69 V | pump_oc |
 | LDO phase margin, 2 to 7 uA | at least 45 deg | 77.9 to 78.3 deg | 77.9 to 78.3 deg | 77.9 to 78.2 deg | ldo_ac |
@@ -94,6 +94,11 @@ schematic. The model's rows compare the real-number model with a transistor run.
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | ctrl_tb (Icarus) |
 | controller routed: violations; slack slow, fast | 0; at least 0 ns | 0; 1.876, 0.202 ns | | | ctrl_flow (OpenROAD) |
 | VOUT over a 2-7-2 uA load step | 0.90 to 1.10 V | 0.970 to 1.035 V | 0.972 to 1.032 V | 0.967 to 1.040 V | ldo_step |
+| brown-out (0.40 V for 40 us): lowest VOUT while PGOOD reads high | at least 0.83 V | 0.931 V | 0.978 V | 0.893 V | brownout |
+| brown-out: PGOOD edges; field's return to PGOOD | 2; at most 100 us | 2; 34.0 us | 2; 37.3 us | 2; 32.0 us | brownout |
+| PGOOD low before VPUMP reaches the level less 50 mV | at least 0 mV | 43 to 55 mV | 24 to 36 mV | 139 to 151 mV | brownout_chain |
+| por brown-out level, nominal (one ss_cold sample open) | 0.75 to 1.11 V | 0.939 V | 1.033 V | 0.815 V | por |
+| model's re-enable against the transistors | at most 15 % | 3.0 % | 5.3 % | 3.4 % | model |
 
 The one row that is not met is the pump's backward charge at ff_hot (10.9 % against 5 %), with
 seven recorded attempts. The other open items, listed with their figures and reasons in

@@ -22,7 +22,7 @@ open rows).
 | EN | in | 0 or VIN | host logic from the harvester rail, threshold near VIN/2 |
 | VREF | in | 0.5 V | gate loads only. VREF must be settled at 0.5 V before EN rises, and held until EN falls |
 | IBIAS | in | 100 nA into the pin | four diode-connected LVT NMOS hold the pin at 0.36 V (ff, 70 C) to 0.45 V (ss, 0 C), 0.41 V at tt (operating point of bias alone, scratch run), so the host source needs at least 0.5 V of compliance. IBIAS must be present before EN rises, and held until EN falls |
-| PGOOD | out | 0 or VOUT | push-pull from VOUT; rises four ring-clock edges (about 4 us) after the comparator; pulled low at once when EN falls or the comparator falls |
+| PGOOD | out | 0 or VOUT | push-pull from VOUT; rises four ring-clock edges (about 4 us) after the comparator; pulled low at once when EN falls, the comparator falls or VPUMP falls under por's brown-out level; held low from VOUT once VPUMP has collapsed |
 
 Host timing rules: VREF and IBIAS settled (within 2 %) for at least 1 us before EN rises, and held
 while EN is high; EN may be pulsed low for any time, and PGOOD then rises again only once VOUT is
@@ -66,10 +66,12 @@ A fading field collapses VPUMP first; the LDO then drops out and VOUT follows VP
 of the macro make PGOOD fall in time and stay low:
 
 - por's brown-out level. Once PGOOD is high, an HVT PMOS with its gate at VSS, against a reference
-  mirrored from por's 25 nA sink, takes rdy low when VPUMP falls below BO_LEVELS (por bench,
-  static, with 3 sigma of mismatch BO_SIGMA), within BO_DELAY of crossing it at 45 mV/us. rdy low
+  mirrored from por's 25 nA sink, takes rdy low when VPUMP falls below 0.815 V at ff_hot, 0.939 V at tt and 1.033 V at ss_cold (por
+  bench, static, nominal; 59 of 60 mismatch samples lie within 0.787 to 1.062 V in CI's run, and one at ss_cold gives
+  no level, which stands open), within 0.57 to 0.73 us of crossing it at 45 mV/us. rdy low
   clears the controller at once, turns the LDO off and resets por's release detector, so the macro
-  restarts as from power-up once VPUMP has recovered above the release (BO_RELEASE). The level is
+  restarts as from power-up once VPUMP has recovered above the release (1.047 V at ff_hot, 1.219 V at tt, 1.351 V at
+  ss_cold, static). The level is
   armed once PGOOD is high with VPUMP above it, and disarmed when PGOOD falls: with 7 uA at ss_cold
   the LDO's start pulls VPUMP down to about 0.96 V, and VPUMP is still below the level, recovering,
   when PGOOD rises (wake bench, vpump_7ua's run), so a level armed by PGOOD alone restarted the macro
@@ -80,20 +82,31 @@ of the macro make PGOOD fall in time and stay low:
   feedback, so its output falls to not good as VPUMP falls (VOUT 0.87 to 0.93 V at cmp's fall with
   VPUMP and VOUT falling together at 25 and 45 mV/us, pgood bench) and never rises again in the fade.
 - outbuf holds PGOOD low from VOUT whatever VPUMP does: with the VPUMP domain's outputs low and VPUMP
-  swept from 0 to 1.8 V, PGOOD stays under OB_MAX (outbuf bench, VOUT held at 1.0 and 0.85 V).
+  swept from 0 to 1.8 V, PGOOD stays under 9.1 mV at every corner (outbuf bench, VOUT held at 1.0 and 0.85 V).
 
 In the brown-out bench (regulated at 2 uA, the rectifier's open circuit stepped to 0.40 V for 40 us
 and back, whole circuit):
 
-BO_TABLE
+| corner | lowest VOUT while PGOOD reads high | PGOOD edges from the fade on | field's return to PGOOD | VOUT while PGOOD is high after it |
+|---|---|---|---|---|
+| tt | 0.931 V | 2 | 34.0 us | 0.984 to 1.001 V |
+| ss_cold | 0.978 V | 2 | 37.3 us | 0.980 to 1.000 V |
+| ff_hot | 0.893 V | 2 | 32.0 us | 0.988 to 1.006 V |
 
-An overload behaves the same way. A scratch run of the same deck at tt with the rectifier held and
-the load stepped from 2 to 30 uA for 40 us: PGOOD fell at 93.5 us, 2.5 us after the step, with VOUT at
-0.821 V (VOUT falls at about 0.6 V/us into 50 pF, faster than the comparator follows); while the load
-stayed, the LDO restarted twice and each restart took VPUMP under the level again (rdy fell at 93.5,
-109.5 and 125.7 us), and PGOOD stayed low; PGOOD rose again 27.7 us after the load returned to 2 uA,
-with VOUT at 1.00 V. With 15 uA in the same run the macro stayed regulated (VPUMP down to 1.13 V,
-VOUT 0.98 V or more) and PGOOD stayed high.
+The chain from the level to the pin, with the controller as transistors (brownout_chain bench), brings
+PGOOD low 24 to 151 mV before VPUMP reaches the level less 50 mV at 25 and 45 mV/us. por draws
+90.7 nA from VPUMP at 1.7 V at tt, 109.8 nA at ss_cold and 83 nA at ff_hot, its 25 nA sink included
+(por bench), against 62.6 and 28.7 nA for the earlier cell at tt and ss_cold in the same bench (scratch
+run); the no-load VIN current with the level in is 11.29 uA (noload, 11.40 uA before).
+
+An overload behaves the same way. In a scratch run of the same deck at tt with the rectifier held and
+the load stepped from 2 to 30 uA for 40 us (this design, not part of CI): the comparator fell at
+93.44 us, 2.4 us after the step, and PGOOD with it, with VOUT at 0.821 V, since VOUT falls at about
+0.6 V/us into 50 pF, faster than the comparator follows; rdy fell 0.4 us later (VPUMP under the
+armed level), so the LDO restarted from por's release. While the load stayed, PGOOD stayed low (VOUT
+at most 0.949 V, VPUMP down to 0.61 V), and it rose again 29.8 us after the load returned to 2 uA,
+with VOUT at 0.988 V. In an earlier scratch run with 15 uA the macro stayed regulated (VPUMP down to
+1.13 V, VOUT 0.98 V or more) and PGOOD stayed high.
 
 ### The LDO's structure
 
@@ -126,7 +139,7 @@ lshck, other blocks schematic. The corners are tt (VIN 0.575 V open circuit, 27 
 | EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 42.8 to 43.5 | 45.6 to 50.4 | 39.1 to 39.4 | wake |
 | efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.6 | 24.7 | 12.3 | wake |
 | PGOOD rises after EN falls | | 0 | edges | 0 | 0 | 0 | wake |
-| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.40 | | | noload |
+| VIN current, no load, VIN 0.575 V | | 12 | uA | 11.29 | | | noload |
 | VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 97.4 | pdown |
 | pump open circuit, VIN 0.60 V | | 1.85 | V | 1.76 | 1.76 | 1.69 | pump_oc |
 | oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.03 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
@@ -217,8 +230,10 @@ the fit's residuals. Wake-up against the transistors, EN to each event (us, mode
 | ff_hot | 2.67 / 2.64 | 5.20 / 5.03 | 31.43 / 32.14 | 34.32 / 36.24 | 5.6 % |
 
 `make duty` records a duty-cycled run of the model against a finite harvest (doc/duty.md): with a
-0.6 V source behind 100 kOhm into 47 nF and EN high for 100 us each 1 ms, four wakes succeed (EN to
-PGOOD 39.1 to 42.7 us, about 0.95 nC and 0.5 nJ each) and the fifth fails with VIN at 0.499 V.
+0.6 V source behind 100 kOhm into 47 nF and EN high for 100 us each 1 ms, six wakes succeed (EN to
+PGOOD 35.9 to 42.1 us, 0.84 to 0.96 nC and 0.41 to 0.57 nJ each) and the seventh fails with VIN at
+0.475 V. The model behind this record keeps VPUMP's and VOUT's state through EN low (row
+model_reenable), so the warm wakes are shorter than the earlier model's.
 
 ## Area
 
