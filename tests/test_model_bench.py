@@ -550,7 +550,7 @@ def test_defaults_wake_without_a_model_or_a_transistor_time_fails(tmp_path):
 # ---------------------------------------------------------------- por's block run
 
 def test_por_figures_known_answer():
-    found = model_bench.por_figures((CASES / "model_por_run.log").read_text())
+    found = model_bench.por_figures((CASES / "model_por_run_output.txt").read_text())
     assert found["por_fall_v"] == pytest.approx(0.985158)
     assert found["t_por_fall_s"] == pytest.approx(0.814627e-6)
     assert found["por_release_static_v"] == pytest.approx(1.22017)
@@ -564,7 +564,7 @@ def test_por_figures_take_the_echo_after_the_measure():
 def test_por_without_a_fall_fails():
     # a por whose rdy follows VPUMP: the deck's measures find nothing and its echoes print no value
     with pytest.raises(BenchError, match="rdy never fell"):
-        model_bench.por_figures((CASES / "model_por_no_fall.log").read_text())
+        model_bench.por_figures((CASES / "model_por_no_fall_output.txt").read_text())
     with pytest.raises(BenchError, match="rdy never fell"):
         model_bench.por_figures("release_v = 1.2\nlevel_v = 0.95\n")
 
