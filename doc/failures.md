@@ -110,6 +110,10 @@ schematic runs at the corner named.
 | pgood | with the tap fixed, cmp fell only at VOUT 0.82 to 0.84 V at 45 mV/us | the second stage's LVT PMOS (2/2 um) tripped far from o1's resting low level, so o1 had to slew far | a standard PMOS of 1/0.5 um in the second stage; 0.87 to 0.92 V (pgood bench) |
 | brownout_chain bench | the level was not measured at tt | the comparator cleared PGOOD first, which disarmed the chain's por, so its rdy never fell in the slow window | the level is read from a copy of por armed by its own rdy in the same deck |
 | model | PGOOD 32 % late after EN low for 2 us at tt (43.2 against 33.3 us) | the model restarted por and the pump from rest and discharged VOUT through a resistor that drew too much near 1 V | por's and the pump's state kept through EN low, a current-and-conductance pull-down and a warm LDO restart, each from a block run; 3.0 to 5.3 % (model bench) |
+| por | with the arming latch held by rdy alone, 14 then 28 of 60 mismatch samples gave no level (por bench) | as rdy fell through mid-level during a trip, the latch let go, MPX stopped pulling detb and the hold took it back: rdy settled between the rails | the latch holds while rdy is high or VPUMP is under the arming level (NOT x2), which stays true through the whole trip; one sample at ss_cold still gives no level (pending) |
+| por | the trip took 1.45 to 1.65 us at 45 mV/us after an inverter on x was added | the inverter's 0.42/8 um NMOS put about 27 fF of gate on x, which a 10 nA reference moves slowly | the latch reads NOT x2 from a minimum inverter on x2, which falls about 40 mV before x; 0.57 to 0.73 us |
+| por | 330 nA from VPUMP at ff_hot | a 1/0.35 um LVT PMOS with its gate at VPUMP leaks about 250 nA at ff, 70 C | L 1 um, then the inverter moved to x2 at minimum size; 83 nA |
+| por | ngspice stopped at ss_cold with 'Pclm is not positive' | the kit's HVT PMOS bin at 0.42/8 um fails its parameter check at ss | two 0.42/4 um devices in series (MH2, MH2B) |
 
 ## Attempts on rows still missed
 
