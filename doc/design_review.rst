@@ -462,7 +462,9 @@ core, unless a scratch run is named; "CI" is the clean-clone ``.ci/run`` of this
        outbuf_hold; fault por_level_std_pmos
      - before the change PGOOD read high down to VOUT 0.147 V at ss_cold (brownout bench, scratch
        run of the earlier cells); after it 0.931, 0.978 and 0.893 V at tt, ss_cold and ff_hot, one
-       fall and one rise, PGOOD back 32 to 37 us after the field returns (CI)
+       fall and one rise, PGOOD back 32 to 37 us after the field returns (CI); tightened once more
+       (reltol 1e-4 on the same deck, scratch runs at tt, ss_cold and ff_hot) the same two edges, the
+       lowest VOUT within 0.1 mV and the return within 0.9 us
      - met in the brown-out rows; por_level, por_release and por_hyst open: one mismatch sample at
        ss_cold gives no level (pending list)
    * - N6
