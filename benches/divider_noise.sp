@@ -1,4 +1,4 @@
-* divider noise at the fb tap
+* thermal noise of the divider alone at the fb tap (the LDO is not in this bench: not the closed loop's noise)
 * VOUT held at 1.0 V by the bench; .noise at fb, 1 kHz, against the thermal noise of the tap's Thevenin resistance
 * prints fb_noise_nv (nV/rtHz at 1 kHz; about 87 from a 0.46 MOhm tap at 27 C), tap_kohm (kOhm), fb_dc_v (V)
 

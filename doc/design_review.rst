@@ -106,7 +106,7 @@ the corner named; "sign-off" means ``signoff run signoff/sieboost.toml``.
      - medium
      - 60 res_high_po units in series
      - rows pgood_rise and vout_mismatch with mismatch; row divider_noise
-     - PGOOD rise 0.895 to 0.924 V at 3 sigma; fb noise 75 to 103 nV/rtHz (sign-off)
+     - PGOOD rise 0.895 to 0.924 V at 3 sigma; divider thermal noise at the fb tap, divider alone, 75 to 103 nV/rtHz (sign-off)
      - done
    * - R1
      - With the load removed the pass device carries only the divider's 0.5 uA; a loop sized at 2 uA can oscillate, and no bench would show it

@@ -195,7 +195,7 @@ The project adds rows of its own for cases the specification implies:
 | stopped shifter's set node, operating point with no hint | 1.6 | | V | | | 1.78 | lshck_park |
 | clock edges over 500 us stopped | | 0 | edges | | | 0 | lshck_park |
 | backward charge in the pump | | 5 | % | 2.88 | 1.36 | 10.90, not met | pump_reverse (replicas of the switches on the extracted pump's nets) |
-| fb tap noise at 1 kHz | 40 | 180 | nV/rtHz | 87.5 | 75.4 | 102.7 | divider_noise |
+| divider thermal noise at the fb tap, 1 kHz (divider alone, VOUT held at 1.0 V by the bench; the closed loop's noise is not given) | 40 | 180 | nV/rtHz | 87.5 | 75.4 | 102.7 | divider_noise |
 
 While the clock runs, with the clear held, the shifter and controller draw 27 to 99 nA from VPUMP
 (lshck bench, ivpump_run_na); that lasts only for the four edges of a fill.
