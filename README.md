@@ -74,21 +74,21 @@ schematic. The model's rows compare the real-number model with a transistor run.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.001 V | 1.000 to 1.001 V | 1.001 to 1.002 V | wake |
-| VOUT whenever PGOOD is high, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 0.985 to 1.006 V | 0.983 to 1.002 V | 0.986 to 1.009 V | wake |
+| VOUT at 2 uA, settled window, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 1.000 to 1.001 V | 1.000 to 1.001 V | 1.001 V | wake |
+| VOUT whenever PGOOD is high, VIN 0.55 and 0.60 V | 0.95 to 1.05 V | 0.982 to 1.003 V | 0.981 to 1.001 V | 0.985 to 1.006 V | wake |
 | VOUT at 2 uA with mismatch, 3 sigma | 0.95 to 1.05 V | 0.963 to 1.032 V | 0.962 to 1.032 V | 0.965 to 1.033 V | ldo_dc |
-| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 42.8 to 43.5 us | 45.6 to 50.4 us | 39.1 to 39.4 us | wake |
+| EN to PGOOD, VIN 0.55 and 0.60 V | at most 100 us | 42.8 to 43.5 us | 45.7 to 50.4 us | 40.2 to 40.3 us | wake |
 | PGOOD edges in a wake run | at most 2 | 2 | 2 | 2 | wake |
 | clock edges from release to PGOOD, every enable | 4 or 5 | 4 | 4 | 4 | wake, reenable, noload |
-| efficiency at VIN 0.55 V | at least 10 % | 22.6 % | 24.7 % | 12.3 % | wake |
+| efficiency at VIN 0.55 V | at least 10 % | 22.4 % | 24.4 % | 12.6 % | wake |
 | VIN current, no load | at most 12 uA | 11.29 uA | | | noload |
 | VIN current, EN low | at most 200 nA | | | 97.4 nA | pdown |
 | pump open circuit, VIN 0.60 V | at most 1.85 V | 1.76 V | 1.76 V | 1.69 V | pump_oc |
 | LDO phase margin, 2 to 7 uA | at least 45 deg | 77.9 to 78.3 deg | 77.9 to 78.3 deg | 77.9 to 78.2 deg | ldo_ac |
-| PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.896 to 0.924 V over the corners | | | pgood |
+| PGOOD rising threshold, mean and 3 sigma | 0.88 to 0.94 V | 0.901 to 0.931 V over the corners | | | pgood |
 | oscillator frequency | 0.6 to 1.6 MHz | 0.99 to 1.03 MHz | 0.91 to 0.92 MHz | 1.00 to 1.09 MHz | osc |
-| model's wake-up against the transistors | at most 15 % | 0.2 % | 6.0 % | 2.6 % | model |
-| the model's own defaults against the transistors | at most 15 % | 7.1 % | | | model |
+| model's wake-up against the transistors | at most 15 % | 2.0 % | 3.7 % | 0.3 % | model |
+| the model's own defaults against the transistors | at most 15 % | 2.0 % | | | model |
 | controller fills, sixteen releases: edges; stage falls | 4 or 5; 0 | 4; 0 | 4; 0 | 4; 0 | ctrl_hold |
 | shifter and controller VPUMP current, clock stopped | at most 100 nA | 0.30 to 0.59 nA | 0.12 to 0.24 nA | 0.33 to 1.25 nA | lshck |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | ctrl_tb (Icarus) |
@@ -102,9 +102,11 @@ schematic. The model's rows compare the real-number model with a transistor run.
 
 The one row that is not met is the pump's backward charge at ff_hot (10.9 % against 5 %), with
 seven recorded attempts. The other open items, listed with their figures and reasons in
-`signoff/pending` (which CI prints), are the VIN pin's start-up sag, the corner crossings and the
-plots, which were not run on this design, and CI's CPU time: 179.3 CPU-minutes and 1933 s of wall
-time for `.ci/run` on 8 cores, with other simulations on the machine, above the target of about 120.
+`signoff/pending` (which CI prints), are por's brown-out rows, open on one ss_cold mismatch sample,
+the VIN pin's start-up sag, the corner crossings and the plots, which were not run on this design,
+and CI's CPU time: 635.3 CPU-minutes and 6672 s of wall
+time for the clean-clone `.ci/run` behind these figures on 8 cores (281.8 CPU-minutes and 3045 s in an earlier
+session's run of the same circuits), above the target of about 120.
 The core's own configuration, `signoff/core.toml` (DRC, LVS and rows on the booster and pump alone,
 the lowest flying node among them), is signed off.
 

@@ -75,7 +75,7 @@ of the macro make PGOOD fall in time and stay low:
   armed once PGOOD is high with VPUMP above it, and disarmed when PGOOD falls: with 7 uA at ss_cold
   the LDO's start pulls VPUMP down to about 0.96 V, and VPUMP is still below the level, recovering,
   when PGOOD rises (wake bench, vpump_7ua's run), so a level armed by PGOOD alone restarted the macro
-  there. It sits under the lowest VPUMP of regulation (1.156 V with 7 uA at
+  there. It sits under the lowest VPUMP of regulation (1.153 V with 7 uA at
   ss_cold) and over the VPUMP at which the comparator, the controller and outbuf still act
   (brownout_chain bench).
 - The comparator has no tap switch: its input is the rising tap, and the hysteresis is positive
@@ -119,7 +119,7 @@ indirect, compensation) and the gate is not tied to VOUT. CG (0.2 pF) from g to 
 (0.5 pF) on nc damp the cascode. A small comparator of fb against VREF (MSF, MSR) switches a boost
 sink (MBS, MBK) at x2 while VOUT is low, which sets the start-up slew. The boost fades rather than
 switching off: the comparator's output s is loaded by a diode MSN that MBS mirrors 76 times, so the
-boost falls away as VOUT nears 0.96 V, and VOUT stays at or below 1.009 V while PGOOD is high at every
+boost falls away as VOUT nears 0.96 V, and VOUT stays at or below 1.006 V while PGOOD is high at every
 corner (wake and reenable).
 
 With EN low, the mirrors are clamped, the oscillator stops with its clock low, the buffer and booster
@@ -134,55 +134,55 @@ lshck, other blocks schematic. The corners are tt (VIN 0.575 V open circuit, 27 
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 1.001 | 1.000 to 1.001 | 1.001 to 1.002 | wake |
+| VOUT at 2 uA, settled, VIN 0.55 and 0.60 V | 0.95 | 1.05 | V | 1.000 to 1.001 | 1.000 to 1.001 | 1.001 | wake |
 | VOUT at 2 uA with mismatch, 3 sigma | 0.95 | 1.05 | V | 0.963 to 1.032 | 0.962 to 1.032 | 0.965 to 1.033 | ldo_dc (20 samples, schematic LDO started from rest through the pump fitted on the extracted core) |
-| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 42.8 to 43.5 | 45.6 to 50.4 | 39.1 to 39.4 | wake |
-| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.6 | 24.7 | 12.3 | wake |
+| EN to PGOOD, VIN 0.55 and 0.60 V | | 100 | us | 42.8 to 43.5 | 45.7 to 50.4 | 40.2 to 40.3 | wake |
+| efficiency, VIN 0.55 V, 20 clock periods | 10 | | % | 22.4 | 24.4 | 12.6 | wake |
 | PGOOD rises after EN falls | | 0 | edges | 0 | 0 | 0 | wake |
 | VIN current, no load, VIN 0.575 V | | 12 | uA | 11.29 | | | noload |
 | VIN current, EN low, 70 C, VIN 0.60 V | | 200 | nA | | | 97.4 | pdown |
 | pump open circuit, VIN 0.60 V | | 1.85 | V | 1.76 | 1.76 | 1.69 | pump_oc |
 | oscillator frequency | 0.6 | 1.6 | MHz | 0.99 to 1.03 | 0.91 to 0.92 | 1.00 to 1.09 | osc |
-| PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.896 to 0.924 over the corners | | | pgood (schematic) |
-| PGOOD hysteresis, 3 sigma | 20 | | mV | at least 28.3 over the corners | | | pgood (schematic) |
+| PGOOD rising threshold, 3 sigma | 0.88 | 0.94 | V | 0.901 to 0.931 over the corners | | | pgood (schematic) |
+| PGOOD hysteresis, 3 sigma | 20 | | mV | at least 24.1 over the corners | | | pgood (schematic) |
 | LDO phase margin, 2 to 7 uA | 45 | | deg | 77.9 to 78.3 | 77.9 to 78.3 | 77.9 to 78.2 | ldo_ac |
-| model's wake-up against the transistors' | | 15 | % | 0.2 | 6.0 | 2.6 | model (model and whole circuit) |
-| the model's own defaults against the transistors' | | 15 | % | 7.1 | | | model |
+| model's wake-up against the transistors' | | 15 | % | 2.0 | 3.7 | 0.3 | model (model and whole circuit) |
+| the model's own defaults against the transistors' | | 15 | % | 2.0 | | | model |
 | controller bench: failed checks | | 0 | checks | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller: unknown outputs after reset | | 0 | outputs | 0 | | | ctrl_tb (Icarus, RTL) |
 | controller routed: violations | | 0 | violations | 0 | | | ctrl_flow (OpenROAD) |
 | controller slack, slow Liberty, 5 % derate | 0 | | ns | 1.876 (hold) | | | ctrl_flow |
 | controller slack, fast Liberty, 5 % derate | 0 | | ns | 0.202 (hold) | | | ctrl_flow |
-| efficiency at tt (stretch) | 20 | | % | 22.6 | | | wake |
+| efficiency at tt (stretch) | 20 | | % | 22.4 | | | wake |
 | VOUT at 5 uA at tt (stretch) | 0.95 | | V | 1.000 | | | wake |
 
 The controller's rows are judged at the flow's Liberty corners (ss_n40C_1v28 and ff_n40C_1v95) and
 in Icarus, which no analog corner bears on. The kit's Liberty stops at 1.28 V while VPUMP falls to
-1.16 V at ss_cold with 7 uA drawn (row vpump_7ua): below 1.28 V the cells are judged only by the
+1.15 V at ss_cold with 7 uA drawn (row vpump_7ua): below 1.28 V the cells are judged only by the
 transistor benches ctrl_hold and lshck, which simulate the routed netlist at VPUMP from 1.15 V up.
 
 The project adds rows of its own for cases the specification implies:
 
 | row | min | max | unit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.002 | 1.001 | 1.006 to 1.007 | noload |
+| VOUT steady with the load removed | 0.95 | 1.05 | V | 1.002 | 1.001 | 1.006 | noload |
 | PGOOD edges beyond EN's one rise, load removed | 0 | 0 | edges | 0 | 0 | 0 | noload |
 | LDO phase margin, divider as the only load | 45 | | deg | 76.4 | 76.6 | 76.6 | ldo_ac |
 | LDO from rest: time from rdy to within 10 mV, with mismatch | | 70 | us | 29 to 54 | 28 to 54 | 29 to 53 | ldo_dc |
 | LDO from rest: highest VOUT, with mismatch | | 1.05 | V | 1.021 | 1.019 | 1.024 | ldo_dc |
 | VOUT over a 2-7-2 uA load step | 0.90 | 1.10 | V | 0.970 to 1.035 | 0.972 to 1.032 | 0.967 to 1.040 | ldo_step |
 | comparator falls during that step | | 0 | falls | 0 | 0 | 0 | ldo_step |
-| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 0.991 to 0.994 | 0.987 to 0.990 | 0.991 to 0.995 | reenable |
-| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | 0.984 | 0.981 | 0.985 | reenable |
-| VOUT whenever PGOOD is high over those pulses | 0.95 | 1.05 | V | 0.984 to 1.004 | 0.981 to 1.000 | 0.985 to 1.009 | reenable |
+| VOUT at every PGOOD rise, EN-low pulses of 0.5 to 20 us | 0.88 | | V | 0.990 to 0.991 | 0.986 to 0.987 | 0.993 to 0.995 | reenable |
+| lowest VOUT while PGOOD is high over those pulses | 0.85 | | V | 0.983 | 0.979 | 0.987 | reenable |
+| VOUT whenever PGOOD is high over those pulses | 0.95 | 1.05 | V | 0.983 to 1.002 | 0.979 to 0.999 | 0.987 to 1.006 | reenable |
 | PGOOD edges beyond the EN sequence's own over those pulses | 0 | 0 | edges | 0 | 0 | 0 | reenable |
 | enables with no PGOOD rise | | 0 | enables | 0 | 0 | 0 | reenable |
 | PGOOD edges in a wake run | | 2 | edges | 2 | 2 | 2 | wake |
-| VOUT whenever PGOOD is high in a wake run | 0.95 | 1.05 | V | 0.985 to 1.006 | 0.983 to 1.002 | 0.986 to 1.009 | wake |
+| VOUT whenever PGOOD is high in a wake run | 0.95 | 1.05 | V | 0.982 to 1.003 | 0.981 to 1.001 | 0.985 to 1.006 | wake |
 | clock edges from cmp and rdy high to PGOOD, every enable | 4 | 5 | edges | 4 | 4 | 4 | wake, reenable, noload |
 | controller fills: edges from each of sixteen releases to pg | 4 | 5 | edges | 4 | 4 | 4 | ctrl_hold (clock chain, pump, lshck, routed ctrl as the kit's cells, gear, reltol 1e-4, trtol 1) |
 | falls of ctrl's stages while cmp and rdy are high | | 0 | falls | 0 | 0 | 0 | ctrl_hold |
-| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.162 | | wake |
+| VPUMP minimum with 7 uA at VOUT, VIN 0.55 V | 1.15 | | V | | 1.153 | | wake |
 | oscillator frequency with the pin at 0.50 V | 0.6 | 1.6 | MHz | 1.09 | 0.79 | 1.17 | osc |
 | the model's oscillator frequency | 0.6 | 1.6 | MHz | 1.007 | 0.908 | 1.018 | model_osc (block run of the model's fit) |
 | smaller clock swing of c1, c2 at 3.3 uA | 0.95 | | V | 1.134 | 1.037 | 1.140 | boost |
@@ -221,13 +221,22 @@ runs at each corner, committed as model/params_tt.svh, params_ss_cold.svh and pa
 `make model-params`; the module's defaults are the tt file's values, and row model_defaults_wake
 holds their wake-up within 15 % of the transistors at tt. Include the file of the corner you
 simulate. model/README.md has the equations, each parameter's block run and
-the fit's residuals. Wake-up against the transistors, EN to each event (us, model bench):
+the fit's residuals.
 
-| corner | first clock | rdy | VOUT at 0.91 V | PGOOD | error |
-|---|---|---|---|---|---|
-| tt, transistors / model | 4.05 / 3.93 | 7.72 / 7.14 | 35.14 / 35.65 | 40.17 / 40.12 | 0.1 % |
-| ss_cold | 5.36 / 5.72 | 14.03 / 15.83 | 41.75 / 44.49 | 48.24 / 50.15 | 4.0 % |
-| ff_hot | 2.67 / 2.64 | 5.20 / 5.03 | 31.43 / 32.14 | 34.32 / 36.24 | 5.6 % |
+Wake-up against the transistors, EN to each event (us), as the model bench (`model`) printed it in
+the clean-clone CI run of this design (tr_*_us, model_*_us, wake_err_pct): the whole circuit as
+transistors (extracted boost and pump core, the controller as logic, the other blocks schematic)
+and the model with the parameters fitted in the same run, each fed from the corner's open-circuit
+VIN behind 1 kOhm with 2 uA drawn from VOUT. The error is that of EN to PGOOD (row model_wake).
+With the committed parameter files in place of the run's own fit, the model raises PGOOD at 44.06,
+52.30 and 40.31 us (scratch runs of model/wake_tb.sv through the bench's code), within 0.01 us of
+the model's column.
+
+| corner (open-circuit VIN) | first clock | rdy | VOUT at 0.91 V | comparator | PGOOD | error |
+|---|---|---|---|---|---|---|
+| tt (0.575 V), transistors / model | 4.00 / 3.93 | 7.01 / 6.68 | 37.74 / 38.53 | 39.52 / 40.26 | 43.19 / 44.07 | 2.0 % |
+| ss_cold (0.55 V) | 5.36 / 5.75 | 13.40 / 14.73 | 44.08 / 46.44 | 46.26 / 48.52 | 50.40 / 52.29 | 3.7 % |
+| ff_hot (0.60 V) | 2.67 / 2.64 | 5.15 / 4.47 | 34.87 / 35.24 | 36.54 / 36.84 | 40.19 / 40.31 | 0.3 % |
 
 `make duty` records a duty-cycled run of the model against a finite harvest (doc/duty.md): with a
 0.6 V source behind 100 kOhm into 47 nF and EN high for 100 us each 1 ms, six wakes succeed (EN to

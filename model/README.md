@@ -58,12 +58,12 @@ parameters (`-I model` puts it on the include path):
 | corner | file | without a file |
 |---|---|---|
 | tt (0.575 V, 27 C) | `params_tt.svh` | the module's defaults are the same values |
-| ss_cold (0.55 V, 0 C, low passives) | `params_ss_cold.svh` | tt's values: PGOOD 12.4 % early (44.17 against 50.41 us) |
+| ss_cold (0.55 V, 0 C, low passives) | `params_ss_cold.svh` | tt's values: PGOOD 12.4 % early (44.17 against 50.40 us) |
 | ff_hot (0.60 V, 70 C, high passives) | `params_ff_hot.svh` | tt's values: PGOOD 6.6 % late (42.82 against 40.19 us) |
 
 An instance with no file, `sieboost_model macro (...)`, is the tt corner. The errors in the last
-column are the defaults' wake-up against the transistors' at that corner, from the scratch runs under
-"Quick re-enable and brown-out".
+column are the defaults' wake-up against the transistors' at that corner, from the clean-clone CI run
+under "Figures of the last run".
 A file sets every fitted parameter; set one of your own (`step_ns`, `settle_share`,
 `settle_window_s`) after the include, behind a comma: `` `include "params_tt.svh" `` then
 `, .settle_share(0.05)`.
@@ -140,47 +140,34 @@ next rise of EN. Because VOUT and both PGOOD thresholds scale with VREF, a VREF 
 when EN rises lets PGOOD rise near VOUT 0.7 V: tests/test_model_bench.py runs that case
 (tests/cases/model_vref_tb.sv) and finds the rise at VOUT 0.705 V and the report when VREF moves.
 
-## Figures of the last runs
+## Figures of the last run
 
-The figures below come from the model bench (`model`) in the clean-clone CI run of commit ac1159f,
-at each corner, except the defaults' row, which is from the next clean-clone run, after the parameter
-files were regenerated (the other figures of that run were the same): the controller's routed netlist and the level shifter in the top, every analog block
-a schematic except the extracted boost and pump core. "Transistors" is the whole-circuit run of the
-same bench, "model" the model's run in Icarus with that corner's freshly fitted parameters, the same
-rectifier, load and EN at 5 us. Times are from EN's rise.
-
-| interval (us) | tt transistors | tt model | ss_cold transistors | ss_cold model | ff_hot transistors | ff_hot model |
-|---|---|---|---|---|---|---|
-| first clock | 4.00 | 3.93 | 5.36 | 5.75 | 2.67 | 2.64 |
-| rdy | 7.18 | 6.69 | 13.62 | 15.54 | 4.83 | 4.67 |
-| VOUT at 0.91 V | 34.74 | 35.20 | 41.37 | 44.19 | 31.07 | 31.81 |
-| comparator | 36.18 | 36.63 | 43.19 | 45.95 | 32.30 | 33.02 |
-| PGOOD | 38.29 | 40.13 | 47.03 | 50.10 | 35.26 | 36.28 |
+The figures below come from the model bench (`model`) in the clean-clone CI run of this design, at
+each corner: the controller's routed netlist as logic, every analog block a schematic except the
+extracted boost and pump core. "Transistors" is the whole-circuit run of the same bench, "model" the
+model's run in Icarus with that corner's freshly fitted parameters, the same rectifier at the
+corner's open-circuit VIN, load and EN at 5 us. The wake-up intervals of that run, transistors
+against model from EN to each event, stand in the datasheet, section "Using the model in a chip
+simulation".
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake_err_pct (row model_wake, at most 15 %) | 4.81 | 6.53 | 2.88 |
-| the module's defaults (tt's) at this corner: EN to PGOOD, error | 40.13 us, 4.81 % (row model_defaults_wake, at most 15 %) | 41.25 us, 12.3 % | 39.82 us, 12.9 % |
+| wake_err_pct (row model_wake, at most 15 %) | 2.05 | 3.74 | 0.31 |
+| the module's defaults (tt's) at this corner: EN to PGOOD, error | 44.06 us, 2.03 % (row model_defaults_wake, at most 15 %) | 44.17 us, 12.4 % | 42.82 us, 6.56 % |
 | osc_fit_resid_pct | 0.71 | 2.40 | 1.44 |
 | pump_fit_resid_mv (points used) | 7.4 (18) | 16.4 (10) | 7.4 (18) |
 | pump_isw_resid_ua | 1.78 | 0.88 | 2.49 |
-| CPU time of the transistor wake run (wake_cpu_s) | 112 s | 117 s | 129 s |
-| CPU time of the bench (model_cpu_s) | 377 s | 365 s | 394 s |
+| CPU time of the transistor run, wake-up and re-enable (wake_cpu_s) | 460 s | 426 s | 445 s |
+| CPU time of the bench (model_cpu_s) | 1112 s | 1029 s | 1067 s |
 
-At tt the transistors' PGOOD rose 2.1 us after the comparator, where the controller needs four
-clock edges (about 4 us): a sign of the flip-flop state loss in ngspice that `signoff/pending` lists
-under pgood_once. Up to the comparator the model is within 0.5 us there.
-
-In that run the transistor wake run stopped 3 us after PGOOD first rose, since the comparison ended
-there; it now goes on through the quick re-enable (see "Quick re-enable and brown-out"). Run
-to 75 us as before (scratch runs on one free core, an earlier solver setting), the same decks took
-190, 178 and 209 CPU seconds (tt, ss_cold, ff_hot) and gave
-the same intervals to the nanosecond.
+CPU seconds depend on the machine and its load: the tt transistor run took 168 s in the scratch
+runs of the next section (an earlier session) and 369 s in a run of the bench in the session of the
+CI run, with the three corners at once and nothing else running.
 
 At ss_cold the pump is weak at VIN 0.48 V: of its 15 windows, 3 are left out because VPUMP was
 still moving and 2 because VPUMP fell below 0.95 V, so the fit rests on 10 points, and at 0.48 V
-only on the unloaded ones. The model reaches rdy 1.9 us late there, and that lag carries through to
-the comparator.
+only on the unloaded ones. The model reaches rdy 1.3 us late there, and the lag grows to 2.4 us at
+VOUT 0.91 V.
 
 ## Quick re-enable and brown-out
 
