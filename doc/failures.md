@@ -114,7 +114,7 @@ schematic runs at the corner named.
 | por | the trip took 1.45 to 1.65 us at 45 mV/us after an inverter on x was added | the inverter's 0.42/8 um NMOS put about 27 fF of gate on x, which a 10 nA reference moves slowly | the latch reads NOT x2 from a minimum inverter on x2, which falls about 40 mV before x; 0.57 to 0.73 us |
 | por | 330 nA from VPUMP at ff_hot | a 1/0.35 um LVT PMOS with its gate at VPUMP leaks about 250 nA at ff, 70 C | L 1 um, then the inverter moved to x2 at minimum size; 83 nA |
 | por | ngspice stopped at ss_cold with 'Pclm is not positive' | the kit's HVT PMOS bin at 0.42/8 um fails its parameter check at ss | two 0.42/4 um devices in series (MH2, MH2B) |
-| ctrl_hold, reenable, brownout benches | in a clean-clone CI run two of ctrl_hold's three runs were stopped at signoff's 30-minute time-out, so rows ctrl_hold and ctrl_hold_fill had no value and the verdict was FAIL; reenable's runs took 22 to 26 minutes and brownout's 16 to 20 | eight runs at once on the 8 cores of a slower machine: ctrl_hold at tt and ss_cold took 16 and 17 CPU-minutes run with two others, and more than 30 minutes of wall time beside seven | the three benches set their own time-out, minutes = 20, in signoff/sieboost.toml; the runs and their rows are unchanged |
+| ctrl_hold, reenable, brownout benches | in a clean-clone CI run two of ctrl_hold's three runs were stopped at signoff's 30-minute time-out, so rows ctrl_hold and ctrl_hold_fill had no value and the verdict was FAIL; reenable's runs took 22 to 26 minutes and brownout's 16 to 20 | eight runs at once on the 8 cores of a slower machine: ctrl_hold at tt and ss_cold took 16 and 17 CPU-minutes run with two others, and more than 30 minutes of wall time beside seven | the three benches set their own time-out in signoff/sieboost.toml; minutes = 20 was tried first and stopped every run of ctrl_hold and reenable at 20 minutes, since minutes sets the time-out itself, so minutes = 60; the runs and their rows are unchanged |
 
 ## Attempts on rows still missed
 
